@@ -1,0 +1,57 @@
+# POT-RADIX build and checks
+
+PYTHON ?= python3
+BUILD := build
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := bootswitch dac_array bpdrv preamp latch
+NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
+RTL := rtl/sar_pkg.sv rtl/sar_logic.sv
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER ?= tt
+
+.PHONY: all netlists rtl test check demo sim clean
+
+all: netlists rtl
+
+# netlist leaf cells
+netlists: $(NETLISTS)
+
+# xschem wants a writable HOME of its own, so each run gets one under build
+$(BUILD)/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(BUILD)/xschem $(BUILD)/home/.xschem
+	HOME=$(CURDIR)/$(BUILD)/home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(CURDIR)/$(BUILD)/xschem -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# type out the array from the weights
+xschem/dac_array.sch: xschem/gen_dac_array.py rtl/sar_pkg.sv
+	$(PYTHON) xschem/gen_dac_array.py
+
+# compile the logic for co-simulation
+rtl: $(BUILD)/rtl/sar_cosim.vvp
+
+$(BUILD)/rtl/sar_cosim.vvp: $(RTL) tb/cosim/sar_cosim.sv
+	@mkdir -p $(BUILD)/rtl
+	iverilog -g2012 -o $@ $(RTL) tb/cosim/sar_cosim.sv
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+check: test
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+# one bench at one corner while designing
+sim: all
+	signoff sim signoff/pot_radix.toml $(BENCH) --corner $(CORNER)
+
+# a sine on transistors at tt, with a plot of its codes and spectrum
+demo: all
+	signoff sim signoff/pot_radix.toml top_sine --corner tt
+	$(PYTHON) benches/plot_sine.py $(BUILD)/signoff/pot_radix.sim.top_sine/spec/top_sine/tt doc/top_sine_tt.png
+
+clean:
+	rm -rf $(BUILD)
