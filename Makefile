@@ -5,11 +5,10 @@ BUILD := build
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := bootswitch dac_array bpdrv preamp latch
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
-RTL := rtl/sar_pkg.sv rtl/sar_logic.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all netlists rtl test check demo sim clean
+.PHONY: all netlists rtl test check demo sim logic-cosim clean
 
 all: netlists rtl
 
@@ -29,13 +28,11 @@ xschem/dac_array.sch: xschem/gen_dac_array.py rtl/sar_pkg.sv
 	$(PYTHON) xschem/gen_dac_array.py
 
 # compile the logic for co-simulation
-rtl: $(BUILD)/rtl/sar_cosim.vvp
+include rtl/Makefile.inc
 
-$(BUILD)/rtl/sar_cosim.vvp: $(RTL) tb/cosim/sar_cosim.sv
-	@mkdir -p $(BUILD)/rtl
-	iverilog -g2012 -o $@ $(RTL) tb/cosim/sar_cosim.sv
+rtl: build/rtl/sar_cosim.vvp
 
-test: all
+test: all sar_check
 	$(PYTHON) -m pytest -q tests
 
 check: test
@@ -52,6 +49,10 @@ sim: all
 demo: all
 	signoff sim signoff/pot_radix.toml top_sine --corner tt
 	$(PYTHON) benches/plot_sine.py $(BUILD)/signoff/pot_radix.sim.top_sine/spec/top_sine/tt doc/top_sine_tt.png
+
+# logic through d_cosim with kit cells, outside sign-off
+logic-cosim: all
+	signoff sim benches/logic_cosim.toml logic_cosim --corner $(CORNER)
 
 clean:
 	rm -rf $(BUILD)

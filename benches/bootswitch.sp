@@ -1,0 +1,179 @@
+bootswitch track, hold, stress and energy
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* supplies
+Vdda vdda 0 {vdd}
+Vddd vddd 0 {vdd}
+Vss vss 0 0
+
+* sampling clock through the kit buffers, track 1-7.5 us, 21-27.5 us, 41-47.5 us
+Vtrack track_in vss PULSE(0 {vdd} 1u 2n 2n 6.498u 20u)
+Vtrack_b track_b_in vss PULSE({vdd} 0 1u 2n 2n 6.498u 20u)
+Xbuffer smp track_in vddd vss sg13g2_buf_2
+Xbuffer_b smp_b track_b_in vddd vss sg13g2_buf_2
+Xwire_smp smp vss cparasitic c=10f
+Xwire_smp_b smp_b vss cparasitic c=10f
+
+* input: Ron staircase in the first track, then full scale both ways, then zero
+Vsource_p source_p vss PWL(0 {vcm-0.4} 1.6u {vcm-0.4} 1.602u {vcm-0.3} 2.2u {vcm-0.3} 2.202u {vcm-0.2}
++ 2.8u {vcm-0.2} 2.802u {vcm-0.1} 3.4u {vcm-0.1} 3.402u {vcm} 4.0u {vcm} 4.002u {vcm+0.1}
++ 4.6u {vcm+0.1} 4.602u {vcm+0.2} 5.2u {vcm+0.2} 5.202u {vcm+0.3} 5.8u {vcm+0.3} 5.802u {vcm+0.4}
++ 7.7u {vcm+0.4} 7.702u {vcm-0.4} 27.7u {vcm-0.4} 27.702u {vcm+0.4} 41.1u {vcm+0.4} 41.102u {vcm})
+Vsource_n source_n vss PWL(0 {vcm+0.4} 1.6u {vcm+0.4} 1.602u {vcm+0.3} 2.2u {vcm+0.3} 2.202u {vcm+0.2}
++ 2.8u {vcm+0.2} 2.802u {vcm+0.1} 3.4u {vcm+0.1} 3.402u {vcm} 4.0u {vcm} 4.002u {vcm-0.1}
++ 4.6u {vcm-0.1} 4.602u {vcm-0.2} 5.2u {vcm-0.2} 5.202u {vcm-0.3} 5.8u {vcm-0.3} 5.802u {vcm-0.4}
++ 7.7u {vcm-0.4} 7.702u {vcm+0.4} 27.7u {vcm+0.4} 27.702u {vcm-0.4} 41.1u {vcm-0.4} 41.102u {vcm})
+Rsource_p source_p inp 1k
+Rsource_n source_n inn 1k
+
+* switches
+Xp inp outp smp smp_b vdda vss bootswitch
+Xn inn outn smp smp_b vdda vss bootswitch
+
+* DAC top plates, wire and comparator input
+XCdac_p outp vss cap_cmim w=1.5u l=1.5u m=1025
+XCdac_n outn vss cap_cmim w=1.5u l=1.5u m=1025
+Xwire_p outp vss cparasitic c=20f
+Xwire_n outn vss cparasitic c=20f
+Ccomparator_p outp vss 5f
+Ccomparator_n outn vss 5f
+
+* Ron test current, off 1.1 us before the switch opens
+Itest_p outp vss PULSE(0 10u 1.1u 2n 2n 5.3u 1)
+Itest_n outn vss PULSE(0 10u 1.1u 2n 2n 5.3u 1)
+
+.option method=gear reltol=1e-4
+.tran 1n 61u 0 5n
+
+.control
+save v(inp) v(inn) v(outp) v(outn) v(smp) v(smp_b) v(vdda) v(vss) vdda#branch
+save v(xp.gate) v(xp.bottom) v(xp.top) v(xp.pgate) v(xp.mid)
+save v(xn.gate) v(xn.bottom) v(xn.top) v(xn.pgate) v(xn.mid)
+run
+
+* find Ron on the staircase, both sides
+let ron_max_ohm = 0
+let k = 0
+while k < 9
+  let when = 1.5u + 0.6u*k
+  meas tran step_vin_p find v(inp) at=$&when
+  meas tran step_vout_p find v(outp) at=$&when
+  meas tran step_vin_n find v(inn) at=$&when
+  meas tran step_vout_n find v(outn) at=$&when
+  let ron_p = (step_vin_p - step_vout_p)/10u
+  let ron_n = (step_vin_n - step_vout_n)/10u
+  echo "staircase $&k: vin_p $&step_vin_p ron_p $&ron_p, vin_n $&step_vin_n ron_n $&ron_n"
+  let ron_max_ohm = max(ron_max_ohm, max(ron_p, ron_n))
+  let k = k + 1
+end
+
+* find the sampled error after each opening
+let injection_max = 0
+let k = 0
+while k < 3
+  let when = 7.65u + 20u*k
+  meas tran sample_in_p find v(inp) at=$&when
+  meas tran sample_in_n find v(inn) at=$&when
+  meas tran sample_out_p find v(outp) at=$&when
+  meas tran sample_out_n find v(outn) at=$&when
+  let error = (sample_out_p - sample_out_n) - (sample_in_p - sample_in_n)
+  echo "sample $&k: input $&sample_in_p $&sample_in_n error $&error V"
+  let injection_max = max(injection_max, abs(error))
+  let k = k + 1
+end
+let injection_lsb = injection_max/1.5625m
+
+* find the droop over 13 us in the two full-scale holds
+let droop_max = 0
+let k = 0
+while k < 2
+  let start = 7.95u + 20u*k
+  let stop = start + 13u
+  meas tran hold_start_p find v(outp) at=$&start
+  meas tran hold_start_n find v(outn) at=$&start
+  meas tran hold_stop_p find v(outp) at=$&stop
+  meas tran hold_stop_n find v(outn) at=$&stop
+  let droop = (hold_stop_p - hold_stop_n) - (hold_start_p - hold_start_n)
+  echo "hold $&k: droop $&droop V"
+  let droop_max = max(droop_max, abs(droop))
+  let k = k + 1
+end
+let droop_lsb = droop_max/1.5625m
+
+* integrate the vdda power over the third conversion, both sides
+let supply_power = -v(vdda)*vdda#branch
+meas tran supply_energy integ supply_power from=41u to=61u
+let energy_pj = supply_energy*1e12
+
+* take the largest terminal voltages of every device
+let vgs_max_v = 0
+let vgd_max_v = 0
+let vds_max_v = 0
+let junction_forward_v = -10
+foreach side p n
+  let vi = v(in{$side})
+  let vo = v(out{$side})
+  let g = v(x{$side}.gate)
+  let b = v(x{$side}.bottom)
+  let t = v(x{$side}.top)
+  let pg = v(x{$side}.pgate)
+  let m = v(x{$side}.mid)
+  let sp = v(smp)
+  let sn = v(smp_b)
+  let dd = v(vdda)
+  let ss = v(vss)
+
+  * Mswitch, Minput, Mbottom, Mcharge, Mtop, Mtop_off,
+  * Mkick, Mfollow, Mguard, Mdischarge, Mlift (d g s)
+  let vgs_max_v = max(vgs_max_v, vecmax(abs(g - vo)))
+  let vgd_max_v = max(vgd_max_v, vecmax(abs(g - vi)))
+  let vds_max_v = max(vds_max_v, vecmax(abs(vi - vo)))
+  let vgs_max_v = max(vgs_max_v, vecmax(abs(g - b)))
+  let vgd_max_v = max(vgd_max_v, vecmax(abs(g - vi)))
+  let vds_max_v = max(vds_max_v, vecmax(abs(vi - b)))
+  let vgs_max_v = max(vgs_max_v, vecmax(abs(sn - ss)))
+  let vgd_max_v = max(vgd_max_v, vecmax(abs(sn - b)))
+  let vds_max_v = max(vds_max_v, vecmax(abs(b - ss)))
+  let vgs_max_v = max(vgs_max_v, vecmax(abs(g - dd)))
+  let vgd_max_v = max(vgd_max_v, vecmax(abs(g - t)))
+  let vds_max_v = max(vds_max_v, vecmax(abs(t - dd)))
+  let vgs_max_v = max(vgs_max_v, vecmax(abs(pg - t)))
+  let vgd_max_v = max(vgd_max_v, vecmax(abs(pg - g)))
+  let vds_max_v = max(vds_max_v, vecmax(abs(g - t)))
+  let vgs_max_v = max(vgs_max_v, vecmax(abs(g - t)))
+  let vgd_max_v = max(vgd_max_v, vecmax(abs(g - pg)))
+  let vds_max_v = max(vds_max_v, vecmax(abs(pg - t)))
+  let vgs_max_v = max(vgs_max_v, vecmax(abs(sp - b)))
+  let vgd_max_v = max(vgd_max_v, vecmax(abs(sp - pg)))
+  let vds_max_v = max(vds_max_v, vecmax(abs(pg - b)))
+  let vgs_max_v = max(vgs_max_v, vecmax(abs(g - b)))
+  let vgd_max_v = max(vgd_max_v, vecmax(abs(g - pg)))
+  let vds_max_v = max(vds_max_v, vecmax(abs(pg - b)))
+  let vgs_max_v = max(vgs_max_v, vecmax(abs(dd - m)))
+  let vgd_max_v = max(vgd_max_v, vecmax(abs(dd - g)))
+  let vds_max_v = max(vds_max_v, vecmax(abs(g - m)))
+  let vgs_max_v = max(vgs_max_v, vecmax(abs(sn - ss)))
+  let vgd_max_v = max(vgd_max_v, vecmax(abs(sn - m)))
+  let vds_max_v = max(vds_max_v, vecmax(abs(m - ss)))
+  let vgs_max_v = max(vgs_max_v, vecmax(abs(sn - dd)))
+  let vgd_max_v = max(vgd_max_v, vecmax(abs(sn - m)))
+  let vds_max_v = max(vds_max_v, vecmax(abs(m - dd)))
+
+  * n diffusions over the substrate, p diffusions over their wells, the top-plate well itself
+  let junction_forward_v = max(junction_forward_v, vecmax(ss - vi))
+  let junction_forward_v = max(junction_forward_v, vecmax(ss - vo))
+  let junction_forward_v = max(junction_forward_v, vecmax(ss - b))
+  let junction_forward_v = max(junction_forward_v, vecmax(ss - pg))
+  let junction_forward_v = max(junction_forward_v, vecmax(ss - g))
+  let junction_forward_v = max(junction_forward_v, vecmax(ss - m))
+  let junction_forward_v = max(junction_forward_v, vecmax(dd - t))
+  let junction_forward_v = max(junction_forward_v, vecmax(g - t))
+  let junction_forward_v = max(junction_forward_v, vecmax(pg - t))
+  let junction_forward_v = max(junction_forward_v, vecmax(ss - t))
+  let junction_forward_v = max(junction_forward_v, vecmax(m - dd))
+end
+
+print ron_max_ohm injection_lsb droop_lsb energy_pj
+print vgs_max_v vgd_max_v vds_max_v junction_forward_v
+.endc
+.end

@@ -1,0 +1,128 @@
+bootswitch sample after a 1 ms track
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* supplies
+Vdda vdda 0 {vdd}
+Vddd vddd 0 {vdd}
+Vss vss 0 0
+
+* one hold, then track 1-1001 us
+Vtrack track_in vss PWL(0 0 1u 0 1.002u {vdd} 1001u {vdd} 1001.002u 0)
+Vtrack_b track_b_in vss PWL(0 {vdd} 1u {vdd} 1.002u 0 1001u 0 1001.002u {vdd})
+
+* full scale, stepping 0.1 V inwards 6 us before the switch opens
+Vsource_p source_p vss PWL(0 {vcm+0.4} 995u {vcm+0.4} 995.002u {vcm+0.3})
+Vsource_n source_n vss PWL(0 {vcm-0.4} 995u {vcm-0.4} 995.002u {vcm-0.3})
+
+* switches
+Xp inp outp smp smp_b vdda vss bootswitch
+Xn inn outn smp smp_b vdda vss bootswitch
+
+* DAC top plates, wire and comparator input
+XCdac_p outp vss cap_cmim w=1.5u l=1.5u m=1025
+XCdac_n outn vss cap_cmim w=1.5u l=1.5u m=1025
+Xwire_p outp vss cparasitic c=20f
+Xwire_n outn vss cparasitic c=20f
+Ccomparator_p outp vss 5f
+Ccomparator_n outn vss 5f
+Xwire_smp smp vss cparasitic c=10f
+Xwire_smp_b smp_b vss cparasitic c=10f
+Xbuffer smp track_in vddd vss sg13g2_buf_2
+Xbuffer_b smp_b track_b_in vddd vss sg13g2_buf_2
+Rsource_p source_p inp 1k
+Rsource_n source_n inn 1k
+
+.option method=gear reltol=1e-4
+.tran 10n 1003u 0 100n
+
+.control
+save v(inp) v(inn) v(outp) v(outn) v(smp) v(smp_b) v(vdda) v(vss)
+save v(xp.gate) v(xp.bottom) v(xp.top) v(xp.pgate) v(xp.mid)
+save v(xn.gate) v(xn.bottom) v(xn.top) v(xn.pgate) v(xn.mid)
+run
+
+* read the boost at both ends of the track and the sample after it
+meas tran early_gate_p find v(xp.gate) at=2u
+meas tran early_in_p find v(inp) at=2u
+meas tran late_gate_p find v(xp.gate) at=994u
+meas tran late_in_p find v(inp) at=994u
+let boost_start_v = early_gate_p - early_in_p
+let boost_end_v = late_gate_p - late_in_p
+meas tran long_in_p find v(inp) at=1001.3u
+meas tran long_in_n find v(inn) at=1001.3u
+meas tran long_out_p find v(outp) at=1001.3u
+meas tran long_out_n find v(outn) at=1001.3u
+let long_track_error_mv = abs((long_out_p - long_out_n) - (long_in_p - long_in_n))*1e3
+
+* take the largest terminal voltages of every device
+let vgs_max_v = 0
+let vgd_max_v = 0
+let vds_max_v = 0
+let junction_forward_v = -10
+foreach side p n
+  let vi = v(in{$side})
+  let vo = v(out{$side})
+  let g = v(x{$side}.gate)
+  let b = v(x{$side}.bottom)
+  let t = v(x{$side}.top)
+  let pg = v(x{$side}.pgate)
+  let m = v(x{$side}.mid)
+  let sp = v(smp)
+  let sn = v(smp_b)
+  let dd = v(vdda)
+  let ss = v(vss)
+
+  * Mswitch, Minput, Mbottom, Mcharge, Mtop, Mtop_off,
+  * Mkick, Mfollow, Mguard, Mdischarge, Mlift (d g s)
+  let vgs_max_v = max(vgs_max_v, vecmax(abs(g - vo)))
+  let vgd_max_v = max(vgd_max_v, vecmax(abs(g - vi)))
+  let vds_max_v = max(vds_max_v, vecmax(abs(vi - vo)))
+  let vgs_max_v = max(vgs_max_v, vecmax(abs(g - b)))
+  let vgd_max_v = max(vgd_max_v, vecmax(abs(g - vi)))
+  let vds_max_v = max(vds_max_v, vecmax(abs(vi - b)))
+  let vgs_max_v = max(vgs_max_v, vecmax(abs(sn - ss)))
+  let vgd_max_v = max(vgd_max_v, vecmax(abs(sn - b)))
+  let vds_max_v = max(vds_max_v, vecmax(abs(b - ss)))
+  let vgs_max_v = max(vgs_max_v, vecmax(abs(g - dd)))
+  let vgd_max_v = max(vgd_max_v, vecmax(abs(g - t)))
+  let vds_max_v = max(vds_max_v, vecmax(abs(t - dd)))
+  let vgs_max_v = max(vgs_max_v, vecmax(abs(pg - t)))
+  let vgd_max_v = max(vgd_max_v, vecmax(abs(pg - g)))
+  let vds_max_v = max(vds_max_v, vecmax(abs(g - t)))
+  let vgs_max_v = max(vgs_max_v, vecmax(abs(g - t)))
+  let vgd_max_v = max(vgd_max_v, vecmax(abs(g - pg)))
+  let vds_max_v = max(vds_max_v, vecmax(abs(pg - t)))
+  let vgs_max_v = max(vgs_max_v, vecmax(abs(sp - b)))
+  let vgd_max_v = max(vgd_max_v, vecmax(abs(sp - pg)))
+  let vds_max_v = max(vds_max_v, vecmax(abs(pg - b)))
+  let vgs_max_v = max(vgs_max_v, vecmax(abs(g - b)))
+  let vgd_max_v = max(vgd_max_v, vecmax(abs(g - pg)))
+  let vds_max_v = max(vds_max_v, vecmax(abs(pg - b)))
+  let vgs_max_v = max(vgs_max_v, vecmax(abs(dd - m)))
+  let vgd_max_v = max(vgd_max_v, vecmax(abs(dd - g)))
+  let vds_max_v = max(vds_max_v, vecmax(abs(g - m)))
+  let vgs_max_v = max(vgs_max_v, vecmax(abs(sn - ss)))
+  let vgd_max_v = max(vgd_max_v, vecmax(abs(sn - m)))
+  let vds_max_v = max(vds_max_v, vecmax(abs(m - ss)))
+  let vgs_max_v = max(vgs_max_v, vecmax(abs(sn - dd)))
+  let vgd_max_v = max(vgd_max_v, vecmax(abs(sn - m)))
+  let vds_max_v = max(vds_max_v, vecmax(abs(m - dd)))
+
+  * n diffusions over the substrate, p diffusions over their wells, the top-plate well itself
+  let junction_forward_v = max(junction_forward_v, vecmax(ss - vi))
+  let junction_forward_v = max(junction_forward_v, vecmax(ss - vo))
+  let junction_forward_v = max(junction_forward_v, vecmax(ss - b))
+  let junction_forward_v = max(junction_forward_v, vecmax(ss - pg))
+  let junction_forward_v = max(junction_forward_v, vecmax(ss - g))
+  let junction_forward_v = max(junction_forward_v, vecmax(ss - m))
+  let junction_forward_v = max(junction_forward_v, vecmax(dd - t))
+  let junction_forward_v = max(junction_forward_v, vecmax(g - t))
+  let junction_forward_v = max(junction_forward_v, vecmax(pg - t))
+  let junction_forward_v = max(junction_forward_v, vecmax(ss - t))
+  let junction_forward_v = max(junction_forward_v, vecmax(m - dd))
+end
+
+print boost_start_v boost_end_v long_track_error_mv
+print vgs_max_v vgd_max_v vds_max_v junction_forward_v
+.endc
+.end

@@ -1,0 +1,125 @@
+bootswitch first sample after power-up
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* supplies ramp from zero in 100 ns, the capacitor starts empty
+Vdda vdda 0 PWL(0 0 100n {vdd})
+Vddd vddd 0 PWL(0 0 100n {vdd})
+Vss vss 0 0
+
+* hold for one whole clock after the ramp, then the first track 1.1-7.6 us
+Vtrack track_in vss PWL(0 0 1.1u 0 1.102u {vdd} 7.6u {vdd} 7.602u 0)
+Vtrack_b track_b_in vss PWL(0 0 100n {vdd} 1.1u {vdd} 1.102u 0 7.6u 0 7.602u {vdd})
+
+* full-scale input, present from the start
+Vsource_p source_p vss {vcm+0.4}
+Vsource_n source_n vss {vcm-0.4}
+
+* switches
+Xp inp outp smp smp_b vdda vss bootswitch
+Xn inn outn smp smp_b vdda vss bootswitch
+
+* DAC top plates, wire and comparator input
+XCdac_p outp vss cap_cmim w=1.5u l=1.5u m=1025
+XCdac_n outn vss cap_cmim w=1.5u l=1.5u m=1025
+Xwire_p outp vss cparasitic c=20f
+Xwire_n outn vss cparasitic c=20f
+Ccomparator_p outp vss 5f
+Ccomparator_n outn vss 5f
+Xwire_smp smp vss cparasitic c=10f
+Xwire_smp_b smp_b vss cparasitic c=10f
+Xbuffer smp track_in vddd vss sg13g2_buf_2
+Xbuffer_b smp_b track_b_in vddd vss sg13g2_buf_2
+Rsource_p source_p inp 1k
+Rsource_n source_n inn 1k
+
+.option method=gear reltol=1e-4
+.tran 1n 9u 0 5n
+
+.control
+save v(inp) v(inn) v(outp) v(outn) v(smp) v(smp_b) v(vdda) v(vss)
+save v(xp.gate) v(xp.bottom) v(xp.top) v(xp.pgate) v(xp.mid)
+save v(xn.gate) v(xn.bottom) v(xn.top) v(xn.pgate) v(xn.mid)
+run
+
+* read the capacitor charge before the first track and the first sample
+meas tran charged_p find v(xp.top) at=1.09u
+meas tran bottom_p find v(xp.bottom) at=1.09u
+let boot_charge_v = charged_p - bottom_p
+meas tran first_in_p find v(inp) at=7.9u
+meas tran first_in_n find v(inn) at=7.9u
+meas tran first_out_p find v(outp) at=7.9u
+meas tran first_out_n find v(outn) at=7.9u
+let first_sample_error_mv = abs((first_out_p - first_out_n) - (first_in_p - first_in_n))*1e3
+
+* take the largest terminal voltages of every device
+let vgs_max_v = 0
+let vgd_max_v = 0
+let vds_max_v = 0
+let junction_forward_v = -10
+foreach side p n
+  let vi = v(in{$side})
+  let vo = v(out{$side})
+  let g = v(x{$side}.gate)
+  let b = v(x{$side}.bottom)
+  let t = v(x{$side}.top)
+  let pg = v(x{$side}.pgate)
+  let m = v(x{$side}.mid)
+  let sp = v(smp)
+  let sn = v(smp_b)
+  let dd = v(vdda)
+  let ss = v(vss)
+
+  * Mswitch, Minput, Mbottom, Mcharge, Mtop, Mtop_off,
+  * Mkick, Mfollow, Mguard, Mdischarge, Mlift (d g s)
+  let vgs_max_v = max(vgs_max_v, vecmax(abs(g - vo)))
+  let vgd_max_v = max(vgd_max_v, vecmax(abs(g - vi)))
+  let vds_max_v = max(vds_max_v, vecmax(abs(vi - vo)))
+  let vgs_max_v = max(vgs_max_v, vecmax(abs(g - b)))
+  let vgd_max_v = max(vgd_max_v, vecmax(abs(g - vi)))
+  let vds_max_v = max(vds_max_v, vecmax(abs(vi - b)))
+  let vgs_max_v = max(vgs_max_v, vecmax(abs(sn - ss)))
+  let vgd_max_v = max(vgd_max_v, vecmax(abs(sn - b)))
+  let vds_max_v = max(vds_max_v, vecmax(abs(b - ss)))
+  let vgs_max_v = max(vgs_max_v, vecmax(abs(g - dd)))
+  let vgd_max_v = max(vgd_max_v, vecmax(abs(g - t)))
+  let vds_max_v = max(vds_max_v, vecmax(abs(t - dd)))
+  let vgs_max_v = max(vgs_max_v, vecmax(abs(pg - t)))
+  let vgd_max_v = max(vgd_max_v, vecmax(abs(pg - g)))
+  let vds_max_v = max(vds_max_v, vecmax(abs(g - t)))
+  let vgs_max_v = max(vgs_max_v, vecmax(abs(g - t)))
+  let vgd_max_v = max(vgd_max_v, vecmax(abs(g - pg)))
+  let vds_max_v = max(vds_max_v, vecmax(abs(pg - t)))
+  let vgs_max_v = max(vgs_max_v, vecmax(abs(sp - b)))
+  let vgd_max_v = max(vgd_max_v, vecmax(abs(sp - pg)))
+  let vds_max_v = max(vds_max_v, vecmax(abs(pg - b)))
+  let vgs_max_v = max(vgs_max_v, vecmax(abs(g - b)))
+  let vgd_max_v = max(vgd_max_v, vecmax(abs(g - pg)))
+  let vds_max_v = max(vds_max_v, vecmax(abs(pg - b)))
+  let vgs_max_v = max(vgs_max_v, vecmax(abs(dd - m)))
+  let vgd_max_v = max(vgd_max_v, vecmax(abs(dd - g)))
+  let vds_max_v = max(vds_max_v, vecmax(abs(g - m)))
+  let vgs_max_v = max(vgs_max_v, vecmax(abs(sn - ss)))
+  let vgd_max_v = max(vgd_max_v, vecmax(abs(sn - m)))
+  let vds_max_v = max(vds_max_v, vecmax(abs(m - ss)))
+  let vgs_max_v = max(vgs_max_v, vecmax(abs(sn - dd)))
+  let vgd_max_v = max(vgd_max_v, vecmax(abs(sn - m)))
+  let vds_max_v = max(vds_max_v, vecmax(abs(m - dd)))
+
+  * n diffusions over the substrate, p diffusions over their wells, the top-plate well itself
+  let junction_forward_v = max(junction_forward_v, vecmax(ss - vi))
+  let junction_forward_v = max(junction_forward_v, vecmax(ss - vo))
+  let junction_forward_v = max(junction_forward_v, vecmax(ss - b))
+  let junction_forward_v = max(junction_forward_v, vecmax(ss - pg))
+  let junction_forward_v = max(junction_forward_v, vecmax(ss - g))
+  let junction_forward_v = max(junction_forward_v, vecmax(ss - m))
+  let junction_forward_v = max(junction_forward_v, vecmax(dd - t))
+  let junction_forward_v = max(junction_forward_v, vecmax(g - t))
+  let junction_forward_v = max(junction_forward_v, vecmax(pg - t))
+  let junction_forward_v = max(junction_forward_v, vecmax(ss - t))
+  let junction_forward_v = max(junction_forward_v, vecmax(m - dd))
+end
+
+print boot_charge_v first_sample_error_mv
+print vgs_max_v vgd_max_v vds_max_v junction_forward_v
+.endc
+.end

@@ -1,0 +1,96 @@
+# Design notes
+
+Each entry records a design failure, its cause and its fix. Where a limit was
+still missed, the entry counts the attempt on it. Figures name the run that
+made them. Every figure here comes from schematic simulations unless it says
+otherwise.
+
+## Whole converter
+
+### 1. Converter runs far over their CPU budget
+
+The first `top_dc` trial at tt took 108 s for 46 us of simulated time (about
+11,000 time points), so `top_sine` would have taken 25 min against its 10 min
+budget. The ngspice profile (`rusage all`) put 85 % of the time in device
+loading. The 45 kit buffers between the co-simulated logic and the core held
+180 of the 316 PSP transistors.
+
+Fix: each core-facing output of the logic now goes through a kit
+`sg13g2_inv_1`, and the co-simulation wrapper inverts those bits so that the
+core sees the logic's levels. A 14 us profile fell from 16.6 s to 11.3 s.
+
+### 2. Relaxed tolerance stops the run
+
+With `reltol=1e-3` the 14 us profile ran another 1.4 times faster, but the
+whole `top_dc` run stopped at 156.5 us with "timestep too small". The top
+benches keep `reltol=1e-4` in the deck. Raising `trtol` to 20 or relaxing
+`abstol` and `vntol` changed the run time by less than 10 %.
+
+### 3. Whole-converter benches remain over budget (R3)
+
+`top_dc` (206 us, ten conversions) takes 6 min 25 s of CPU at tt against a
+budget of 4 min, measured by `signoff sim` on this machine. `top_sine` is
+recorded in the bench-time table of the README. The cost is device loading
+of about 270 PSP transistors at roughly 200 time points a microsecond during
+conversion, which has no cheaper stand-in that keeps every analog block as
+transistors.
+
+## Logic co-simulation
+
+### 4. A wide output vector hangs ngspice
+
+A single 68-bit output vector of the d_cosim wrapper hung ngspice, because
+the Icarus shim carries at most 32 bits a port. The wrapper now has one input
+vector and three output vectors of 25, 20 and 23 bits. The SPICE instance
+still has one input and one output list.
+
+### 5. Residue rule of the logic check
+
+The Icarus check first took a decision as `residue > 0`, which gave a code one
+too low for every odd input. The converter's comparator resolves a tie either
+way, and the check now takes `residue >= 0`. With that rule the check matches
+floor((x + 1025)/2) over x from -1030 to 1030 units.
+
+### 6. Two Icarus limits
+
+Icarus 13 refused an `automatic` variable inside an `always` block, so it was
+moved to module scope. `$isunknown` on a wide concatenation reported unknown
+with every bit known, so the check compares a reduction XOR with `1'bx`.
+
+## Bootstrapped switch
+
+The switch has its own rows in `signoff/pot_radix.toml`. The stress,
+junction, droop and long-track rows are missed. Attempts on them are counted
+here.
+
+### 7. Attempt 1: first cut
+
+An Abo-Gray style switch with an 8 um main device and a 384 fF cap_cmim met
+Ron (163 ohm at ss_cold against 300), energy and the first sample after an
+empty capacitor at ss_cold. It missed the rest (`bootswitch` bench at each
+corner):
+
+| figure | tt | ss_cold | ff_hot | limit |
+|---|---|---|---|---|
+| injection_lsb | 0.80 | 0.26 | 1.27 | 1 |
+| droop_lsb | 0.007 | 0.005 | 0.38 | 0.2 |
+| vds_max_v | 1.593 | 1.611 | 1.494 | vdd + 0.1 |
+| junction_forward_v | 0.187 | 0.233 | 0.207 | 0 |
+
+Causes found: the capacitor bottom floats with the top at track start, so the
+gate charge pulls it below vss. On the falling smp edge the gate is pulled to
+vss through the guard device while the whole capacitor still hangs on the
+gate, so the guard's Vds reaches vin plus a threshold. A bench MOS stand-in
+for the comparator added 0.66 LSB of droop and was replaced by its
+capacitance.
+
+### 8. Attempt 2: smaller switch, reordered edges
+
+The main device went from 8 to 6 um. Injection now meets (0.85 LSB at ff_hot)
+and droop fell to 0.27 LSB, still over 0.2. Two reorderings of the edges were
+tried and dropped. Returning the discharge device to the capacitor bottom met
+stress but dragged vin down 0.2 V at high input while the switch was still on
+(11.6 LSB error). A transmission gate in place of the input device kept the
+kick device from turning the top PMOS on at high vin (Ron 47 kohm). The 1 ms
+track at ff_hot still loses most of the boost (1.24 V to 0.31 V, 3.6 mV
+error).
