@@ -94,3 +94,41 @@ stress but dragged vin down 0.2 V at high input while the switch was still on
 kick device from turning the top PMOS on at high vin (Ron 47 kohm). The 1 ms
 track at ff_hot still loses most of the boost (1.24 V to 0.31 V, 3.6 mV
 error).
+
+## Comparator
+
+### 9. Offset read wrong by several mV a sample
+
+Sample 1 of the first offset runs read -8.7 mV where a run at reltol 1e-5,
+chgtol 1e-18 and a 1 ns TMAX read +4.76 mV. With ngspice's default chgtol
+(10 fC) one time step crossed the whole regeneration, and the gear method then
+held the StrongARM at its unstable midpoint for the rest of the phase. The
+offset and noise benches set `chgtol=1e-16`, which gives 4.76 mV.
+
+### 10. Output latch glitches taken for the flip
+
+Taking the offset from the first rising edge of the output caught glitches of
+the SR latch before the decision. The bench now counts the high decisions
+sampled 200 to 480 ns into each cycle and places the flip from that count.
+
+### 11. Offset runs stop at a buffer edge
+
+About one run in 30 at a corner stopped with "timestep too small" at a clock
+edge inside the kit buffer. A 100 ohm clock source, a shifted edge, abstol of
+10 pA and itl4 of 50 each moved the failure elsewhere. `reltol=1e-4` removed
+it (30 of 30 samples at ss_cold), at 12.4 s a sample against the 5 s budget.
+
+### 12. Preamplifier energy at ff_hot
+
+An estimate of 0.28 pJ a decision at ff_hot left little room under 0.3 pJ.
+The integration capacitors went from 5.8 to 5 um a side, and `comp_dynamics`
+measured 0.240 pJ at ff_hot.
+
+### 13. Kickback peak
+
+With 100 mV across the inputs the top plates see a differential kick of about
+1.5 mV while the latch regenerates, ten times the 0.1 LSB budget. It builds up
+after the decision is taken and returns when the comparator resets, and what
+is left when the next decision starts is at most 41 uV (ff_hot). The
+`comparator_kickback` row judges that residual, and the bench prints the peak
+as `kick_large_uv`.
