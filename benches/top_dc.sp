@@ -14,7 +14,8 @@ vinn vinn_source 0 pwl(0 0.95 44.6u 0.95 44.602u 0.775 84.6u 0.775 84.602u 0.595
 + i(vdda) i(vrefs) i(vddd) v(vdda)
 * keep reltol at 1e-4, at 1e-3 the run stops with "timestep too small"
 .option reltol=1e-4
-.tran 2n 206u 0 50n
+* start every node at 0 V, the state before the supplies ramp
+.tran 2n 206u 0 50n uic
 
 .control
 run

@@ -11,7 +11,8 @@ vinn vinn_source 0 sin(0.6 -0.37761 23.4375k 0 0 0)
 .save v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
 * keep reltol at 1e-4, at 1e-3 the run stops with "timestep too small"
 .option reltol=1e-4
-.tran 2n 646u 0 50n
+* start every node at 0 V, the state before the supplies ramp
+.tran 2n 646u 0 50n uic
 
 .control
 run

@@ -59,9 +59,8 @@ with every bit known, so the check compares a reduction XOR with `1'bx`.
 
 ## Bootstrapped switch
 
-The switch has its own rows in `signoff/pot_radix.toml`. The stress,
-junction, droop and long-track rows are missed. Attempts on them are counted
-here.
+The switch has its own rows in `signoff/pot_radix.toml`. Attempts on the
+rows it misses are counted here.
 
 ### 7. Attempt 1: first cut
 
@@ -95,9 +94,38 @@ kick device from turning the top PMOS on at high vin (Ron 47 kohm). The 1 ms
 track at ff_hot still loses most of the boost (1.24 V to 0.31 V, 3.6 mV
 error).
 
+### 9. Attempt 3: a latch on the bootstrap capacitor, ordered edges
+
+The gate is now driven by a latch powered by the bootstrap capacitor. Mtop
+(top to gate) and Mclamp (gate to bottom) form its output, pgate its input,
+and a 4.5 x 4.5 um cap_cmim from smp_b kicks pgate on both edges. On the
+falling smp edge Mtop turns off first and Mclamp drops the gate onto the
+bottom plate, so the gate never falls more than vdd below the top plate. The
+bottom plate and the gate discharge follow on `late`, a slow copy of smp_b
+made inside the cell, so the bottom plate is pulled down only after the switch
+has opened and stays clamped at vss while the gate rises at track start. The
+kick device became a PMOS on smp_b with its own well on pgate.
+
+Results (`bootswitch`, `bootswitch_startup` and `bootswitch_leak` at each
+corner): every Vgs, Vgd and Vds of the main and start-up benches is within
+vdd + 0.1 V, injection fell to 0.065 LSB and the 1 ms track error to 0.72 mV
+at ff_hot. Still missed:
+
+| row | worst | limit | cause |
+|---|---|---|---|
+| switch_droop | 0.249 LSB at ff_hot | 0.2 | subthreshold leakage of the main device, 63 pA a side. A longer channel leaks more in this kit (73, 93, 132 pA at L 0.15, 0.18, 0.25 um) |
+| switch_junctions | 0.16 V forward | reverse | the drain of Mtop_off above the top-plate well as the plates fall, Mkick's drain above its well as the bottom plate rises |
+| switch_startup_junctions | 0.56 V forward at ss_cold | reverse | the top plate, which is Mcharge's well, lags vdda during the ramp. A well switch for Mcharge made it worse |
+| switch_long_track_stress | 1.59 V at ff_hot | 1.42 V | after 1 ms of track the boost has leaked to 0.3 V (mostly the main device's gate current, 1.2 nA), and the next hold kick lifts the bottom plate to 1.55 V |
+| switch_long_track_junctions | 0.53 V forward | reverse | the same event |
+
+These rows stay pending after three attempts. Energy rose from 0.11 to 0.18
+pJ a conversion at tt, because the delay capacitor (24 fF) and a damping
+capacitor on mid (6 fF) charge from vdda every cycle.
+
 ## Comparator
 
-### 9. Offset read wrong by several mV a sample
+### 10. Offset read wrong by several mV a sample
 
 Sample 1 of the first offset runs read -8.7 mV where a run at reltol 1e-5,
 chgtol 1e-18 and a 1 ns TMAX read +4.76 mV. With ngspice's default chgtol
@@ -105,26 +133,26 @@ chgtol 1e-18 and a 1 ns TMAX read +4.76 mV. With ngspice's default chgtol
 held the StrongARM at its unstable midpoint for the rest of the phase. The
 offset and noise benches set `chgtol=1e-16`, which gives 4.76 mV.
 
-### 10. Output latch glitches taken for the flip
+### 11. Output latch glitches taken for the flip
 
 Taking the offset from the first rising edge of the output caught glitches of
 the SR latch before the decision. The bench now counts the high decisions
 sampled 200 to 480 ns into each cycle and places the flip from that count.
 
-### 11. Offset runs stop at a buffer edge
+### 12. Offset runs stop at a buffer edge
 
 About one run in 30 at a corner stopped with "timestep too small" at a clock
 edge inside the kit buffer. A 100 ohm clock source, a shifted edge, abstol of
 10 pA and itl4 of 50 each moved the failure elsewhere. `reltol=1e-4` removed
 it (30 of 30 samples at ss_cold), at 12.4 s a sample against the 5 s budget.
 
-### 12. Preamplifier energy at ff_hot
+### 13. Preamplifier energy at ff_hot
 
 An estimate of 0.28 pJ a decision at ff_hot left little room under 0.3 pJ.
 The integration capacitors went from 5.8 to 5 um a side, and `comp_dynamics`
 measured 0.240 pJ at ff_hot.
 
-### 13. Kickback peak
+### 14. Kickback peak
 
 With 100 mV across the inputs the top plates see a differential kick of about
 1.5 mV while the latch regenerates, ten times the 0.1 LSB budget. It builds up
