@@ -7,10 +7,11 @@ vpre vdda_pre 0 {vdd}
 vlat vdda_lat 0 {vdd}
 vddd vddd 0 {vdd}
 
-* comparator clock through a kit buffer
-vclock clock 0 pulse(0 {vdd} 0 2n 2n 498n 1u)
-rclock clock clock_in 100
-xbuffer clk_cmp clock_in vddd 0 sg13g2_buf_1
+* comparator clock from a kit inverter with its wire, as in the core
+* The pulse drives the gate directly, a series resistor there stopped runs at clock edges.
+vclock clock_in 0 pulse({vdd} 0 0 2n 2n 498n 1u)
+xdriver clk_cmp clock_in vddd 0 sg13g2_inv_1
+xwire_clk clk_cmp 0 cparasitic c=5f
 
 * timed comparator: -10 mV, then +0.16 mV, then -0.16 mV (0.1 LSB)
 vstep step 0 pwl(0 -10m 0.7u -10m 0.702u 0.16m 1.7u 0.16m 1.702u -0.16m)

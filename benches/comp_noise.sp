@@ -18,9 +18,10 @@ vddd vddd 0 {vdd}
 bkelvin kelvin 0 v = temper + 273.15
 
 * clocked comparator, 1 mV differential input
-vclock clock 0 pulse(0 {vdd} 0 2n 2n 498n 1u)
-rclock clock clock_in 100
-xbuffer clk_cmp clock_in vddd 0 sg13g2_buf_1
+* The pulse drives the gate directly, a series resistor there stopped runs at clock edges.
+vclock clock_in 0 pulse({vdd} 0 0 2n 2n 498n 1u)
+xdriver clk_cmp clock_in vddd 0 sg13g2_inv_1
+xwire_clk clk_cmp 0 cparasitic c=5f
 vinp source_p 0 {vcm + 0.5m}
 vinn source_n 0 {vcm - 0.5m}
 rsourcep source_p topp 1k

@@ -5,10 +5,11 @@
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 
-* comparator clock through a kit buffer, as in the core
-vclock clock 0 pulse(0 {vdd} 0 2n 2n 498n 1u)
-rclock clock clock_in 100
-xbuffer clk_cmp clock_in vddd 0 sg13g2_buf_1
+* comparator clock from a kit inverter with its wire, as in the core
+* The pulse drives the gate directly, a series resistor there stopped runs at clock edges.
+vclock clock_in 0 pulse({vdd} 0 0 2n 2n 498n 1u)
+xdriver clk_cmp clock_in vddd 0 sg13g2_inv_1
+xwire_clk clk_cmp 0 cparasitic c=5f
 
 * differential ramp in volts, one decision a microsecond
 * The slope is 0.75 mV a decision within 6 mV of zero and steeper outside, so
@@ -33,10 +34,11 @@ xloadn outn 0 cap_cmim w=1.8u l=1.8u
 vwindow window 0 pulse(0 1 200n 1n 1n 278n 1u)
 
 * Set chgtol low so that a step cannot jump a latch node of a few fF. Keep
-* reltol at 1e-4: at the default about one run in 30 stopped with a timestep
-* too small at a clock edge of the buffer.
+* reltol at 1e-4: at the default some runs stopped with a timestep too small
+* at a clock edge.
 .option method=gear reltol=1e-4 chgtol=1e-16 abstol=1e-11
-.tran 1n 44.6u 0 100n
+* TMAX of 5 ns: with longer steps a clock edge or a regeneration could stop the run with a timestep too small
+.tran 1n 44.6u 0 5n
 
 .control
 run

@@ -7,8 +7,9 @@ vrefs vref_source 0 pwl(0 0 2u {vref})
 rref vref_source vref 100
 
 * clock through two kit inverters
-vclk clk_source 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
-rclk clk_source clk_in 100
+* The pulse drives the first gate directly. A series resistor into that gate made a
+* node of femtoseconds that stopped runs at clock edges.
+vclk clk_in 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
 xclk1 clk_mid clk_in vddd 0 sg13g2_inv_1
 xclk2 clk clk_mid vddd 0 sg13g2_inv_1
 

@@ -40,7 +40,8 @@ run passes in the current tree, and names what is not built yet.
      - ``top_dc`` counts the first conversion after the ramp at every corner.
        ``bootswitch_startup`` starts from an empty capacitor at ss_cold and
        holds smp high for 1 ms at ff_hot.
-     - STATUS_R2
+     - ``top_dc`` passes at tt, ss_cold and ff_hot. The first sample after
+       the ramp passes. The start-up junction row is missed (pending).
    * - R3
      - About 170 simulations a landing. Without TMAX a 1 ns step over the
        0.68 ms of ``top_sine`` is at least 680,000 points, 17 to 34 min on one
@@ -49,7 +50,8 @@ run passes in the current tree, and names what is not built yet.
      - Explicit TMAX in every transient deck, a CPU budget a bench, one
        conversion an input for the agreement bench, each bench timed once.
      - Bench times in the design notes. ``.ci/run`` prints its wall time.
-     - STATUS_R3
+     - Every transient deck gives TMAX. ``top_dc``, ``top_sine`` and
+       ``comp_offset`` are over their CPU budgets (design notes 3 and 12).
    * - R4
      - The first step's tolerance was given as 81 units. At x = 421 units a
        settling error of 60 units flips decision 2 and the code is 725 instead
@@ -65,7 +67,7 @@ run passes in the current tree, and names what is not built yet.
      - minor
      - Ports upp_b and upn_b are active low.
      - ``top_dc`` on transistors.
-     - STATUS_R5
+     - passes at tt, ss_cold and ff_hot
    * - R6
      - A limit of vdd + 0.1 V across any two terminals fails the switch's own
        gate to bulk (vin + vdda) by design.
@@ -73,7 +75,8 @@ run passes in the current tree, and names what is not built yet.
      - Vgs, Vgd and Vds within vdd + 0.1 V, gate to bulk above it only over an
        inverted channel, junctions reverse-biased, body at vss.
      - ``bootswitch`` prints the largest Vgs, Vgd and Vds.
-     - STATUS_R6
+     - Stress margin passes in the main and start-up benches. The junction
+       rows and the stress after 1 ms of track are missed (pending).
    * - R7
      - The top-plate parasitic attenuates full scale, and nothing measured it.
      - minor

@@ -71,7 +71,8 @@ xdln11 upn_b11 bln11 vref vss bpdrv
 xpre topp topn clk_cmp prep pren vdda vss preamp
 xlat prep pren clk_cmp cmp cmp_b vdda vss latch
 
-* estimated wire loads: 20 fF a top plate, 2 fF a bottom-plate net per 10 units
+* estimated wire loads: 20 fF a top plate, 5 fF the comparator clock, 2 fF a bottom-plate net per 10 units
+xwclk clk_cmp vss cparasitic c=5f
 xwtp topp vss cparasitic c=20f
 xwtn topn vss cparasitic c=20f
 xwhp11 bhp11 vss cparasitic c=47.2f

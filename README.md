@@ -25,7 +25,65 @@ in units of vref/1025.
 
 ## Results
 
-STATUS_TABLE
+Every figure below comes from `signoff run signoff/pot_radix.toml` on the
+schematics (transistors of every analog block, no layout extracted yet), at
+the corners tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V,
+85 C). The worst value over the corners is given with the corner that set it.
+
+| row | limit | worst | corner | status |
+|---|---|---|---|---|
+| converts_sine, `top_sine.sndr_db` (32 conversions, 23.4 kHz, -0.5 dBFS) | >= 50 dB | 62.1 dB | tt | met |
+| converts_dc, `top_dc.bad_conversions` (from power-up, five DC inputs) | 0 | 0 | all three | met |
+| analog_power, `top_dc.power_uw` (vdda and reference charge) | <= 5 uW (stretch 2.5) | 0.26 uW | tt | met |
+| comparator_offset, `comp_offset.offset_mv`, sigma of 30 samples | <= 6 mV | 2.7 mV | ff_hot | met |
+| comparator_noise, `comp_noise.noise_uv`, estimate from .noise (stretch) | <= 500 uV | 221 uV | ff_hot | met |
+| dnl, inl, sndr, settling_loss, model_agreement | see the specification | | | not built (model, layout) |
+| logic_bench, logic_reset, logic slack and route | see the specification | | | not built (logic testbench, flow) |
+
+The project's own rows for the blocks:
+
+| row | limit | worst | corner | status |
+|---|---|---|---|---|
+| driver_settling, largest half 450 ns after a step | <= 0.25 LSB | 0.021 LSB | tt | met |
+| comparator_resolution, 0.1 LSB | <= 200 ns | 22.6 ns | ss_cold | met |
+| preamp_energy, a decision | <= 0.3 pJ | 0.24 pJ | ff_hot | met |
+| latch_energy, a decision | <= 0.1 pJ | 0.096 pJ | ff_hot | met |
+| comparator_kickback, residual at the next decision | <= 156 uV | 41 uV | ff_hot | met |
+| switch_ron, vin 0.2 to 1.0 V | <= 300 ohm | 220 ohm | ss_cold | met |
+| switch_injection, differential | <= 1 LSB | 0.065 LSB | tt | met |
+| switch_droop, differential in 13 us | <= 0.2 LSB | 0.249 LSB | ff_hot | missed |
+| switch_energy, both switches | <= 2 pJ | 0.39 pJ | ff_hot | met |
+| switch_stress, margin to vdd + 0.1 V | >= 0 V | 0.010 V | ss_cold | met |
+| switch_junctions, least reverse bias | >= 0 V | -0.16 V | ss_cold | missed |
+| switch_first_sample, after power-up | <= 0.78 mV | 0.16 mV | tt | met |
+| switch_startup_stress | >= 0 V | 0.016 V | ss_cold | met |
+| switch_startup_junctions | >= 0 V | -0.56 V | ss_cold | missed |
+| switch_long_track, after 1 ms of track | <= 1.56 mV | 0.72 mV | ff_hot | met |
+| switch_long_track_stress | >= 0 V | -0.17 V | ff_hot | missed |
+| switch_long_track_junctions | >= 0 V | -0.53 V | ff_hot | missed |
+
+The missed rows and every part not yet built are listed with their reasons in
+`signoff/pending`, which CI prints. The plot below is from `make demo`
+(`top_sine` at tt, schematic).
+
+![Codes and spectrum of a sine on transistors at tt](doc/top_sine_tt.png)
+
+### Bench times
+
+Each bench was timed once with `signoff sim` at tt on this machine, one
+ngspice thread a run. Three benches are over their CPU budgets, as the design
+notes record.
+
+| bench | time | budget |
+|---|---|---|
+| top_sine (32 conversions) | 21 min 43 s | 10 min |
+| top_dc (ten conversions from power-up) | 6 min 25 s | 4 min |
+| comp_offset | 10.4 s a sample (ss_cold) | 5 s a sample |
+| comp_noise | 3.4 s | |
+| comp_dynamics | 3.9 s | |
+| bootswitch, bootswitch_startup, bootswitch_leak | 7.6 s, 3.3 s, 8.2 s | |
+| bpdrv_settle | 1.2 s | |
+| logic_cosim (outside sign-off) | 58 s | |
 
 ## Commands
 
@@ -73,7 +131,7 @@ code holds at 0 or 1023.
 | `benches/` | ngspice benches run by `signoff`, with their post-processing scripts |
 | `model/` | code-record measurements (SNDR, conversion checks) |
 | `signoff/` | the configuration, the locked limits (a copy, unchanged) and `pending` |
-| `tests/` | pytest tests, own test inputs in `cases/`, planted faults in `faults/` |
+| `tests/` | pytest tests and, in `faults/`, the planted faults |
 | `doc/` | design notes, design review, plots |
 
 Python packages are listed in `requirements.txt` and installed by `.ci/run`.

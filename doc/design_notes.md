@@ -29,8 +29,8 @@ benches keep `reltol=1e-4` in the deck. Raising `trtol` to 20 or relaxing
 ### 3. Whole-converter benches remain over budget (R3)
 
 `top_dc` (206 us, ten conversions) takes 6 min 25 s of CPU at tt against a
-budget of 4 min, measured by `signoff sim` on this machine. `top_sine` is
-recorded in the bench-time table of the README. The cost is device loading
+budget of 4 min, and `top_sine` (646 us, 32 conversions) takes 21 min 43 s
+against 10 min, both measured by `signoff sim` on this machine. The cost is device loading
 of about 270 PSP transistors at roughly 200 time points a microsecond during
 conversion, which has no cheaper stand-in that keeps every analog block as
 transistors.
@@ -139,12 +139,29 @@ Taking the offset from the first rising edge of the output caught glitches of
 the SR latch before the decision. The bench now counts the high decisions
 sampled 200 to 480 ns into each cycle and places the flip from that count.
 
-### 12. Offset runs stop at a buffer edge
+### 12. Runs stop at clock edges
 
-About one run in 30 at a corner stopped with "timestep too small" at a clock
-edge inside the kit buffer. A 100 ohm clock source, a shifted edge, abstol of
-10 pA and itl4 of 50 each moved the failure elsewhere. `reltol=1e-4` removed
-it (30 of 30 samples at ss_cold), at 12.4 s a sample against the 5 s budget.
+About one offset run in 30 at a corner stopped with "timestep too small" at a
+clock edge inside the kit buffer that drove clk_cmp. A 100 ohm clock source, a
+shifted edge, abstol of 10 pA and itl4 of 50 each moved the failure
+elsewhere. `reltol=1e-4` removed it at ss_cold (30 of 30 samples, 12.4 s a
+sample against the 5 s budget), but the planted fault still lost 4 of 90 runs
+the same way, and one whole-converter run (`top_dc` at ss_cold) stopped at
+79.5 us.
+
+The failures sat on nodes of a few femtofarads with the sharpest edges: the
+buffer's inner node, a 100 ohm series resistor into an inverter gate, and
+clk_cmp itself. The comparator benches now drive clk_cmp from a kit inverter,
+as the converter does, the bench pulses drive the first kit gate directly,
+and clk_cmp carries a 5 fF wire estimate in the benches and in the core.
+Each change cleared the case that had failed reproducibly (sample 16 at tt,
+`top_dc` at ss_cold), where lower reltol, trtol, chgtol and abstol settings
+did not. Sample 27 at ss_cold then stopped at a clk_cmp edge after a run of
+100 ns steps, and with the step capped at 20 ns sample 29 at ss_cold stopped
+11 ns into a regeneration. The offset bench now caps the step at 5 ns (TMAX),
+which cleared both at 10.4 s a sample. Backward Euler (maxord=1) cleared
+sample 27 too, at 57 s a sample. Every setting that let sample 29 finish gave
+the same offset (0.39 mV).
 
 ### 13. Preamplifier energy at ff_hot
 
