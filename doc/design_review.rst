@@ -1,11 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it
-and who had only the requirements and the plan. Each finding below comes with a
-failing case worked through the plan. The plan was fixed where the table says so,
-and no requirement was eased. The last column says whether the covering test or
-run passes in the current tree, and names what is not built yet.
+The plan was reviewed against the requirements before any design work, and
+each finding below comes with a failing case worked through the plan. The plan
+was fixed where the table says so, and no requirement was eased. The last
+column says whether the covering test or run passes in the current tree, and
+names what is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -49,7 +49,7 @@ run passes in the current tree, and names what is not built yet.
      - serious
      - Explicit TMAX in every transient deck, a CPU budget a bench, one
        conversion an input for the agreement bench, each bench timed once.
-     - Bench times in the design notes. ``.ci/run`` prints its wall time.
+     - Bench times in the README. ``.ci/run`` prints its wall time.
      - Every transient deck gives TMAX. ``top_dc``, ``top_sine`` and
        ``comp_offset`` are over their CPU budgets (design notes 3 and 12).
    * - R4

@@ -25,8 +25,8 @@ in units of vref/1025.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/pot_radix.toml` on the
-schematics (transistors of every analog block, no layout extracted yet), at
+Every figure below comes from `signoff run signoff/pot_radix.toml`, as
+`.ci/run` runs it in a clean clone (20 min on 8 cores), on the schematics (transistors of every analog block, no layout extracted yet), at
 the corners tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V,
 85 C). The worst value over the corners is given with the corner that set it.
 
@@ -35,7 +35,7 @@ the corners tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V,
 | converts_sine, `top_sine.sndr_db` (32 conversions, 23.4 kHz, -0.5 dBFS) | >= 50 dB | 62.1 dB | tt | met |
 | converts_dc, `top_dc.bad_conversions` (from power-up, five DC inputs) | 0 | 0 | all three | met |
 | analog_power, `top_dc.power_uw` (vdda and reference charge) | <= 5 uW (stretch 2.5) | 0.26 uW | tt | met |
-| comparator_offset, `comp_offset.offset_mv`, sigma of 30 samples | <= 6 mV | 2.7 mV | ff_hot | met |
+| comparator_offset, `comp_offset.offset_mv`, sigma of 30 samples | <= 6 mV | 2.5 mV | ff_hot | met |
 | comparator_noise, `comp_noise.noise_uv`, estimate from .noise (stretch) | <= 500 uV | 221 uV | ff_hot | met |
 | dnl, inl, sndr, settling_loss, model_agreement | see the specification | | | not built (model, layout) |
 | logic_bench, logic_reset, logic slack and route | see the specification | | | not built (logic testbench, flow) |
@@ -63,8 +63,9 @@ The project's own rows for the blocks:
 | switch_long_track_junctions | >= 0 V | -0.53 V | ff_hot | missed |
 
 The missed rows and every part not yet built are listed with their reasons in
-`signoff/pending`, which CI prints. The plot below is from `make demo`
-(`top_sine` at tt, schematic).
+`signoff/pending`, which CI prints. The plot below shows the codes of the
+`top_sine` run at tt of that sign-off run (schematic). `make demo` makes it
+anew.
 
 ![Codes and spectrum of a sine on transistors at tt](doc/top_sine_tt.png)
 
@@ -120,6 +121,23 @@ in clock 6. Clocks 7 to 18 take the 12 decisions, each fired by the rising edge
 of the comparator clock and taken by the logic on the falling edge. The code
 is held at 1023 where the weighted sum reaches 1024, and beyond full scale the
 code holds at 0 or 1023.
+
+## Simulation
+
+Every analog block is simulated as transistors from its xschem schematic, on
+the PDK's corner models. The logic runs in Icarus Verilog inside ngspice
+through d_cosim, and each signal that it sends to the core passes through a
+kit `sg13g2_inv_1` on vddd, so the core sees real edges and loads. The
+whole-converter benches ramp the supplies from 0 V with every node at 0 V at
+the start, feed the inputs through 1 kohm a side and the reference through
+100 ohm with no outside decoupling, and clock the logic through two kit
+inverters. The core carries estimated wire loads (20 fF a top plate, 5 fF on
+the comparator clock, 2 fF a bottom-plate net per 10 units) from the kit's
+`cparasitic` model. The netlists leave the junction areas unset, so the
+PDK's sg13_lv subcircuits compute them from the width and the finger count.
+
+The comparator noise is an estimate from `.noise`, because ngspice has no
+periodic noise analysis and its devices are silent in transient.
 
 ## Repository
 

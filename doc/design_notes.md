@@ -26,6 +26,10 @@ whole `top_dc` run stopped at 156.5 us with "timestep too small". The top
 benches keep `reltol=1e-4` in the deck. Raising `trtol` to 20 or relaxing
 `abstol` and `vntol` changed the run time by less than 10 %.
 
+The operating point at t = 0 converged only through ngspice's transient
+fallback, which can leave a latch half-way. The whole-converter runs now start
+with every node at 0 V (`uic`), which is the state before the supplies ramp.
+
 ### 3. Whole-converter benches remain over budget (R3)
 
 `top_dc` (206 us, ten conversions) takes 6 min 25 s of CPU at tt against a
