@@ -55,11 +55,12 @@ too low for every odd input. The converter's comparator resolves a tie either
 way, and the check now takes `residue >= 0`. With that rule the check matches
 floor((x + 1025)/2) over x from -1030 to 1030 units.
 
-### 6. Two Icarus limits
+### 6. Icarus limits
 
 Icarus 13 refused an `automatic` variable inside an `always` block, so it was
 moved to module scope. `$isunknown` on a wide concatenation reported unknown
-with every bit known, so the check compares a reduction XOR with `1'bx`.
+with every bit known, so the check compares a reduction XOR with `1'bx`. Icarus also refuses unpacked array parameters, so the weight package keeps
+one `localparam` a weight and case tables rather than indexed arrays.
 
 ## Bootstrapped switch
 
