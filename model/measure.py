@@ -121,3 +121,33 @@ def bad_conversions(records, schedule):
             bad += 1
         last = (value, code)
     return bad
+
+
+def codes_in(records, earliest, latest):
+    """Known codes whose done pulse falls in one window."""
+    return [code for middle, code in records if earliest <= middle <= latest and code is not None]
+
+
+def gain_error_pct(low_code, high_code, low_volts, high_volts, lsb_volts):
+    """End-point gain error in percent of full scale.
+
+    The codes are means over the conversions at each input. A code step
+    larger than the ideal one reads as a positive error.
+    """
+    span = (high_volts - low_volts) / lsb_volts
+    if span <= 0:
+        raise RecordError(f"inputs {low_volts} and {high_volts} V do not rise")
+    return 100.0 * ((high_code - low_code) / span - 1.0)
+
+
+def offset_lsb(low_code, high_code, low_volts, high_volts, lsb_volts, mid_code=512.0):
+    """Offset in LSB at zero input, from the straight line through two codes.
+
+    Code k is centred on an input of (k - mid_code) LSB, so an ideal
+    converter reads mid_code at 0 V.
+    """
+    if high_volts <= low_volts:
+        raise RecordError(f"inputs {low_volts} and {high_volts} V do not rise")
+    slope = (high_code - low_code) / (high_volts - low_volts)
+    at_zero = low_code - slope * low_volts
+    return at_zero - mid_code

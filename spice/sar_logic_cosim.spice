@@ -154,4 +154,9 @@ xinv_upn_b8 upn_b8 upn_b8_a vddd vss sg13g2_inv_1
 xinv_upn_b9 upn_b9 upn_b9_a vddd vss sg13g2_inv_1
 xinv_upn_b10 upn_b10 upn_b10_a vddd vss sg13g2_inv_1
 xinv_upn_b11 upn_b11 upn_b11_a vddd vss sg13g2_inv_1
+
+* Load the comparator output
+* The synthesised logic takes cmp into a kit flip-flop, so its D pin hangs here and the
+* latch drives a real gate. Its outputs go nowhere.
+xload_cmp cmp_q cmp_q_b clk cmp rst_n vddd vss sg13g2_dfrbp_1
 .ends sar_logic_cosim

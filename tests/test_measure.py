@@ -5,6 +5,8 @@ import math
 import numpy as np
 import pytest
 
+from model import measure
+
 from model.measure import (RecordError, bad_conversions, conversions,
                            read_wrdata, sndr_db)
 
@@ -139,3 +141,17 @@ def test_read_wrdata_refuses_truncated_or_garbled(tmp_path, text):
 def test_read_wrdata_refuses_missing_file(tmp_path):
     with pytest.raises(FileNotFoundError):
         read_wrdata(tmp_path / "none.txt", 2)
+
+
+def test_gain_and_offset_need_rising_inputs():
+    lsb = 1.6 / 1025
+    with pytest.raises(measure.RecordError):
+        measure.gain_error_pct(64, 960, 0.7, -0.7, lsb)
+    with pytest.raises(measure.RecordError):
+        measure.offset_lsb(64, 960, 0.7, 0.7, lsb)
+
+
+def test_gain_sign_follows_the_code_span():
+    lsb = 1.6 / 1025
+    assert measure.gain_error_pct(59, 965, -0.7, 0.7, lsb) == pytest.approx(1.0174, abs=1e-4)
+    assert measure.gain_error_pct(965, 59, -0.7, 0.7, lsb) == pytest.approx(-201.0174, abs=1e-4)

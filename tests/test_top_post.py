@@ -42,6 +42,30 @@ def test_dc_record_with_rising_codes_is_clean(tmp_path):
     result = run(tmp_path, "dc")
     assert result.returncode == 0, result.stderr
     assert "bad_conversions = 0" in result.stdout
+    assert "gain_error_pct = -0.042" in result.stdout
+    assert "offset_lsb = 0.250" in result.stdout
+
+
+def figure(text, name):
+    return float(text.split(f"{name} = ")[1].split()[0])
+
+
+@pytest.mark.parametrize("low, high, gain, offset", [(59, 965, 1.017, 0.0), (69, 955, -1.213, 0.0),
+                                                      (66, 972, 1.017, 7.0), (52, 958, 1.017, -7.0)])
+def test_dc_record_gives_gain_and_offset(tmp_path, low, high, gain, offset):
+    # span 1.4 V is 896.875 LSB of 1.561 mV, so 906 codes read +1.017 % and 886 read -1.213 %
+    write_record(tmp_path / "codes.txt", [low, low, 288, 288, 518, 518, 736, 736, high, high])
+    result = run(tmp_path, "dc")
+    assert result.returncode == 0, result.stderr
+    assert figure(result.stdout, "gain_error_pct") == pytest.approx(gain, abs=0.001)
+    assert figure(result.stdout, "offset_lsb") == pytest.approx(offset, abs=0.001)
+
+
+def test_dc_record_without_an_end_code_fails(tmp_path):
+    write_record(tmp_path / "codes.txt", [64, 64, 288, 289, 518, 518, 736, 736, 960, 961], skip=(9,))
+    result = run(tmp_path, "dc")
+    assert result.returncode != 0
+    assert "gain_error_pct" not in result.stdout
 
 
 def test_dc_record_with_a_missing_done_and_a_stuck_code(tmp_path):
