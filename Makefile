@@ -29,17 +29,27 @@ xschem/dac_array.sch: xschem/gen_dac_array.py rtl/sar_pkg.sv
 
 # compile the logic for co-simulation
 include rtl/Makefile.inc
+include layout/Makefile.inc
 
 rtl: build/rtl/sar_cosim.vvp
 
 test: all sar_check
 	$(PYTHON) -m pytest -q tests
 
+# run the configurations side by side, each into its own log
 check: test
-	@for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	@mkdir -p $(BUILD)/logs; status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config > $(BUILD)/logs/$$name.log"; \
+	  signoff run $$config > $(BUILD)/logs/$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; cat $(BUILD)/logs/$$name.log; \
+	done; \
+	exit $$status
 
 # one bench at one corner while designing
 sim: all
@@ -56,3 +66,5 @@ logic-cosim: all
 
 clean:
 	rm -rf $(BUILD)
+
+include benches/crossings.mk

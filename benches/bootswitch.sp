@@ -1,28 +1,29 @@
 bootswitch track, hold, stress and energy
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* supplies
-Vdda vdda 0 {vdd}
-Vddd vddd 0 {vdd}
+* supplies ramp from 0 V, hold until the first track
+Vdda vdda 0 PWL(0 0 2u {vdd})
+Vddd vddd 0 PWL(0 0 2u {vdd})
 Vss vss 0 0
 
-* sampling clock through the kit buffers, track 1-7.5 us, 21-27.5 us, 41-47.5 us
-Vtrack track_in vss PULSE(0 {vdd} 1u 2n 2n 6.498u 20u)
-Vtrack_b track_b_in vss PULSE({vdd} 0 1u 2n 2n 6.498u 20u)
+* sampling clock through the kit buffers, track 4-10.5 us, 24-30.5 us, 44-50.5 us
+Vtrack track_in vss PULSE(0 {vdd} 4u 2n 2n 6.498u 20u)
+Vtrack_b track_b_in vss PWL(0 0 2u {vdd} 4u {vdd} 4.002u 0 10.5u 0 10.502u {vdd}
++ 24u {vdd} 24.002u 0 30.5u 0 30.502u {vdd} 44u {vdd} 44.002u 0 50.5u 0 50.502u {vdd})
 Xbuffer smp track_in vddd vss sg13g2_buf_2
 Xbuffer_b smp_b track_b_in vddd vss sg13g2_buf_2
 Xwire_smp smp vss cparasitic c=10f
 Xwire_smp_b smp_b vss cparasitic c=10f
 
 * input: Ron staircase in the first track, then full scale both ways, then zero
-Vsource_p source_p vss PWL(0 {vcm-0.4} 1.6u {vcm-0.4} 1.602u {vcm-0.3} 2.2u {vcm-0.3} 2.202u {vcm-0.2}
-+ 2.8u {vcm-0.2} 2.802u {vcm-0.1} 3.4u {vcm-0.1} 3.402u {vcm} 4.0u {vcm} 4.002u {vcm+0.1}
-+ 4.6u {vcm+0.1} 4.602u {vcm+0.2} 5.2u {vcm+0.2} 5.202u {vcm+0.3} 5.8u {vcm+0.3} 5.802u {vcm+0.4}
-+ 7.7u {vcm+0.4} 7.702u {vcm-0.4} 27.7u {vcm-0.4} 27.702u {vcm+0.4} 41.1u {vcm+0.4} 41.102u {vcm})
-Vsource_n source_n vss PWL(0 {vcm+0.4} 1.6u {vcm+0.4} 1.602u {vcm+0.3} 2.2u {vcm+0.3} 2.202u {vcm+0.2}
-+ 2.8u {vcm+0.2} 2.802u {vcm+0.1} 3.4u {vcm+0.1} 3.402u {vcm} 4.0u {vcm} 4.002u {vcm-0.1}
-+ 4.6u {vcm-0.1} 4.602u {vcm-0.2} 5.2u {vcm-0.2} 5.202u {vcm-0.3} 5.8u {vcm-0.3} 5.802u {vcm-0.4}
-+ 7.7u {vcm-0.4} 7.702u {vcm+0.4} 27.7u {vcm+0.4} 27.702u {vcm-0.4} 41.1u {vcm-0.4} 41.102u {vcm})
+Vsource_p source_p vss PWL(0 {vcm-0.4} 4.6u {vcm-0.4} 4.602u {vcm-0.3} 5.2u {vcm-0.3} 5.202u {vcm-0.2}
++ 5.8u {vcm-0.2} 5.802u {vcm-0.1} 6.4u {vcm-0.1} 6.402u {vcm} 7u {vcm} 7.002u {vcm+0.1}
++ 7.6u {vcm+0.1} 7.602u {vcm+0.2} 8.2u {vcm+0.2} 8.202u {vcm+0.3} 8.8u {vcm+0.3} 8.802u {vcm+0.4}
++ 10.7u {vcm+0.4} 10.702u {vcm-0.4} 30.7u {vcm-0.4} 30.702u {vcm+0.4} 44.1u {vcm+0.4} 44.102u {vcm})
+Vsource_n source_n vss PWL(0 {vcm+0.4} 4.6u {vcm+0.4} 4.602u {vcm+0.3} 5.2u {vcm+0.3} 5.202u {vcm+0.2}
++ 5.8u {vcm+0.2} 5.802u {vcm+0.1} 6.4u {vcm+0.1} 6.402u {vcm} 7u {vcm} 7.002u {vcm-0.1}
++ 7.6u {vcm-0.1} 7.602u {vcm-0.2} 8.2u {vcm-0.2} 8.202u {vcm-0.3} 8.8u {vcm-0.3} 8.802u {vcm-0.4}
++ 10.7u {vcm-0.4} 10.702u {vcm+0.4} 30.7u {vcm+0.4} 30.702u {vcm-0.4} 44.1u {vcm-0.4} 44.102u {vcm})
 Rsource_p source_p inp 1k
 Rsource_n source_n inn 1k
 
@@ -39,11 +40,12 @@ Ccomparator_p outp vss 5f
 Ccomparator_n outn vss 5f
 
 * Ron test current, off 1.1 us before the switch opens
-Itest_p outp vss PULSE(0 10u 1.1u 2n 2n 5.3u 1)
-Itest_n outn vss PULSE(0 10u 1.1u 2n 2n 5.3u 1)
+Itest_p outp vss PULSE(0 10u 4.1u 2n 2n 5.3u 1)
+Itest_n outn vss PULSE(0 10u 4.1u 2n 2n 5.3u 1)
 
 .option method=gear reltol=1e-4
-.tran 1n 61u 0 5n
+* start every node at 0 V, the state before the supplies ramp
+.tran 1n 64u 0 5n uic
 
 .control
 save v(inp) v(inn) v(outp) v(outn) v(smp) v(smp_b) v(vdda) v(vss) vdda#branch
@@ -55,7 +57,7 @@ run
 let ron_max_ohm = 0
 let k = 0
 while k < 9
-  let when = 1.5u + 0.6u*k
+  let when = 4.5u + 0.6u*k
   meas tran step_vin_p find v(inp) at=$&when
   meas tran step_vout_p find v(outp) at=$&when
   meas tran step_vin_n find v(inn) at=$&when
@@ -71,7 +73,7 @@ end
 let injection_max = 0
 let k = 0
 while k < 3
-  let when = 7.65u + 20u*k
+  let when = 10.65u + 20u*k
   meas tran sample_in_p find v(inp) at=$&when
   meas tran sample_in_n find v(inn) at=$&when
   meas tran sample_out_p find v(outp) at=$&when
@@ -87,7 +89,7 @@ let injection_lsb = injection_max/1.5625m
 let droop_max = 0
 let k = 0
 while k < 2
-  let start = 7.95u + 20u*k
+  let start = 10.95u + 20u*k
   let stop = start + 13u
   meas tran hold_start_p find v(outp) at=$&start
   meas tran hold_start_n find v(outn) at=$&start
@@ -102,10 +104,23 @@ let droop_lsb = droop_max/1.5625m
 
 * integrate the vdda power over the third conversion, both sides
 let supply_power = -v(vdda)*vdda#branch
-meas tran supply_energy integ supply_power from=41u to=61u
+meas tran supply_energy integ supply_power from=44u to=64u
 let energy_pj = supply_energy*1e12
 
 print ron_max_ohm injection_lsb droop_lsb energy_pj
+
+* keep track and hold from 3 us, after the supply ramp
+* The ramp forward-biases the capacitor's well for a moment. bootswitch_startup judges
+* power-up, so the stress and junction figures here leave the ramp out.
+let window_first = length(time) - mean(time ge 3u)*length(time)
+let window_last = length(time) - 1
+set window_first = "$&window_first"
+set window_last = "$&window_last"
+set ramp_plot = $curplot
+setplot new
+foreach node inp inn outp outn smp smp_b vdda vss xp.gate xp.bottom xp.top xp.pgate xp.mid xp.late xn.gate xn.bottom xn.top xn.pgate xn.mid xn.late
+  let {$node} = {$ramp_plot}.{$node}[$window_first,$window_last]
+end
 
 * device stress and junctions of both switches
 source $ROOT/benches/bootswitch_stress.ctl

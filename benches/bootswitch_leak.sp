@@ -1,18 +1,18 @@
 bootswitch sample after a 1 ms track
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* supplies
-Vdda vdda 0 {vdd}
-Vddd vddd 0 {vdd}
+* supplies ramp from 0 V, hold until the track
+Vdda vdda 0 PWL(0 0 2u {vdd})
+Vddd vddd 0 PWL(0 0 2u {vdd})
 Vss vss 0 0
 
-* one hold, then track 1-1001 us
-Vtrack track_in vss PWL(0 0 1u 0 1.002u {vdd} 1001u {vdd} 1001.002u 0)
-Vtrack_b track_b_in vss PWL(0 {vdd} 1u {vdd} 1.002u 0 1001u 0 1001.002u {vdd})
+* track 4-1004 us
+Vtrack track_in vss PWL(0 0 4u 0 4.002u {vdd} 1004u {vdd} 1004.002u 0)
+Vtrack_b track_b_in vss PWL(0 0 2u {vdd} 4u {vdd} 4.002u 0 1004u 0 1004.002u {vdd})
 
 * full scale, stepping 0.1 V inwards 6 us before the switch opens
-Vsource_p source_p vss PWL(0 {vcm+0.4} 995u {vcm+0.4} 995.002u {vcm+0.3})
-Vsource_n source_n vss PWL(0 {vcm-0.4} 995u {vcm-0.4} 995.002u {vcm-0.3})
+Vsource_p source_p vss PWL(0 {vcm+0.4} 998u {vcm+0.4} 998.002u {vcm+0.3})
+Vsource_n source_n vss PWL(0 {vcm-0.4} 998u {vcm-0.4} 998.002u {vcm-0.3})
 
 * switches
 Xp inp outp smp smp_b vdda vss bootswitch
@@ -33,7 +33,8 @@ Rsource_p source_p inp 1k
 Rsource_n source_n inn 1k
 
 .option method=gear reltol=1e-4
-.tran 10n 1003u 0 100n
+* start every node at 0 V, the state before the supplies ramp
+.tran 10n 1006u 0 100n uic
 
 .control
 save v(inp) v(inn) v(outp) v(outn) v(smp) v(smp_b) v(vdda) v(vss)
@@ -42,19 +43,32 @@ save v(xn.gate) v(xn.bottom) v(xn.top) v(xn.pgate) v(xn.mid) v(xn.late)
 run
 
 * read the boost at both ends of the track and the sample after it
-meas tran early_gate_p find v(xp.gate) at=2u
-meas tran early_in_p find v(inp) at=2u
-meas tran late_gate_p find v(xp.gate) at=994u
-meas tran late_in_p find v(inp) at=994u
+meas tran early_gate_p find v(xp.gate) at=5u
+meas tran early_in_p find v(inp) at=5u
+meas tran late_gate_p find v(xp.gate) at=997u
+meas tran late_in_p find v(inp) at=997u
 let boost_start_v = early_gate_p - early_in_p
 let boost_end_v = late_gate_p - late_in_p
-meas tran long_in_p find v(inp) at=1001.3u
-meas tran long_in_n find v(inn) at=1001.3u
-meas tran long_out_p find v(outp) at=1001.3u
-meas tran long_out_n find v(outn) at=1001.3u
+meas tran long_in_p find v(inp) at=1004.3u
+meas tran long_in_n find v(inn) at=1004.3u
+meas tran long_out_p find v(outp) at=1004.3u
+meas tran long_out_n find v(outn) at=1004.3u
 let long_track_error_mv = abs((long_out_p - long_out_n) - (long_in_p - long_in_n))*1e3
 
 print boost_start_v boost_end_v long_track_error_mv
+
+* keep the track and the hold after it, from 3 us, after the supply ramp
+* The ramp forward-biases the capacitor's well for a moment. bootswitch_startup judges
+* power-up, so the stress and junction figures here leave the ramp out.
+let window_first = length(time) - mean(time ge 3u)*length(time)
+let window_last = length(time) - 1
+set window_first = "$&window_first"
+set window_last = "$&window_last"
+set ramp_plot = $curplot
+setplot new
+foreach node inp inn outp outn smp smp_b vdda vss xp.gate xp.bottom xp.top xp.pgate xp.mid xp.late xn.gate xn.bottom xn.top xn.pgate xn.mid xn.late
+  let {$node} = {$ramp_plot}.{$node}[$window_first,$window_last]
+end
 
 * device stress and junctions of both switches
 source $ROOT/benches/bootswitch_stress.ctl

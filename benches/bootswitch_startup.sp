@@ -33,7 +33,8 @@ Rsource_p source_p inp 1k
 Rsource_n source_n inn 1k
 
 .option method=gear reltol=1e-4
-.tran 1n 9u 0 5n
+* start every node at 0 V, the state before the supplies ramp
+.tran 1n 9u 0 5n uic
 
 .control
 save v(inp) v(inn) v(outp) v(outn) v(smp) v(smp_b) v(vdda) v(vss)

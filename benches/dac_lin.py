@@ -372,7 +372,14 @@ def main(mode):
         side = side_of(values, "p", halves)
         unit = values["cap_unitb"]
         print(f"unit_ff = {unit * 1e15:.5f}")
-        print(f"half_error_units = {half_error(side, unit, halves, weights[0]):.5f}")
+        print(f"lone_unit_error_units = {half_error(side, unit, halves, weights[0]):.5f}")
+
+        # judge each half against the array's mean unit
+        # Wiring that every unit carries alike scales all weights together and costs no
+        # linearity, so only the departure from the mean unit is a weight error.
+        mean = (sum(side.high.values()) + sum(side.low.values()) + side.termination) / sum(weights)
+        print(f"mean_unit_ff = {mean * 1e15:.5f}")
+        print(f"half_error_units = {half_error(side, mean, halves, weights[0]):.5f}")
         return 0
 
     raise BenchError(f"unknown mode {mode!r}: linearity, halves or parasitic")

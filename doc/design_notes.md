@@ -182,3 +182,38 @@ after the decision is taken and returns when the comparator resets, and what
 is left when the next decision starts is at most 41 uV (ff_hot). The
 `comparator_kickback` row judges that residual, and the bench prints the peak
 as `kick_large_uv`.
+
+## DAC array layout
+
+### 15. Attempt 1 on the half error: outer columns lack a neighbour strip
+
+The first drawn array (`layout/dac_array.tcl`, 25 columns of 41 units in a
+dummy ring) passes DRC and LVS in `signoff run signoff/dac_array.toml`, but
+the `half_error` row reads 0.84 units at tt on the extracted array
+(`signoff sim signoff/dac_array.toml array_halves --corner tt`) against 0.2.
+Every unit carries about 0.26 fF of top-plate wiring over its own bottom plate,
+which scales all weights alike, so the bench judges each half against the
+array's mean unit (3.879 fF) rather than a lone kit unit (3.615 fF). The
+largest error is bh[11], which fills the outer columns. Those columns have the
+dummy ring's vss strip on one side in place of another top-plate strip, so
+their units see less top-plate fringe than the inner ones. Making every column
+gap the same width brought it only to about 0.78 units. The next attempt is a
+vss Metal5 frame with top-plate TopMetal1 strips over it between the array
+and the dummy ring, so that the edge units see the same surroundings as the
+inner ones.
+
+### 16. Switch benches start from 0 V
+
+The three switch benches converged only through ngspice's transient fallback.
+They now start with every node at 0 V and the supplies ramping over 2 us
+(`bootswitch`, `bootswitch_leak`) or 100 ns (`bootswitch_startup`), and no
+fallback is logged at tt, ss_cold or ff_hot. The stress and junction figures of
+`bootswitch` and `bootswitch_leak` are taken from 3 us on, because the ramp
+belongs to `bootswitch_startup`. Every row that was met stays met, and the
+pending switch figures moved by at most 0.015 V.
+
+### 17. The comparator load slows the converter runs
+
+The kit flip-flop that now hangs on `cmp` raised `top_dc` at tt from 6 min
+25 s to 7 min 37 s of CPU (`signoff sim signoff/pot_radix.toml top_dc --corner
+tt`). `top_dc` and `top_sine` now carry time-outs of 20 and 60 minutes.
