@@ -10,7 +10,7 @@ CORNER ?= tt
 
 .PHONY: all netlists rtl test check demo sim logic-cosim clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 # netlist leaf cells
 netlists: $(NETLISTS)
