@@ -28,7 +28,7 @@ names what is not built yet.
      - ``tests/test_weights.py`` holds the logic package and the array
        schematic to the same weights. Reversal count in the linearity bench and
        the odd-sum unit test of the model.
-     - weights test passes. Linearity bench and model test not built yet.
+     - weights test, ``dac_lin`` reversal count (0 in 20 samples a corner, schematic array) and the odd-sum test in ``tests/test_linearity.py`` pass.
    * - R2
      - After the supply ramp the bootstrap capacitors are empty. A track in the
        first clock after reset samples with the gate at vdda only, Ron at
@@ -83,8 +83,8 @@ names what is not built yet.
      - Measured at ff_hot with bcs capacitors, used as the model's attenuation,
        kept within 2 % of full scale and given in the datasheet. Beyond full
        scale the code holds at 0 or 1023.
-     - Parasitic bench and the model's DC test.
-     - not built yet (model, parasitic bench)
+     - ``top_parasitic`` at every corner, and the model's DC test.
+     - ``top_parasitic`` passes, 1.006 % at ff_hot (sim, schematic array). The model is not built yet.
    * - R8
      - The odd weights lower the top-plate common mode by half a unit each,
        1 unit (0.8 mV) with 472.
@@ -92,3 +92,63 @@ names what is not built yet.
      - Text only, harmless for the comparator's input range.
      - None needed.
      - passes
+   * - R9
+     - In every converter run ``cmp`` feeds only the co-simulation bridge, so the latch never drives a flip-flop input.
+     - minor
+     - A kit ``sg13g2_dfrbp_1`` hangs its D pin on ``cmp`` inside the logic wrapper.
+     - ``top_dc`` and ``top_sine`` at their corners.
+     - ``top_dc`` passes at tt with it (sim). The whole sign-off run with it is the next CI run.
+   * - R10
+     - ``top_dc`` reads a gain of +1.1 % that no figure reports, so a 5 % gain error would pass as well.
+     - minor
+     - ``top_dc`` prints ``gain_error_pct`` and ``offset_lsb``, and the ``gain_error`` row holds the gain within 2 % of full scale.
+     - ``gain_error`` row at every corner; ``tests/test_top_post.py``.
+     - passes, 1.017 % at tt (sim, schematic array). Not yet on the extracted array.
+   * - R11
+     - An extracted netlist that merges units with ``m`` gives a half one mismatch draw, so dnl and inl are judged on a wrong array.
+     - serious
+     - ``dac_lin`` counts the units of each side in the netlist it simulates and fails below 1025 or on any ``m``, and draws the two sides separately.
+     - ``dac_lin``; ``tests/test_linearity.py`` with ``tests/cases`` netlists.
+     - passes on the schematic array. Not yet run on the extracted array.
+   * - R12
+     - The CI time grows with the layout and the model, and could pass an hour on two cores.
+     - minor
+     - Each new bench is timed once, ``.ci/run`` prints its wall time.
+     - Bench times in the README, the wall time of ``.ci/run``.
+     - bench times recorded. ``top_dc`` and ``top_sine`` are over their budgets (design notes 3, 17).
+   * - R13
+     - Preamplifier integration capacitors at a tenth raise the noise only to about 0.31 mV, so the planted model fault fails no row.
+     - serious
+     - The model fault is the driver's PMOS at 1.3 um for 0.13 um.
+     - ``[[fault]]`` with ``fails = "spec:sndr"``, built with the model.
+     - not built yet (model)
+   * - R14
+     - With the layout, the linearity bench, the agreement runs and the flow, CI reaches about 40 min on 8 cores, and ``top_sine`` nears the 30-minute run time-out.
+     - serious
+     - The two configurations run side by side in ``make check``, ``top_dc`` and ``top_sine`` carry 20 and 60 minute time-outs.
+     - ``.ci/run`` wall time.
+     - side-by-side runs and time-outs are in. The agreement bench and the flow are not built yet.
+   * - R15
+     - A command bench gets no co-simulation set-up, so the agreement bench's deck would hand Icarus a literal ``$ROOT``.
+     - serious
+     - The agreement command substitutes the root, links the compiled logic under a lower-case name and fails when the co-simulation does not start.
+     - ``agree`` at each corner.
+     - not built yet (model)
+   * - R16
+     - The specification asks for an own script for LU.b and the wide-line spacing, and the plan writes none.
+     - serious
+     - No fix: the sign-off DRC runs the kit's deck that holds both rules, and the project duplicates no sign-off check. The README says so.
+     - DRC of ``signoff/dac_array.toml``.
+     - DRC passes on the drawn array. The own script is not written, as stated.
+   * - R17
+     - Removing the 20 fF top-plate estimates with the drawn array would also remove the route outside it, about 0.6 % of full scale.
+     - minor
+     - Only the array's own estimates leave the core. The route estimate stays.
+     - ``top_parasitic``, ``top_dc`` and ``top_sine`` on the extracted array.
+     - not done yet: the converter still runs the schematic array with all its estimates.
+   * - R18
+     - The switch benches reached their operating point only through ngspice's transient fallback.
+     - minor
+     - The benches start with every node at 0 V and the supplies ramping.
+     - ``bootswitch``, ``bootswitch_startup``, ``bootswitch_leak`` at each corner.
+     - passes, no fallback logged at any corner (sim). The rows pending before stay pending.

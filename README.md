@@ -25,10 +25,13 @@ in units of vref/1025.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/pot_radix.toml`, as
-`.ci/run` runs it in a clean clone (20 min on 8 cores), on the schematics (transistors of every analog block, no layout extracted yet), at
-the corners tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V,
-85 C). The worst value over the corners is given with the corner that set it.
+The figures of the first table come from `signoff run signoff/pot_radix.toml`, as
+`.ci/run` ran it in a clean clone before this layout work (20 min on 8 cores), on the
+schematics (transistors of every analog block, the DAC array as its schematic).
+Figures marked "sim" come from `signoff sim signoff/pot_radix.toml BENCH --corner C`
+runs made while the array was drawn, also on the schematic. The corners are tt
+(1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 85 C). The worst value
+over the corners is given with the corner that set it.
 
 | row | limit | worst | corner | status |
 |---|---|---|---|---|
@@ -37,13 +40,19 @@ the corners tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V,
 | analog_power, `top_dc.power_uw` (vdda and reference charge) | <= 5 uW (stretch 2.5) | 0.26 uW | tt | met |
 | comparator_offset, `comp_offset.offset_mv`, sigma of 30 samples | <= 6 mV | 2.5 mV | ff_hot | met |
 | comparator_noise, `comp_noise.noise_uv`, estimate from .noise (stretch) | <= 500 uV | 221 uV | ff_hot | met |
-| dnl, inl, sndr, settling_loss, model_agreement | see the specification | | | not built (model, layout) |
+| dnl, `dac_lin.dnl_lsb`, 20 samples a corner (sim, schematic array) | <= 0.6 LSB | 0.470 LSB | ss_cold | met on the schematic array, not yet on the extracted one |
+| inl, `dac_lin.inl_lsb`, end-point fit, 20 samples a corner (sim, schematic array) | <= 1 LSB | 0.243 LSB | ff_hot | met on the schematic array, not yet on the extracted one |
+| sndr, settling_loss, model_agreement | see the specification | | | not built (model) |
 | logic_bench, logic_reset, logic slack and route | see the specification | | | not built (logic testbench, flow) |
 
 The project's own rows for the blocks:
 
 | row | limit | worst | corner | status |
 |---|---|---|---|---|
+| gain_error, `top_dc.gain_error_pct` (sim) | within +-2 % | 1.017 % | tt | met |
+| top_plate_parasitic, share of one side's switched capacitance (sim) | <= 2 % | 1.006 % | ff_hot | met |
+| code_reversals, `dac_lin.reversals`, 20 samples a corner (sim) | 0 | 0 | all three | met |
+| half_error, `array_halves.half_error_units`, extracted array against its mean unit (`signoff run signoff/dac_array.toml`) | <= 0.2 units | 0.84 units | tt | missed |
 | driver_settling, largest half 450 ns after a step | <= 0.25 LSB | 0.021 LSB | tt | met |
 | comparator_resolution, 0.1 LSB | <= 200 ns | 22.6 ns | ss_cold | met |
 | preamp_energy, a decision | <= 0.3 pJ | 0.24 pJ | ff_hot | met |
@@ -69,6 +78,38 @@ anew.
 
 ![Codes and spectrum of a sine on transistors at tt](doc/top_sine_tt.png)
 
+### Layout
+
+One side of the DAC array is drawn by `layout/dac_array.tcl` in Magic from a
+placement that `layout/dac_place.py` computes from the weights in
+`rtl/sar_pkg.sv`, and `make layout` writes `build/layout/dac_array.gds`. The
+1025 units fill 25 columns of 41 rows inside a ring of dummy units whose plates
+are tied to vss. Every half is placed in point-symmetric pairs about the centre
+unit, which holds the termination, and each odd half keeps three units on the
+centre column whose rows sum to zero. Each column has a TopMetal1 strip over its
+units, joined by a bar above the array where `top` is labelled. The bottom plates
+drop through Via4 to Metal3 lanes in the gaps between the strips, so no top-plate
+wire runs over another half's bottom-plate wiring. A substrate-tie ring surrounds
+the block, which is 96.5 x 147.4 um (14,235 um2).
+
+`signoff run signoff/dac_array.toml` passes DRC, LVS (1025 units and 136 shorted
+dummies, one device a unit) and C-only extraction in about 12 s, and the planted
+fault `array_unit_on_neighbour` is caught by LVS. The `half_error` row is missed
+(0.84 units at tt against 0.2, design notes 15). The converter's benches do not
+yet simulate the extracted array, which `signoff/pending` lists.
+
+The project writes no DRC script of its own for the latch-up rule LU.b and the
+wide-line spacing rules, which the specification asks for as well. The sign-off
+command's DRC runs the kit's deck, whose front run holds LU.b and whose back run
+holds the metal rules, and the project never duplicates a sign-off check.
+
+![Centroid map of the drawn array](doc/dac_array_layout.png)
+
+The corner crossings (slow and cold at high supply, slow and fast hot at low
+supply, and devices against passives) are run by `make crossings` outside CI.
+`doc/crossings.md` tables their figures. Two of them miss rows, as
+`signoff/pending` lists.
+
 ### Bench times
 
 Each bench was timed once with `signoff sim` at tt on this machine, one
@@ -78,7 +119,10 @@ notes record.
 | bench | time | budget |
 |---|---|---|
 | top_sine (32 conversions) | 21 min 43 s | 10 min |
-| top_dc (ten conversions from power-up) | 6 min 25 s | 4 min |
+| top_dc (ten conversions from power-up, with the flip-flop on cmp) | 7 min 37 s | 4 min |
+| dac_lin | about 1 s a sample | 20 s a sample |
+| top_parasitic | about 2 s | |
+| array_halves (extracted array) | 2.7 s | |
 | comp_offset | 10.4 s a sample (ss_cold) | 5 s a sample |
 | comp_noise | 3.4 s | |
 | comp_dynamics | 3.9 s | |
@@ -89,14 +133,16 @@ notes record.
 ## Commands
 
 You need the sign-off command `signoff`, ngspice with its XSPICE and Icarus
-co-simulation libraries, xschem, Icarus Verilog and the IHP SG13G2 PDK under
+co-simulation libraries, xschem, Magic, Icarus Verilog and the IHP SG13G2 PDK under
 `$PDK_ROOT`. Only a `signoff run` that ends in SIGNOFF PASS is signed off. A run
 that ends in SIGNOFF OPEN has failed only on the rows listed in
 `signoff/pending`.
 
 | command | what it does |
 |---|---|
-| `make check` | netlists the cells, compiles the logic, runs the logic check and pytest, then `signoff run` on each configuration in `signoff/` (the test command of CI) |
+| `make check` | netlists the cells, draws the array, compiles the logic, runs the logic check and pytest, then `signoff run` on each configuration in `signoff/`, side by side (the test command of CI) |
+| `make layout` | draws one side of the DAC array into `build/layout/dac_array.gds` |
+| `make crossings` | runs each block's shortest bench at the corner crossings, outside CI |
 | `make demo` | converts a sine on transistors at tt and writes `doc/top_sine_tt.png` with its codes and spectrum |
 
 `make sim BENCH=top_dc CORNER=ss_cold` runs one bench at one corner while you
@@ -146,7 +192,8 @@ periodic noise analysis and its devices are silent in transient.
 | `xschem/` | leaf cells. `dac_array.sch` is typed out by `gen_dac_array.py` from the weights in `rtl/sar_pkg.sv` |
 | `spice/` | `pot_radix_core.spice`, both sides with 42 drivers, the comparator and the estimated wire loads, and the co-simulation wrapper of the logic |
 | `rtl/`, `tb/cosim/` | SAR logic and its weight package, the d_cosim wrapper and an Icarus check |
-| `benches/` | ngspice benches run by `signoff`, with their post-processing scripts |
+| `layout/` | the array's Magic script, its placement and its picture script |
+| `benches/` | ngspice benches run by `signoff`, with their post-processing scripts, and the crossing runs |
 | `model/` | code-record measurements (SNDR, conversion checks) |
 | `signoff/` | the configuration, the locked limits (a copy, unchanged) and `pending` |
 | `tests/` | pytest tests and, in `faults/`, the planted faults |
