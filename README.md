@@ -25,13 +25,13 @@ in units of vref/1025.
 
 ## Results
 
-The figures of the first table come from `signoff run signoff/pot_radix.toml`, as
-`.ci/run` ran it in a clean clone before this layout work (20 min on 8 cores), on the
-schematics (transistors of every analog block, the DAC array as its schematic).
-Figures marked "sim" come from `signoff sim signoff/pot_radix.toml BENCH --corner C`
-runs made while the array was drawn, also on the schematic. The corners are tt
-(1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 85 C). The worst value
-over the corners is given with the corner that set it.
+Every figure below comes from `.ci/run` in a clean clone (commit 668eab6, 30 min
+47 s on 8 cores), which ran `signoff run signoff/pot_radix.toml` and
+`signoff run signoff/dac_array.toml` side by side. The converter's rows are on the
+schematics (transistors of every analog block, the DAC array as its schematic with
+estimated wire loads). Only `half_error` is on the extracted array. The corners are
+tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 85 C). The worst
+value over the corners is given with the corner that set it.
 
 | row | limit | worst | corner | status |
 |---|---|---|---|---|
@@ -40,8 +40,8 @@ over the corners is given with the corner that set it.
 | analog_power, `top_dc.power_uw` (vdda and reference charge) | <= 5 uW (stretch 2.5) | 0.26 uW | tt | met |
 | comparator_offset, `comp_offset.offset_mv`, sigma of 30 samples | <= 6 mV | 2.5 mV | ff_hot | met |
 | comparator_noise, `comp_noise.noise_uv`, estimate from .noise (stretch) | <= 500 uV | 221 uV | ff_hot | met |
-| dnl, `dac_lin.dnl_lsb`, 20 samples a corner (sim, schematic array) | <= 0.6 LSB | 0.470 LSB | ss_cold | met on the schematic array, not yet on the extracted one |
-| inl, `dac_lin.inl_lsb`, end-point fit, 20 samples a corner (sim, schematic array) | <= 1 LSB | 0.243 LSB | ff_hot | met on the schematic array, not yet on the extracted one |
+| dnl, `dac_lin.dnl_lsb`, 20 samples a corner | <= 0.6 LSB | 0.470 LSB | ss_cold | met on the schematic array, not yet on the extracted one |
+| inl, `dac_lin.inl_lsb`, end-point fit, 20 samples a corner | <= 1 LSB | 0.243 LSB | ff_hot | met on the schematic array, not yet on the extracted one |
 | sndr, settling_loss, model_agreement | see the specification | | | not built (model) |
 | logic_bench, logic_reset, logic slack and route | see the specification | | | not built (logic testbench, flow) |
 
@@ -49,22 +49,22 @@ The project's own rows for the blocks:
 
 | row | limit | worst | corner | status |
 |---|---|---|---|---|
-| gain_error, `top_dc.gain_error_pct` (sim) | within +-2 % | 1.017 % | tt | met |
-| top_plate_parasitic, share of one side's switched capacitance (sim) | <= 2 % | 1.006 % | ff_hot | met |
-| code_reversals, `dac_lin.reversals`, 20 samples a corner (sim) | 0 | 0 | all three | met |
-| half_error, `array_halves.half_error_units`, extracted array against its mean unit (`signoff run signoff/dac_array.toml`) | <= 0.2 units | 0.84 units | tt | missed |
+| gain_error, `top_dc.gain_error_pct` | within +-2 % | 1.017 % | tt | met |
+| top_plate_parasitic, share of one side's switched capacitance | <= 2 % | 1.006 % | ff_hot | met |
+| code_reversals, `dac_lin.reversals`, 20 samples a corner | 0 | 0 | all three | met |
+| half_error, `array_halves.half_error_units`, extracted array against its mean unit  | <= 0.2 units | 0.84 units | tt | missed |
 | driver_settling, largest half 450 ns after a step | <= 0.25 LSB | 0.021 LSB | tt | met |
 | comparator_resolution, 0.1 LSB | <= 200 ns | 22.6 ns | ss_cold | met |
 | preamp_energy, a decision | <= 0.3 pJ | 0.24 pJ | ff_hot | met |
 | latch_energy, a decision | <= 0.1 pJ | 0.096 pJ | ff_hot | met |
 | comparator_kickback, residual at the next decision | <= 156 uV | 41 uV | ff_hot | met |
 | switch_ron, vin 0.2 to 1.0 V | <= 300 ohm | 220 ohm | ss_cold | met |
-| switch_injection, differential | <= 1 LSB | 0.065 LSB | tt | met |
-| switch_droop, differential in 13 us | <= 0.2 LSB | 0.249 LSB | ff_hot | missed |
+| switch_injection, differential | <= 1 LSB | 0.064 LSB | tt | met |
+| switch_droop, differential in 13 us | <= 0.2 LSB | 0.248 LSB | ff_hot | missed |
 | switch_energy, both switches | <= 2 pJ | 0.39 pJ | ff_hot | met |
 | switch_stress, margin to vdd + 0.1 V | >= 0 V | 0.010 V | ss_cold | met |
 | switch_junctions, least reverse bias | >= 0 V | -0.16 V | ss_cold | missed |
-| switch_first_sample, after power-up | <= 0.78 mV | 0.16 mV | tt | met |
+| switch_first_sample, after power-up | <= 0.78 mV | 0.15 mV | tt | met |
 | switch_startup_stress | >= 0 V | 0.016 V | ss_cold | met |
 | switch_startup_junctions | >= 0 V | -0.56 V | ss_cold | missed |
 | switch_long_track, after 1 ms of track | <= 1.56 mV | 0.72 mV | ff_hot | met |
@@ -129,6 +129,8 @@ notes record.
 | bootswitch, bootswitch_startup, bootswitch_leak | 7.6 s, 3.3 s, 8.2 s | |
 | bpdrv_settle | 1.2 s | |
 | logic_cosim (outside sign-off) | 58 s | |
+
+The whole `.ci/run` took 30 min 47 s on 8 cores (commit 668eab6), against an aim of 30 min.
 
 ## Commands
 
