@@ -98,14 +98,21 @@ set via [expr {$y(-1) - 2.6}]
 rect via5 [expr {$left - 0.31}] [expr {$via - 0.31}] [expr {$left + 0.31}] [expr {$via + 0.31}]
 pin vss metal5 [expr {$left - $plate}] $tie [expr {$left + $plate}] [expr {$tie + 0.6}]
 
-# draw the bottom plates and their stubs down to Metal4
-set lane_tops {}
-foreach entry $units {
+# read one placement entry into the caller's unit centre, lane side and lane position
+proc unit_at {entry} {
+    global x y lane_start lane_pitch
+    upvar column column row row net net side side lane lane cx cx cy cy sign sign lane_x lane_x
     lassign $entry column row net side lane
     set cx $x($column)
     set cy $y($row)
     set sign [expr {$side eq "right" ? 1 : -1}]
     set lane_x [expr {$cx + $sign * ($lane_start + $lane_pitch * $lane)}]
+}
+
+# draw the bottom plates and their stubs down to Metal4
+set lane_tops {}
+foreach entry $units {
+    unit_at $entry
     rect metal5 [expr {$cx - $plate}] [expr {$cy - $plate}] [expr {$cx + $plate}] [expr {$cy + $plate}]
     set near [expr {$cx + $sign * 0.87}]
     set far [expr {$lane_x + $sign * 0.15}]
@@ -132,11 +139,7 @@ foreach net $nets {
 
 # place the vias of every unit after the metals around them
 foreach entry $units {
-    lassign $entry column row net side lane
-    set cx $x($column)
-    set cy $y($row)
-    set sign [expr {$side eq "right" ? 1 : -1}]
-    set lane_x [expr {$cx + $sign * ($lane_start + $lane_pitch * $lane)}]
+    unit_at $entry
     set inner [expr {$cx + $sign * 0.92}]
     set outer [expr {$cx + $sign * 1.12}]
     rect via4 [expr {min($inner, $outer)}] [expr {$cy + 0.2}] [expr {max($inner, $outer)}] [expr {$cy + 0.4}]

@@ -217,3 +217,25 @@ pending switch figures moved by at most 0.015 V.
 The kit flip-flop that now hangs on `cmp` raised `top_dc` at tt from 6 min
 25 s to 7 min 37 s of CPU (`signoff sim signoff/pot_radix.toml top_dc --corner
 tt`). `top_dc` and `top_sine` now carry time-outs of 20 and 60 minutes.
+
+## Corner crossings
+
+### 18. The switch's delayed discharge fires early at ss devices with bcs passives
+
+At ss devices with bcs passives, -40 C and 1.08 V (`make crossings`, run
+`bootswitch.ss_bcs_cold`, schematic) the switch misses injection (9.73 LSB),
+stress (-0.371 V), the first sample (14.46 mV) and the start-up stress
+(-0.361 V). In a waveform dump of that run `late` rises within about 10 ns of
+smp falling, so Mdischarge empties `mid` while the gate is still boosted
+(gate 1.92 V, mid 0.37 V), Mguard's Vds reaches 1.55 V and the held sample
+drops from 1.000 to 0.986 V. The likely cause is the delay capacitor, a
+cap_cmim that is smallest with bcs passives, against a latch that is slowest
+with ss devices in the cold. This case is not mended yet and stands in
+`signoff/pending`.
+
+### 19. Latch energy over its row at ff devices with wcs passives
+
+At ff devices with wcs passives, 85 C and 1.32 V (`comp_dynamics.ff_wcs_hot`,
+schematic) the latch takes 0.1004 pJ a decision against 0.1. The bench loads
+the latch with cap_cmim stand-ins, which are largest with wcs passives. Not
+mended yet, listed in `signoff/pending`.
