@@ -26,10 +26,8 @@ xdl4 vdd bl4 vref 0 bpdrv
 xdl3 vdd bl3 vref 0 bpdrv
 xdl2 vdd bl2 vref 0 bpdrv
 
-* estimated wire loads
-xwt top 0 cparasitic c=20f
-xwh11 bh11 0 cparasitic c=47.2f
-xwl11 bl11 0 cparasitic c=47.2f
+* top-plate route outside the drawn array, as in the core
+xwt top 0 cparasitic c=10f
 
 * top plate floats but for a 1 Gohm bias, as in hold
 rbias top vcmn 1G

@@ -71,50 +71,10 @@ xdln11 upn_b11 bln11 vref vss bpdrv
 xpre topp topn clk_cmp prep pren vdda vss preamp
 xlat prep pren clk_cmp cmp cmp_b vdda vss latch
 
-* estimated wire loads: 20 fF a top plate, 5 fF the comparator clock, 2 fF a bottom-plate net per 10 units
+* estimated wire loads outside the drawn array
+* The array brings its own extracted wiring. What stays is the route from its top
+* port to the switch and the preamplifier, about 120 um of 2 um TopMetal2 at 0.07 fF/um.
 xwclk clk_cmp vss cparasitic c=5f
-xwtp topp vss cparasitic c=20f
-xwtn topn vss cparasitic c=20f
-xwhp11 bhp11 vss cparasitic c=47.2f
-xwhp10 bhp10 vss cparasitic c=25.4f
-xwhp9 bhp9 vss cparasitic c=13.8f
-xwhp8 bhp8 vss cparasitic c=7.4f
-xwhp7 bhp7 vss cparasitic c=4.0f
-xwhp6 bhp6 vss cparasitic c=2.2f
-xwhp5 bhp5 vss cparasitic c=1.2f
-xwhp4 bhp4 vss cparasitic c=0.6f
-xwhp3 bhp3 vss cparasitic c=0.4f
-xwhp2 bhp2 vss cparasitic c=0.2f
-xwhp1 bhp1 vss cparasitic c=0.2f
-xwlp11 blp11 vss cparasitic c=47.2f
-xwlp10 blp10 vss cparasitic c=25.4f
-xwlp9 blp9 vss cparasitic c=13.8f
-xwlp8 blp8 vss cparasitic c=7.4f
-xwlp7 blp7 vss cparasitic c=4.0f
-xwlp6 blp6 vss cparasitic c=2.2f
-xwlp5 blp5 vss cparasitic c=1.2f
-xwlp4 blp4 vss cparasitic c=0.6f
-xwlp3 blp3 vss cparasitic c=0.2f
-xwlp2 blp2 vss cparasitic c=0.2f
-xwhn11 bhn11 vss cparasitic c=47.2f
-xwhn10 bhn10 vss cparasitic c=25.4f
-xwhn9 bhn9 vss cparasitic c=13.8f
-xwhn8 bhn8 vss cparasitic c=7.4f
-xwhn7 bhn7 vss cparasitic c=4.0f
-xwhn6 bhn6 vss cparasitic c=2.2f
-xwhn5 bhn5 vss cparasitic c=1.2f
-xwhn4 bhn4 vss cparasitic c=0.6f
-xwhn3 bhn3 vss cparasitic c=0.4f
-xwhn2 bhn2 vss cparasitic c=0.2f
-xwhn1 bhn1 vss cparasitic c=0.2f
-xwln11 bln11 vss cparasitic c=47.2f
-xwln10 bln10 vss cparasitic c=25.4f
-xwln9 bln9 vss cparasitic c=13.8f
-xwln8 bln8 vss cparasitic c=7.4f
-xwln7 bln7 vss cparasitic c=4.0f
-xwln6 bln6 vss cparasitic c=2.2f
-xwln5 bln5 vss cparasitic c=1.2f
-xwln4 bln4 vss cparasitic c=0.6f
-xwln3 bln3 vss cparasitic c=0.2f
-xwln2 bln2 vss cparasitic c=0.2f
+xwtp topp vss cparasitic c=10f
+xwtn topn vss cparasitic c=10f
 .ends pot_radix_core
