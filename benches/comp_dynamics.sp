@@ -23,8 +23,14 @@ xtopp topp 0 cap_cmim w=49.7u l=49.7u
 xtopn topn 0 cap_cmim w=49.7u l=49.7u
 xpreamp topp topn clk_cmp prep pren vdda_pre 0 preamp
 xlatch prep pren clk_cmp outp outn vdda_lat 0 latch
-xloadp outp 0 cap_cmim w=1.8u l=1.8u
-xloadn outn 0 cap_cmim w=1.8u l=1.8u
+* The converter hangs one kit flip-flop's D pin and a 2 fF route on cmp (outp) and
+* leaves cmp_b open, so both on each output are at least its load. A gate load,
+* unlike a cap_cmim stand-in, does not grow with the MIM corner. Clock held low,
+* reset released.
+xloadp outp_q outp_q_b 0 outp vddd vddd 0 sg13g2_dfrbp_1
+xloadn outn_q outn_q_b 0 outn vddd vddd 0 sg13g2_dfrbp_1
+xwirep outp 0 cparasitic c=2f
+xwiren outn 0 cparasitic c=2f
 
 * kickback comparators on floating top plates, held only through 1 Gohm
 * A 1 Gohm path keeps the operating point defined and leaves the plates
@@ -37,8 +43,10 @@ xsmalltopp small_topp 0 cap_cmim w=49.7u l=49.7u
 xsmalltopn small_topn 0 cap_cmim w=49.7u l=49.7u
 xsmallpreamp small_topp small_topn clk_cmp small_prep small_pren vdda 0 preamp
 xsmalllatch small_prep small_pren clk_cmp small_outp small_outn vdda 0 latch
-xsmallloadp small_outp 0 cap_cmim w=1.8u l=1.8u
-xsmallloadn small_outn 0 cap_cmim w=1.8u l=1.8u
+xsmallloadp small_outp_q small_outp_q_b 0 small_outp vddd vddd 0 sg13g2_dfrbp_1
+xsmallloadn small_outn_q small_outn_q_b 0 small_outn vddd vddd 0 sg13g2_dfrbp_1
+xwiresmallp small_outp 0 cparasitic c=2f
+xwiresmalln small_outn 0 cparasitic c=2f
 vlargep large_source_p 0 {vcm + 50m}
 vlargen large_source_n 0 {vcm - 50m}
 rlargep large_source_p large_topp 1g
@@ -47,8 +55,10 @@ xlargetopp large_topp 0 cap_cmim w=49.7u l=49.7u
 xlargetopn large_topn 0 cap_cmim w=49.7u l=49.7u
 xlargepreamp large_topp large_topn clk_cmp large_prep large_pren vdda 0 preamp
 xlargelatch large_prep large_pren clk_cmp large_outp large_outn vdda 0 latch
-xlargeloadp large_outp 0 cap_cmim w=1.8u l=1.8u
-xlargeloadn large_outn 0 cap_cmim w=1.8u l=1.8u
+xlargeloadp large_outp_q large_outp_q_b 0 large_outp vddd vddd 0 sg13g2_dfrbp_1
+xlargeloadn large_outn_q large_outn_q_b 0 large_outn vddd vddd 0 sg13g2_dfrbp_1
+xwirelargep large_outp 0 cparasitic c=2f
+xwirelargen large_outn 0 cparasitic c=2f
 
 .option method=gear reltol=1e-4 chgtol=1e-16
 .tran 0.1n 3u 0 5n

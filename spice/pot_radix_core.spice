@@ -75,6 +75,7 @@ xlat prep pren clk_cmp cmp cmp_b vdda vss latch
 * The array brings its own extracted wiring. What stays is the route from its top
 * port to the switch and the preamplifier, about 120 um of 2 um TopMetal2 at 0.07 fF/um.
 xwclk clk_cmp vss cparasitic c=5f
+xwcmp cmp vss cparasitic c=2f
 xwtp topp vss cparasitic c=10f
 xwtn topn vss cparasitic c=10f
 .ends pot_radix_core

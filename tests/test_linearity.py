@@ -307,4 +307,4 @@ def test_unit_counter_fails_without_the_array():
 
 
 def test_top_wire_read_from_the_core():
-    assert dac_lin.top_wire() == "20f"
+    assert dac_lin.top_wire() == "10f"

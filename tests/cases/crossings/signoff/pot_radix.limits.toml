@@ -1,0 +1,8 @@
+[[corner]]
+name = "tt"
+
+[[corner]]
+name = "cold"
+
+[[corner]]
+name = "hot"

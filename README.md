@@ -179,9 +179,11 @@ kit `sg13g2_inv_1` on vddd, so the core sees real edges and loads. The
 whole-converter benches ramp the supplies from 0 V with every node at 0 V at
 the start, feed the inputs through 1 kohm a side and the reference through
 100 ohm with no outside decoupling, and clock the logic through two kit
-inverters. The core carries estimated wire loads (20 fF a top plate, 5 fF on
-the comparator clock, 2 fF a bottom-plate net per 10 units) from the kit's
-`cparasitic` model. The netlists leave the junction areas unset, so the
+inverters. The DAC array of each side is the extraction (C only) of the drawn
+array, so it brings its own wiring. The core adds estimated wire loads only
+for what no drawn block holds, from the kit's `cparasitic` model: 10 fF a top
+plate for the route from the array to the switch and the preamplifier, and
+5 fF on the comparator clock. The netlists leave the junction areas unset, so the
 PDK's sg13_lv subcircuits compute them from the width and the finger count.
 
 The comparator noise is an estimate from `.noise`, because ngspice has no

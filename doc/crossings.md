@@ -4,9 +4,12 @@ The sign-off corners pair slow transistors with the low supply, the cold end
 and wcs passives (ss_cold), and fast transistors with the high supply, the hot
 end and bcs passives (ff_hot). The specification's ranges allow the other
 pairings as well, so each block's shortest bench is run once, outside CI, at
-five crossings. Every run is on the schematics of the leaf cells
-(`bootswitch`, `dac_array`, `bpdrv`, `preamp`, `latch`, netlisted from xschem
-into `build/xschem/`) with the kit's standard cells. No layout is extracted yet.
+five crossings. The leaf cells `bootswitch`, `bpdrv`, `preamp` and `latch` are
+their schematics, netlisted from xschem into `build/xschem/`, with the kit's
+standard cells. The array `dac_array` is its drawn layout
+(`build/layout/dac_array.gds`, written by `make layout`), extracted with
+capacitances only, in every bench that holds it (`dac_lin`, `bpdrv_settle`
+and `top_dc`).
 
 | crossing | process | temperature | vdd | res, cap, hbt |
 |---|---|---|---|---|
@@ -26,10 +29,12 @@ You run them with
 make crossings
 ```
 
-which builds the netlists and the logic, then runs each bench at each crossing
-with `signoff sim benches/crossings.toml BENCH --corner CROSSING`, two runs at
-a time. Each run writes its own folder `build/crossings/BENCH.CROSSING/` and
-its printout to `build/crossings/BENCH.CROSSING.log`. A failed run leaves
+which builds the netlists, the logic and the array layout, then runs each
+bench at each crossing with `signoff sim benches/crossings.toml BENCH --corner
+CROSSING -j 1`, two runs at a time. `dac_lin` adds `--samples 20`, and `-j 1`
+keeps its samples to one simulation at a time. Each run writes its own folder
+`build/crossings/BENCH.CROSSING/` and its printout to
+`build/crossings/BENCH.CROSSING.log`. A failed run leaves
 `BENCH.CROSSING.failed` instead, and the target fails. At the end
 `benches/crossings_table.py` writes the tables below to
 `build/crossings/table.md`, reading each row's limit from
@@ -46,102 +51,124 @@ kept out of `signoff/`, so CI never runs them.
 |---|---|---|
 | `bootswitch` | sampling switch | all five |
 | `bootswitch_startup` | sampling switch, first sample after power-up | all five |
-| `bpdrv_settle` | bottom-plate driver with the array | all five |
+| `bpdrv_settle` | bottom-plate driver with the extracted array | all five |
 | `comp_dynamics` | preamplifier and latch | all five |
 | `comp_noise` | preamplifier and latch, estimate from `.noise` | all five |
+| `dac_lin` | extracted array, 20 mismatch samples | all five |
 | `top_dc` | whole converter, ten conversions from power-up | fast_hot_low |
 
 Not run at the crossings:
 
-- The array's linearity bench `dac_lin` is not written yet, so dnl and inl
-  have no crossing figure.
 - `bootswitch_leak` (the 1 ms track) is not run, so the long-track rows
   have no crossing figure.
-- `comp_offset` (30 mismatch samples) and `top_sine` are not run.
+- `comp_offset` (30 mismatch samples), `top_parasitic` and `top_sine` are not
+  run.
 - `top_dc` runs at fast_hot_low alone.
+
+## Reading the table
+
+Each cell holds the worst value that the run printed for the row's figure: the
+highest against a maximum, the lowest against a minimum, and the one farthest
+out against a range. For `dac_lin` that is the worst of its 20 samples. A
+value beyond the row's limit is marked "(missed)". A row that the
+specification holds at fewer corners than sign-off has (analog_power, at tt)
+is printed without a mark.
 
 ## Results
 
 The figures below come from one run of
 `make crossings CROSSINGS_OUT=build/cross/crossings`, that is
-`signoff sim benches/crossings.toml BENCH --corner CROSSING` for the bench
-that the figure names and the crossing of its column, on the schematics. The
-switch benches start with every node at 0 V and the supplies ramping from 0 V.
-No run's operating point fell back to ngspice's transient start. The tables
-were written by `benches/crossings_table.py` and are copied here unchanged.
+`signoff sim benches/crossings.toml BENCH --corner CROSSING -j 1` (with
+`--samples 20` for `dac_lin`) for the bench that the figure names and the
+crossing of its column. They are from the schematics of the leaf cells and the
+extracted array. The switch benches start with every node at 0 V and the
+supplies ramping from 0 V. The comparator benches' operating points converge
+through ngspice's dynamic gmin stepping at some crossings. The tables were
+written by `benches/crossings_table.py` and are copied here unchanged.
 
 | row | figure | limit | slow_cold_high | slow_hot_low | fast_hot_low | ss_bcs_cold | ff_wcs_hot |
 |---|---|---|---|---|---|---|---|
-| driver_settling | `bpdrv_settle.settle_lsb` | <= 0.25 LSB | 0.0132 | 0.02434 | 0.02441 | 0.02697 | 0.01826 |
-| comparator_resolution | `comp_dynamics.resolve_ns` | <= 200 ns | 16.95 | 24.64 | 14.7 | 19.77 | 13.48 |
+| dnl | `dac_lin.dnl_lsb` | <= 0.6 LSB | 1 (missed) | 1 (missed) | 1 (missed) | 1 (missed) | 1 (missed) |
+| inl | `dac_lin.inl_lsb` | <= 1 LSB | 1.181 (missed) | 1.18 (missed) | 1.18 (missed) | 1.28 (missed) | 1.096 (missed) |
+| code_reversals | `dac_lin.reversals` | <= 0 | 0 | 0 | 0 | 0 | 0 |
+| driver_settling | `bpdrv_settle.settle_lsb` | <= 0.25 LSB | 0.01204 | 0.02242 | 0.02242 | 0.02441 | 0.01685 |
+| comparator_resolution | `comp_dynamics.resolve_ns` | <= 200 ns | 16.71 | 24.24 | 14.5 | 19.5 | 13.33 |
 | preamp_energy | `comp_dynamics.preamp_pj` | <= 0.3 pJ | 0.2148 | 0.1603 | 0.18 | 0.1406 | 0.2659 |
-| latch_energy | `comp_dynamics.latch_pj` | <= 0.1 pJ | 0.05817 | 0.03933 | 0.05775 | 0.03611 | 0.1004 |
-| comparator_kickback | `comp_dynamics.kick_residual_uv` | <= 156 uV | 0.88 | 2.15 | 36.52 | 1.03 | 33.67 |
+| latch_energy | `comp_dynamics.latch_pj` | <= 0.1 pJ | 0.05233 | 0.03532 | 0.05392 | 0.03253 | 0.09331 |
+| comparator_kickback | `comp_dynamics.kick_residual_uv` | <= 156 uV | 0.91 | 2.17 | 36.51 | 1.01 | 33.66 |
 | comparator_noise | `comp_noise.noise_uv` | <= 500 uV (stretch) | 111.6 | 182.2 | 211.9 | 115.5 | 208.9 |
 | switch_ron | `bootswitch.ron_max_ohm` | <= 300 ohm | 129 | 235.3 | 199.4 | 224.7 | 142.5 |
-| switch_injection | `bootswitch.injection_lsb` | <= 1 LSB | 0.2221 | 0.05165 | 0.2591 | 9.727 | 0.07462 |
-| switch_droop | `bootswitch.droop_lsb` | <= 0.2 LSB | 0.00192 | 0.008576 | 0.2362 | 0.004416 | 0.2186 |
+| switch_injection | `bootswitch.injection_lsb` | <= 1 LSB | 0.2221 | 0.05165 | 0.2591 | 9.727 (missed) | 0.07462 |
+| switch_droop | `bootswitch.droop_lsb` | <= 0.2 LSB | 0.00192 | 0.008576 | 0.2362 (missed) | 0.004416 | 0.2186 (missed) |
 | switch_energy | `bootswitch.energy_pj` | <= 2 pJ | 0.2092 | 0.123 | 0.2331 | 0.1155 | 0.4092 |
-| switch_stress | `bootswitch.stress_margin_v` | >= 0 V | 0.01367 | 0.03004 | 0.02532 | -0.3707 | 0.007686 |
-| switch_junctions | `bootswitch.junction_margin_v` | >= 0 V | -0.1481 | -0.1582 | -0.1334 | -0.09825 | -0.161 |
-| switch_first_sample | `bootswitch_startup.first_sample_error_mv` | <= 0.78 mV | 0.4063 | 0.0327 | 0.3757 | 14.46 | 0.101 |
-| switch_startup_stress | `bootswitch_startup.stress_margin_v` | >= 0 V | 0.03363 | 0.04007 | 0.04399 | -0.3614 | 0.0382 |
-| switch_startup_junctions | `bootswitch_startup.junction_margin_v` | >= 0 V | -0.5687 | -0.4726 | -0.3571 | -0.5568 | -0.3801 |
+| switch_stress | `bootswitch.stress_margin_v` | >= 0 V | 0.01367 | 0.03004 | 0.02532 | -0.3707 (missed) | 0.007686 |
+| switch_junctions | `bootswitch.junction_margin_v` | >= 0 V | -0.1481 (missed) | -0.1582 (missed) | -0.1334 (missed) | -0.09825 (missed) | -0.161 (missed) |
+| switch_first_sample | `bootswitch_startup.first_sample_error_mv` | <= 0.78 mV | 0.4063 | 0.0327 | 0.3757 | 14.46 (missed) | 0.101 |
+| switch_startup_stress | `bootswitch_startup.stress_margin_v` | >= 0 V | 0.03363 | 0.04007 | 0.04399 | -0.3614 (missed) | 0.0382 |
+| switch_startup_junctions | `bootswitch_startup.junction_margin_v` | >= 0 V | -0.5687 (missed) | -0.4726 (missed) | -0.3571 (missed) | -0.5568 (missed) | -0.3801 (missed) |
 | converts_dc | `top_dc.bad_conversions` | <= 0 | not run | not run | 0 | not run | not run |
-| gain_error | `top_dc.gain_error_pct` | -2 to 2 % | not run | not run | 1.017 | not run | not run |
-| analog_power | `top_dc.power_uw` | <= 5 uW (row at tt only) | not run | not run | 0.2647 | not run | not run |
+| gain_error | `top_dc.gain_error_pct` | -2 to 2 % | not run | not run | 2.132 (missed) | not run | not run |
+| analog_power | `top_dc.power_uw` | <= 5 uW (row at tt only) | not run | not run | 0.3623 | not run | not run |
 
-The converter run carries the kit flip-flop that loads `cmp`. Each run was
-timed by the make target (wall time, one ngspice thread a run, two runs side
-by side). The whole target took 7 min 59 s.
+The array is being redrawn, so its figures are provisional: dnl, inl,
+reversals, and the converter's gain error, which was 1.017 % at fast_hot_low
+with the schematic array and is 2.132 % with the extracted one. Each run was timed by the make target (wall time, one ngspice
+thread a run, two runs side by side). The whole target took 8 min 40 s.
 
 | bench | slow_cold_high | slow_hot_low | fast_hot_low | ss_bcs_cold | ff_wcs_hot |
 |---|---|---|---|---|---|
-| top_dc | not run | not run | 479 s | not run | not run |
-| bootswitch | 6 s | 7 s | 6 s | 10 s | 6 s |
-| bootswitch_startup | 3 s | 3 s | 2 s | 2 s | 2 s |
-| bpdrv_settle | 1 s | 1 s | 2 s | 1 s | 1 s |
-| comp_dynamics | 5 s | 3 s | 4 s | 4 s | 4 s |
-| comp_noise | 3 s | 3 s | 2 s | 2 s | 3 s |
+| top_dc | not run | not run | 520 s | not run | not run |
+| bootswitch | 8 s | 9 s | 8 s | 10 s | 6 s |
+| bootswitch_startup | 2 s | 2 s | 2 s | 2 s | 2 s |
+| bpdrv_settle | 2 s | 2 s | 2 s | 2 s | 2 s |
+| comp_dynamics | 14 s | 11 s | 12 s | 16 s | 13 s |
+| comp_noise | 2 s | 2 s | 2 s | 2 s | 1 s |
+| dac_lin | 26 s | 22 s | 22 s | 35 s | 30 s |
+
+`comp_dynamics` takes three times as long as with the cap_cmim stand-ins it
+had before, because each latch output now drives a kit flip-flop.
 
 ## Misses
 
-The driver, the comparator's resolution, preamplifier energy, kickback and
-noise, and the whole converter at fast_hot_low meet their limits at every
-crossing run. The misses are listed below. Each figure is from the run above,
-schematic.
+The driver, the comparator and the code reversals meet their rows at every
+crossing run. The misses are listed below. Each figure is from the run above.
 
 | row | crossing | figure | limit | known or new |
 |---|---|---|---|---|
-| switch_droop | fast_hot_low | 0.236 LSB | <= 0.2 LSB | known, the pending droop row (main device's subthreshold leakage when hot) |
+| dnl | all five | 1 LSB | <= 0.6 LSB | new, extracted array; 0 to 3 missing codes a sample |
+| inl | all five | 1.10 to 1.28 LSB | <= 1 LSB | new, extracted array |
+| gain_error | fast_hot_low | 2.132 % | -2 to 2 % | new, extracted array (1.017 % on the schematic array) |
+| switch_droop | fast_hot_low | 0.236 LSB | <= 0.2 LSB | known, the pending droop row |
 | switch_droop | ff_wcs_hot | 0.219 LSB | <= 0.2 LSB | known, the pending droop row |
 | switch_junctions | all five | -0.098 to -0.161 V | >= 0 V | known, the pending junction row |
 | switch_startup_junctions | all five | -0.357 to -0.569 V | >= 0 V | known, the pending start-up junction row |
-| switch_injection | ss_bcs_cold | 9.73 LSB | <= 1 LSB | new |
-| switch_stress | ss_bcs_cold | -0.371 V | >= 0 V | new |
-| switch_first_sample | ss_bcs_cold | 14.46 mV | <= 0.78 mV | new |
-| switch_startup_stress | ss_bcs_cold | -0.361 V | >= 0 V | new |
-| latch_energy | ff_wcs_hot | 0.1004 pJ | <= 0.1 pJ | new |
+| switch_injection | ss_bcs_cold | 9.73 LSB | <= 1 LSB | known, not mended |
+| switch_stress | ss_bcs_cold | -0.371 V | >= 0 V | known, not mended |
+| switch_first_sample | ss_bcs_cold | 14.46 mV | <= 0.78 mV | known, not mended |
+| switch_startup_stress | ss_bcs_cold | -0.361 V | >= 0 V | known, not mended |
 
-The four new switch misses at ss_bcs_cold have one event in common. A
-waveform of the P-side switch in the `bootswitch` run at ss_bcs_cold shows
-that the hold-start edges lose their order. When smp falls at 10.5 us, `late`
-rises within about 10 ns, so Mdischarge empties `mid` while the gate is
-still boosted (gate 1.92 V, mid 0.37 V at 10.510 us). Mguard then sees a Vds
-of 1.55 V, and the bottom plate is pulled down while the main device still
-conducts, so the held sample falls from 1.000 to 0.986 V. A likely cause is
-that the delay of `late` rests on a cap_cmim (Cdelay), which is smallest in
-the bcs corner, while the latch that it must wait for is built of slow, cold
-transistors. This reading comes from one waveform of that run and was not
-tried further. At ss_cold, with wcs capacitors, the same bench meets its
-injection and stress rows.
+The four switch misses at ss_bcs_cold come from the latch on the bootstrap
+capacitor, not from the delay of `late`. In the `bootswitch` deck of both
+ss_cold and ss_bcs_cold, with its waveforms written out, `late` reaches half
+of vdda about 8 ns after smp falls. At ss_cold the smp_b kick lifts pgate to
+1.70 V and the latch settles with gate and pgate near 1.6 V, so the gate has
+come down from 2.04 V when `late` fires. At ss_bcs_cold, with Ckick 18 %
+smaller (bcs against wcs capacitors),
+pgate reaches 1.62 V and falls back to 1.08 V within 2 ns, and the gate stays
+boosted at 2.03 V. Mkick, a PMOS with its gate on smp_b, conducts from pgate to
+the bottom plate once the kick lifts pgate a threshold above vdda, so at an
+input of 1.0 V the latch cannot hold pgate near the top plate. Then Mdischarge
+empties `mid` under the boosted gate (Mguard's Vds 1.55 V), and the held sample
+falls from 1.000 to 0.986 V. Of three attempts (Design notes, Corner
+crossings), a longer delay of `late` mended nothing, and the two sizings that
+mend the four rows made a pending junction row worse at a sign-off corner. The
+switch is therefore unchanged and the case stays pending.
 
-The latch energy at ff_wcs_hot is 0.4 % over its limit. In `comp_dynamics` the
-latch outputs are loaded by cap_cmim stand-ins, which are largest in the wcs
-corner, and the latch energy includes their charge.
-
-The new misses are not mended here. Each one is to be either mended and kept
-as a row with its crossing, or listed as pending with its reason.
+The latch energy at ff_wcs_hot now meets its row (0.0933 pJ against 0.1 pJ)
+because `comp_dynamics` loads each latch output with the D pin of the kit
+flip-flop `sg13g2_dfrbp_1`, the gate that the converter hangs on `cmp`, in
+place of a cap_cmim that grew with the wcs capacitors. The latch itself is
+unchanged.
 
 Switch stress at ff_wcs_hot is met with 7.7 mV to spare, the thinnest margin
 of the met rows.

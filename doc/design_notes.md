@@ -239,3 +239,114 @@ At ff devices with wcs passives, 85 C and 1.32 V (`comp_dynamics.ff_wcs_hot`,
 schematic) the latch takes 0.1004 pJ a decision against 0.1. The bench loads
 the latch with cap_cmim stand-ins, which are largest with wcs passives. Not
 mended yet, listed in `signoff/pending`.
+
+## Drawn array in the converter
+
+### 20. Attempt 2 on the half error: frame and a vss Metal4 grid
+
+The extracted array of attempt 1 showed two causes. Each unit carries about
+251 aF of top-plate wiring over its own plate, but units in the outer columns
+carry 230 aF, bottom-row units 206 aF and top-row units 347 aF, because the
+joining bar lies over them. The Metal3 lanes and Metal4 stubs add 0.3 to 1.3 fF
+a half wherever they pass a gap under the top strips, whatever the half's size.
+For bh[11] this gave -0.38 and -0.46 units. A frame of vss Metal5 plates
+without MIM was placed under top-plate strips between the array and the dummy
+ring, every column gap was made 3.3 um, and the bottom-plate wiring was moved
+below a vss Metal4 grid under every gap between plates (Metal3 stubs, Metal2
+lanes, Metal3 buses). The `half_error` row then read 0.0062 units at tt and
+0.0068 at ff_hot (`signoff run signoff/dac_array.toml`, extracted array), with
+DRC and LVS clean. The grid and the frame, however, raised the top plate's
+capacitance to vss inside the array from 48 to 153 fF, about 2.6 % of one
+side's switched capacitance, so this attempt was not kept.
+
+### 21. Attempt 3 on the half error: frame without the grid
+
+The frame and the equal gaps were kept and the Metal4 grid was left out. The
+`half_error` row read 0.110 units at tt and 0.121 at ff_hot (`signoff run
+signoff/dac_array.toml`, extracted array), with DRC and LVS clean. The frame's
+vss plates under the top strips still raised the top plate's capacitance to vss
+inside the array to 101 fF, and with this array the converter's
+`top_plate_parasitic` read 3.468 % at ff_hot against 2 % (`signoff sim
+signoff/pot_radix.toml top_parasitic --corner ff_hot --samples 0`), a row that
+was met before. So this attempt was not kept either.
+
+### 22. Attempt 4 on the half error: own-net skirts, no vss beside the strips
+
+Attempt 1 put 48 fF between `top` and vss inside the array, and with it in the
+converter `top_plate_parasitic` read 2.005 % at ff_hot and `top_dc` a gain
+error of 1.909 % at tt (`signoff sim signoff/pot_radix.toml top_parasitic
+--corner ff_hot --samples 0`, `... top_dc --corner tt`). Moving the dummy ring
+6 um out cut that to 26 fF and changed no half, so about 22 fF was lateral
+TopMetal1 coupling of the outer strips and the joining bar to the ring's vss
+bands. Attempt 4 therefore removes every vss conductor from beside and under
+the strips. Each unit now carries a Metal4 skirt on its own net under the row
+gap below it and the column gap on its right, which keeps the top plate off the
+Metal2 lanes beneath and gives every unit the same gap coupling. The joining bar
+lies 4 um beyond the last row gap, and the dummy ring stands 5 um clear of the
+strips.
+
+The outer columns then read about 58 aF low for each left and right pair of
+units, because no strip lies beyond them. Units of column 0 get a mirrored
+skirt arm, and both outer strips are widened 0.47 um outward over their own
+plates. The halves are placed in point-symmetric pairs, so only the sum of
+opposite edges has to match. The first and last rows read high, because their
+plate edges face a strip over empty space, and a 0.3 um vss Metal5 bar one row
+gap past each end stops that fringe as a next row would.
+
+On the extracted array `signoff sim signoff/dac_array.toml array_halves`
+reads 0.0245 units at tt, 0.0225 at ss_cold and 0.0268 at ff_hot, and the
+array holds 25.2 fF from `top` to vss. `top_plate_parasitic` reads 1.362 % at
+ff_hot and `top_dc` a gain error of 1.24 % at tt. `signoff run
+signoff/dac_array.toml` ends in SIGNOFF PASS. The block grew to 102.2 x
+160.8 um (16,450 um2), mostly for the clearance around the dummy ring, which
+puts the dummy units about 7.6 um beyond the outer plates instead of one
+pitch. Magic's extraction does not see the lithography and etch effect that
+the dummies are there to even out, so the edge units' match rests on that
+clearance being harmless. The balance between inner and edge units is tuned to
+Magic's fringe model, not to a field solver.
+
+## Corner crossings, continued
+
+### 23. Switch at ss_bcs_cold, attempt 1: a longer delay of `late`
+
+With its waveforms written out, the `bootswitch` deck shows `late` at half of
+vdda about 8 ns after smp falls at both ss_cold and ss_bcs_cold, so the delay
+capacitor is not what differs (note 18 guessed it was). At ss_bcs_cold the
+smp_b kick lifts pgate to 1.62 V, and it falls back to 1.08 V within 2 ns
+while the gate stays at 2.03 V. Mkick, gated by smp_b, conducts from pgate to
+the bottom plate once pgate is a threshold above vdda, so at an input of 1.0 V
+the latch cannot hold pgate near the top plate. With wcs capacitors (ss_cold)
+the larger Ckick brings gate and pgate to about 1.6 V before `late` fires, so
+the margin is thin there too. A 6 x 6 um Cdelay gave 12.7 LSB of injection and
+Mdelay_p at L 3 um gave 11.6 LSB (`bootswitch` deck from `signoff sim
+benches/crossings.toml bootswitch --corner ss_bcs_cold`, netlist edited,
+schematic). Not taken.
+
+### 24. Switch at ss_bcs_cold, attempt 2: a weaker Mkick
+
+Mkick at 0.3 um instead of 0.5 um lets the kick flip the latch. Injection at
+ss_bcs_cold fell to 0.32 LSB, and every met row stayed met at the three corners
+and five crossings. switch_junctions got worse, because pgate, now held higher,
+lags the top plate as Mcharge lets the domain fall: -0.160 V at tt against
+-0.138, -0.179 against -0.160 at ss_cold, -0.153 against -0.145 at ff_hot. A
+larger Ckick (5 to 5.5 um) lifts the bottom plate past vdd + 0.1 V. Not taken,
+because a missed row may not get worse.
+
+### 25. Switch at ss_bcs_cold, attempt 3: a weaker Mkick and a slower Mcharge
+
+Adding Mcharge at L 0.3 um mends the four rows and improves switch_junctions
+(-0.136, -0.158, -0.127 V) and the long-track stress at ff_hot (-0.101 V
+against -0.174). It makes the start-up junctions worse (-0.472 V at tt against
+-0.458, -0.383 against -0.364 at ff_hot) and the long-track junctions worse
+(-0.614 V at ff_hot against -0.534). Not taken. The switch is unchanged, and
+the case stays pending after three attempts.
+
+### 26. Latch energy at ff_wcs_hot: the bench load
+
+`comp_dynamics` loaded each latch output with a 1.8 um cap_cmim, about twice
+the kit flip-flop's D pin that the converter hangs on cmp, and that stand-in
+grew with wcs capacitors. Each output now drives a `sg13g2_dfrbp_1` D pin and a
+2 fF route estimate, and the core carries the same 2 fF on cmp. latch_pj reads
+0.0948 pJ at ff_hot (`signoff sim signoff/pot_radix.toml comp_dynamics
+--corner ff_hot`, schematic; 0.0965 before). The latch itself is unchanged.
+The bench runs about three times longer.
