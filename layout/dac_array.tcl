@@ -10,7 +10,8 @@
 # Every unit carries a Metal4 skirt on its own net under the row gap below it
 # and the column gap on its right, so the lanes beneath see no top plate and
 # each unit owns the same gap coupling. No vss lies under or beside the strips
-# inside the array.
+# inside the array, and no vss TopMetal1 runs beside the strips for more than
+# two rows.
 
 set place $env(DAC_PLACE)
 set output $env(DAC_GDS)
@@ -35,20 +36,28 @@ set column_arm_half 0.81
 
 # The outer columns have no strip beyond them. Widening their own strip outward
 # over their plates, and a mirrored skirt on column 0, give them the coupling
-# of the inner columns and add almost no top-to-vss capacitance.
-set outer_widening 0.47
+# of the inner columns. 0.45 um is the most that keeps a TopMetal1 space to the
+# side dummy pads.
+set outer_widening 0.45
 
-# A narrow vss Metal5 bar a row gap past the first and last rows stops the
-# plate edges' fringe there as a next row would. The strips end over the lower
-# bar, and the joining bar lies 4 um beyond the last row gap. Any pair of
-# first- and last-row units is point-symmetric, so only the sum of both ends
-# must match the inner rows.
-set edge_bar 0.3
-set overhang 0.3
-set bar_space 4.0
-
-# The dummy ring's bands couple to the strips laterally, so they stand 5 um off.
-set ring_clearance 5.0
+# The dummy units sit one pitch out on every side with a unit's MIM and plate,
+# so the edge units see the etch surroundings of the inner ones. Each dummy
+# shorts its MIM through a 1.14 um contact on its far side, a TopMetal1 pad
+# over it and a TopVia1 down to a tab of its own plate, 1.17 um clear of the
+# contact. The tabs meet a vss band on Metal5. Side dummies share pads in twos
+# and threes, because the row pitch leaves no TopMetal1 space between pads of
+# their own.
+# The strips stop a TopMetal1 space short of the end pads, so they are joined
+# by a bar over the middle row, which leaves the array over the middle left
+# dummy. That dummy is shorted to top instead. The bar adds about 0.14 fF to
+# each unit of the middle row, which is most of the half error that remains.
+set contact 1.14
+set via_reach 2.13
+set via_half 0.31
+set pad_reach 2.76
+set band_inner 2.4
+set band_outer 3.0
+set space_top 1.64
 
 proc rect {layer x1 y1 x2 y2} {
     box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
@@ -81,23 +90,24 @@ foreach entry $units {
     }
 }
 
-# set the cell centres, then the dummy ring at -1 and columns or rows
+# set the cell centres, with the dummies at -1 and columns or rows
 set last_column [expr {$columns - 1}]
-set last_row [expr {$rows - 1}]
-for {set column 0} {$column < $columns} {incr column} {set x($column) [expr {$column * $column_pitch}]}
-for {set row 0} {$row < $rows} {incr row} {set y($row) [expr {$row * $row_pitch}]}
+for {set column -1} {$column <= $columns} {incr column} {set x($column) [expr {$column * $column_pitch}]}
+for {set row -1} {$row <= $rows} {incr row} {set y($row) [expr {$row * $row_pitch}]}
 set strip_left [expr {$x(0) - $strip - $outer_widening}]
 set strip_right [expr {$x($last_column) + $strip + $outer_widening}]
-set strip_bottom [expr {$y(0) - $row_pitch / 2 - $overhang}]
-set bar_bottom [expr {$y($last_row) + $row_pitch / 2 + $bar_space}]
+
+# stop the strips a TopMetal1 space short of the end dummy pads, and join them over the middle row
+set strip_bottom [expr {$y(-1) - $unit + $contact + $space_top + 0.02}]
+set strip_top [expr {$y($rows) + $unit - $contact - $space_top - 0.02}]
+set middle [expr {$rows / 2}]
+set bar_bottom [expr {$y($middle) - $bar_height / 2}]
 set bar_top [expr {$bar_bottom + $bar_height}]
-set x(-1) [expr {$strip_left - $ring_clearance - $plate}]
-set x($columns) [expr {$strip_right + $ring_clearance + $plate}]
-set y(-1) [expr {$strip_bottom - $ring_clearance - $plate}]
-set y($rows) [expr {$bar_top + $ring_clearance + $plate}]
-set left $x(-1)
-set right $x($columns)
-set bus_top [expr {$y(-1) - $plate - 0.75}]
+set left [expr {$x(-1) - $band_outer}]
+set right [expr {$x($columns) + $band_outer}]
+set floor [expr {$y(-1) - $band_outer}]
+set ceiling [expr {$y($rows) + $band_outer}]
+set bus_top [expr {$floor - 0.3}]
 foreach net $nets {
     set bus($net) [expr {$bus_top - $bus_pitch * [lsearch -exact $nets $net]}]
 }
@@ -115,30 +125,10 @@ grid 0.005um
 for {set column 0} {$column < $columns} {incr column} {
     set x1 [expr {$column == 0 ? $strip_left : $x($column) - $strip}]
     set x2 [expr {$column == $last_column ? $strip_right : $x($column) + $strip}]
-    rect metal6 $x1 $strip_bottom $x2 $bar_bottom
+    rect metal6 $x1 $strip_bottom $x2 $strip_top
 }
-rect metal6 $strip_left $bar_bottom $strip_right $bar_top
-pin top metal6 [expr {$x(0) - $strip}] $bar_bottom [expr {$x(0) + $strip}] $bar_top
-
-# draw the vss edge bars on Metal5 a row gap past the first and last rows, tied to the ring
-set low [expr {$y(0) - $row_pitch + $plate}]
-set high [expr {$y($last_row) + $row_pitch - $plate}]
-rect metal5 [expr {$left + $plate}] [expr {$low - $edge_bar}] [expr {$right - $plate}] $low
-rect metal5 [expr {$left + $plate}] $high [expr {$right - $plate}] [expr {$high + $edge_bar}]
-
-# draw the dummy ring bands on Metal5 and TopMetal1, tied together below the left corner
-set tie [expr {$y(-1) - 3.5}]
-rect metal5 [expr {$left - $plate}] $tie [expr {$left + $plate}] [expr {$y($rows) + $plate}]
-rect metal5 [expr {$right - $plate}] [expr {$y(-1) - $plate}] [expr {$right + $plate}] [expr {$y($rows) + $plate}]
-foreach row [list -1 $rows] {
-    rect metal5 [expr {$left - $plate}] [expr {$y($row) - $plate}] [expr {$right + $plate}] [expr {$y($row) + $plate}]
-    rect metal6 [expr {$left - $strip}] [expr {$y($row) - $strip}] [expr {$right + $strip}] [expr {$y($row) + $strip}]
-}
-rect metal6 [expr {$left - $strip}] $tie [expr {$left + $strip}] [expr {$y($rows) + $strip}]
-rect metal6 [expr {$right - $strip}] [expr {$y(-1) - $strip}] [expr {$right + $strip}] [expr {$y($rows) + $strip}]
-set via [expr {$y(-1) - 2.6}]
-rect via5 [expr {$left - 0.31}] [expr {$via - 0.31}] [expr {$left + 0.31}] [expr {$via + 0.31}]
-pin vss metal5 [expr {$left - $plate}] $tie [expr {$left + $plate}] [expr {$tie + 0.6}]
+rect metal6 [expr {$left - 0.5}] $bar_bottom $strip_right $bar_top
+pin top metal6 [expr {$left - 0.5}] $bar_bottom [expr {$left + 0.5}] $bar_top
 
 # read one placement entry into the caller's unit centre, lane side and lane position
 proc unit_at {entry} {
@@ -205,24 +195,112 @@ foreach entry $units {
     rect via2 [expr {$lane_x - 0.1}] [expr {$cy + 0.15}] [expr {$lane_x + 0.1}] [expr {$cy + 0.35}]
 }
 
-# paint the units, then the dummy ring
+# draw a rectangle in a dummy's own frame: u runs to its far side, v along that side
+proc far_rect {layer cx cy far_x far_y u1 v1 u2 v2} {
+    if {$far_x != 0} {
+        rect $layer [expr {min($cx + $far_x * $u1, $cx + $far_x * $u2)}] [expr {$cy + $v1}] \
+            [expr {max($cx + $far_x * $u1, $cx + $far_x * $u2)}] [expr {$cy + $v2}]
+    } else {
+        rect $layer [expr {$cx + $v1}] [expr {min($cy + $far_y * $u1, $cy + $far_y * $u2)}] \
+            [expr {$cx + $v2}] [expr {max($cy + $far_y * $u1, $cy + $far_y * $u2)}]
+    }
+}
+
+# split a run of side dummies into pads of two, the last of three if the run is odd
+proc side_groups {first last} {
+    set groups {}
+    for {set row $first} {$row <= $last} {incr row 2} {
+        if {$last - $row == 2} {
+            lappend groups [list $row $last]
+            break
+        }
+        lappend groups [list $row [expr {min($row + 1, $last)}]]
+    }
+    return $groups
+}
+
+# list the dummies with their far side, their place in a shared pad, its last row and their via's shift
+set dummies {}
+foreach {column far_x runs} [list -1 -1 [list -1 [expr {$middle - 1}] [expr {$middle + 1}] $rows] $columns 1 [list -1 $rows]] {
+    foreach {first last} $runs {
+        foreach group [side_groups $first $last] {
+            lassign $group low high
+            for {set row $low} {$row <= $high} {incr row} {
+                if {$row == $low} {
+                    lappend dummies [list $column $row $far_x 0 first $high 0.24]
+                } elseif {$row == $high} {
+                    lappend dummies [list $column $row $far_x 0 last $high -0.24]
+                } else {
+                    lappend dummies [list $column $row $far_x 0 inner $high 0.0]
+                }
+            }
+        }
+    }
+}
+lappend dummies [list -1 $middle -1 0 exit $middle 0.0]
+for {set column 0} {$column < $columns} {incr column} {
+    lappend dummies [list $column -1 0 -1 end -1 0.0] [list $column $rows 0 1 end $rows 0.0]
+}
+
+# draw the dummy plates with a tab out to their via, and the vss bands on Metal5
+foreach dummy $dummies {
+    lassign $dummy column row far_x far_y role high shift
+    set cx $x($column)
+    set cy $y($row)
+    rect metal5 [expr {$cx - $plate}] [expr {$cy - $plate}] [expr {$cx + $plate}] [expr {$cy + $plate}]
+    set tab_end [expr {$role eq "exit" ? $via_reach + $via_half : $band_inner + 0.2}]
+    far_rect metal5 $cx $cy $far_x $far_y $plate [expr {$shift - $via_half}] $tab_end [expr {$shift + $via_half}]
+}
+rect metal5 $left $floor [expr {$x(-1) - $band_inner}] [expr {$y($middle) - 0.8}]
+rect metal5 $left [expr {$y($middle) + 0.8}] [expr {$x(-1) - $band_inner}] $ceiling
+rect metal5 [expr {$x($columns) + $band_inner}] $floor $right $ceiling
+rect metal5 $left $floor $right [expr {$y(-1) - $band_inner}]
+rect metal5 $left [expr {$y($rows) + $band_inner}] $right $ceiling
+pin vss metal5 $left $floor [expr {$x(-1) - $band_inner}] [expr {$floor + 0.6}]
+
+# draw the vss dummies' pads on TopMetal1, two or three side dummies sharing one
+foreach dummy $dummies {
+    lassign $dummy column row far_x far_y role high shift
+    set cx $x($column)
+    set cy $y($row)
+    switch $role {
+        end {far_rect metal6 $cx $cy $far_x $far_y [expr {$unit - $contact}] -$strip $pad_reach $strip}
+        first {far_rect metal6 $cx $cy $far_x $far_y [expr {$unit - $contact}] [expr {$unit - $contact}] $pad_reach [expr {$y($high) - $cy - $unit + $contact}]}
+    }
+}
+
+# place the dummies' TopVia1 on their tabs
+foreach dummy $dummies {
+    lassign $dummy column row far_x far_y role high shift
+    far_rect via5 $x($column) $y($row) $far_x $far_y [expr {$via_reach - $via_half}] [expr {$shift - $via_half}] [expr {$via_reach + $via_half}] [expr {$shift + $via_half}]
+}
+
+# paint the units, then the dummies with their contact on the far side
 foreach entry $units {
     lassign $entry column row
     rect mimcc [expr {$x($column) - $unit}] [expr {$y($row) - $unit}] [expr {$x($column) + $unit}] [expr {$y($row) + $unit}]
 }
-for {set row -1} {$row <= $rows} {incr row} {
-    for {set column -1} {$column <= $columns} {incr column} {
-        if {$row >= 0 && $row < $rows && $column >= 0 && $column < $columns} continue
-        rect mimcc [expr {$x($column) - $unit}] [expr {$y($row) - $unit}] [expr {$x($column) + $unit}] [expr {$y($row) + $unit}]
+foreach dummy $dummies {
+    lassign $dummy column row far_x far_y role high shift
+    set cx $x($column)
+    set cy $y($row)
+    rect mimcap [expr {$cx - $unit}] [expr {$cy - $unit}] [expr {$cx + $unit}] [expr {$cy + $unit}]
+    set edge [expr {$unit - $contact}]
+    switch $role {
+        end {far_rect mimcc $cx $cy $far_x $far_y $edge [expr {-$contact / 2}] $unit [expr {$contact / 2}]}
+        first {far_rect mimcc $cx $cy $far_x $far_y $edge $edge $unit $unit}
+        last {far_rect mimcc $cx $cy $far_x $far_y $edge -$unit $unit [expr {-$edge}]}
+        inner {far_rect mimcc $cx $cy $far_x $far_y $edge [expr {-$contact / 2}] $unit [expr {$contact / 2}]}
+        exit {rect mimcc [expr {$cx - $unit}] [expr {$cy - $unit}] [expr {$cx + $unit}] [expr {$cy + $unit}]}
     }
 }
 
-# ring the block with a substrate tie and step it up to the Metal5 ring
+# ring the block with a substrate tie and step it up to the Metal5 band
 set margin 3.0
-set west [expr {$left - $plate - $margin}]
-set east [expr {$right + $plate + 1.0}]
+set west [expr {$left - $margin}]
+set east [expr {$right + 1.0}]
 set south [expr {$bus_bottom - 1.0}]
-set north [expr {$y($rows) + $plate + 1.0}]
+set north [expr {$ceiling + 1.0}]
 foreach {x1 y1 x2 y2} [list \
         [expr {$west - 0.5}] [expr {$south - 0.5}] [expr {$east + 0.5}] $south \
         [expr {$west - 0.5}] $north [expr {$east + 0.5}] [expr {$north + 0.5}] \
@@ -232,12 +310,12 @@ foreach {x1 y1 x2 y2} [list \
     rect metal1 $x1 $y1 $x2 $y2
     rect psc [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
 }
-set step [expr {$y(-1) - 3.0}]
+set step [expr {$floor + 0.3}]
 rect metal1 [expr {$west - 0.5}] [expr {$step - 0.15}] [expr {$west + 0.6}] [expr {$step + 0.15}]
 rect metal2 [expr {$west + 0.25}] [expr {$step - 0.15}] [expr {$west + 1.05}] [expr {$step + 0.15}]
 rect metal3 [expr {$west + 0.75}] [expr {$step - 0.15}] [expr {$west + 1.55}] [expr {$step + 0.15}]
 rect metal4 [expr {$west + 1.25}] [expr {$step - 0.15}] [expr {$west + 2.05}] [expr {$step + 0.15}]
-rect metal5 [expr {$west + 1.75}] [expr {$step - 0.15}] [expr {$left - $plate}] [expr {$step + 0.15}]
+rect metal5 [expr {$west + 1.75}] [expr {$step - 0.15}] $left [expr {$step + 0.15}]
 rect via1 [expr {$west + 0.3}] [expr {$step - 0.1}] [expr {$west + 0.5}] [expr {$step + 0.1}]
 rect via2 [expr {$west + 0.8}] [expr {$step - 0.1}] [expr {$west + 1.0}] [expr {$step + 0.1}]
 rect via3 [expr {$west + 1.3}] [expr {$step - 0.1}] [expr {$west + 1.5}] [expr {$step + 0.1}]

@@ -83,20 +83,28 @@ anew.
 One side of the DAC array is drawn by `layout/dac_array.tcl` in Magic from a
 placement that `layout/dac_place.py` computes from the weights in
 `rtl/sar_pkg.sv`, and `make layout` writes `build/layout/dac_array.gds`. The
-1025 units fill 25 columns of 41 rows inside a ring of dummy units whose plates
-are tied to vss. Every half is placed in point-symmetric pairs about the centre
-unit, which holds the termination, and each odd half keeps three units on the
-centre column whose rows sum to zero. Each column has a TopMetal1 strip over its
-units, joined by a bar above the array where `top` is labelled. The bottom plates
-drop through Via4 to Metal3 lanes in the gaps between the strips, so no top-plate
-wire runs over another half's bottom-plate wiring. A substrate-tie ring surrounds
-the block, which is 96.5 x 147.4 um (14,235 um2).
+1025 units fill 25 columns of 41 rows on a 3.3 x 3.0 um pitch, inside a ring of
+dummy units at the same pitch. Every half is placed in point-symmetric pairs
+about the centre unit, which holds the termination, and each odd half keeps
+three units on the centre column whose rows sum to zero. Each column has a
+TopMetal1 strip over its units, and a bar over the middle row joins them and
+leaves the array at its left edge, where `top` is labelled. Each unit drops from
+its Metal5 plate through a Metal4 island and a Metal3 stub to a Metal2 lane
+under the plates, and the lanes run to Metal3 buses below the array. A Metal4
+skirt on each unit's own net lies under the row gap below it and the column gap
+on its right, so the top strips see no lane and every unit carries the same
+wiring to `top`. Each dummy shorts its own plates through a small TopMetal1 pad
+on its far side and ties to a vss band on Metal5, so no vss conductor runs
+under the strips or beside them for more than two rows. A substrate-tie ring
+surrounds the block, which is 96.8 x 148.1 um (14,346 um2).
 
-`signoff run signoff/dac_array.toml` passes DRC, LVS (1025 units and 136 shorted
-dummies, one device a unit) and C-only extraction in about 12 s, and the planted
-fault `array_unit_on_neighbour` is caught by LVS. The `half_error` row is missed
-(0.84 units at tt against 0.2, design notes 15). The converter's benches do not
-yet simulate the extracted array, which `signoff/pending` lists.
+`signoff run signoff/dac_array.toml` passes DRC, LVS (1025 units, one device a
+unit, the dummies shorted) and C-only extraction in about 12 s, the `half_error`
+row is met, and the planted fault `array_unit_on_neighbour` is caught by LVS.
+Design notes 15, 20 to 22 and 27 record the five attempts on the half error and
+the top-plate parasitic. The balance between edge and inner units is tuned to
+Magic's fringe model, not to a field solver. The converter simulates this
+extraction on both sides.
 
 The project writes no DRC script of its own for the latch-up rule LU.b and the
 wide-line spacing rules, which the specification asks for as well. The sign-off

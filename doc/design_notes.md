@@ -350,3 +350,29 @@ grew with wcs capacitors. Each output now drives a `sg13g2_dfrbp_1` D pin and a
 0.0948 pJ at ff_hot (`signoff sim signoff/pot_radix.toml comp_dynamics
 --corner ff_hot`, schematic; 0.0965 before). The latch itself is unchanged.
 The bench runs about three times longer.
+
+## Drawn array, continued
+
+### 27. Attempt 5: dummy units back at the array's pitch
+
+Attempt 4 met both rows but left the dummy units about 7.6 um beyond the outer
+plates, where they no longer give the edge units the etch surroundings of the
+inner ones. Attempt 5 puts them back one pitch out on every side, with a unit's
+MIM and plate. Each dummy shorts its MIM through a 1.14 um contact on its far
+side, a TopMetal1 pad over it and a TopVia1 down to a tab of its own plate,
+and the tabs meet a vss band on Metal5. Two or three side dummies share a pad,
+because the 3.0 um row pitch leaves no TopMetal1 space between pads of their
+own. The strips end a TopMetal1 space short of the pads on the end rows, so a
+bar over the middle row joins them and leaves the array over the middle left
+dummy, which is shorted to `top` instead. Each unit of the middle row gains
+about 0.14 fF from the bar, which is most of the remaining error. A bar beyond
+a last dummy row shorted to `top` was tried first, and its plates added about
+0.44 fF to each last-row unit (0.26 units at tt).
+
+On the extracted array (`signoff sim signoff/dac_array.toml array_halves
+--corner C`) the half error is 0.070 units at tt, 0.064 at ss_cold and 0.076 at
+ff_hot. The array holds 33.5 fF from `top` to vss (25.2 fF in attempt 4), and
+`top_plate_parasitic` reads 1.590 % at ff_hot (`signoff sim
+signoff/pot_radix.toml top_parasitic --corner ff_hot --samples 0`). `signoff
+run signoff/dac_array.toml` ends in SIGNOFF PASS, and the area falls from
+16,450 to 14,346 um2. This attempt is the one kept.
