@@ -96,7 +96,9 @@ on its right, so the top strips see no lane and every unit carries the same
 wiring to `top`. Each dummy shorts its own plates through a small TopMetal1 pad
 on its far side and ties to a vss band on Metal5, so no vss conductor runs
 under the strips or beside them for more than two rows. A substrate-tie ring
-surrounds the block, which is 96.8 x 148.1 um (14,346 um2).
+surrounds the block, which is 96.8 x 148.1 um (14,346 um2). Both sides take
+0.029 mm2, a little over the 0.025 mm2 that the architecture's area budget
+gives the two arrays.
 
 `signoff run signoff/dac_array.toml` passes DRC, LVS (1025 units, one device a
 unit, the dummies shorted) and C-only extraction in about 12 s, the `half_error`
