@@ -83,7 +83,8 @@ def count_units(text, cell=CELL):
     """Unit capacitors on the top plate of one array, through any nested subcircuits.
 
     Each unit must be its own instance with m = 1, since copies made with m
-    share one mismatch draw.
+    share one mismatch draw. A capacitor with both plates on the top plate
+    holds no charge and is not counted.
     """
     cells = subcircuits(text)
     if cell not in cells:
@@ -102,7 +103,8 @@ def count_units(text, cell=CELL):
                 raise MeasurementError(f"{where} ({model}) carries m = {parameters.get('m', parameters.get('mult'))}, "
                                        "so its copies share one mismatch draw")
             if model == UNIT_MODEL:
-                units += top in nodes
+                # a dummy with both plates on the top plate is shorted, not a unit
+                units += nodes.count(top) == 1
             elif model in cells:
                 inner = cells[model][0]
                 if len(inner) != len(nodes):

@@ -297,6 +297,13 @@ def test_unit_counter_fails_on_m():
                                                              "XC7 top bh[1] cap_cmim w=1.5e-6 l=1.5e-6 m=236"))
 
 
+def test_unit_counter_skips_a_dummy_shorted_to_the_top_plate():
+    text = full_array_text().replace(".ends", "XCd top top cap_cmim w=1.5e-6 l=1.5e-6\n.ends")
+    assert dac_lin.count_units(text) == 1025
+    short = text.replace("XC3 top bh[1]", "XC3 top top")
+    assert dac_lin.count_units(short) == 1024
+
+
 def test_unit_counter_follows_nested_cells():
     assert dac_lin.count_units((CASES / "units_nested.spice").read_text()) == 7
 

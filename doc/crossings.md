@@ -77,25 +77,27 @@ is printed without a mark.
 ## Results
 
 The figures below come from one run of
-`make crossings CROSSINGS_OUT=build/cross/crossings`, that is
+`make crossings CROSSINGS_OUT=build/crossings` (commit 1205e3c with the
+2 fF route on the latch outputs), that is
 `signoff sim benches/crossings.toml BENCH --corner CROSSING -j 1` (with
 `--samples 20` for `dac_lin`) for the bench that the figure names and the
 crossing of its column. They are from the schematics of the leaf cells and the
-extracted array. The switch benches start with every node at 0 V and the
-supplies ramping from 0 V. The comparator benches' operating points converge
-through ngspice's dynamic gmin stepping at some crossings. The tables were
-written by `benches/crossings_table.py` and are copied here unchanged.
+extracted array as drawn now (design notes 27). The switch benches start with
+every node at 0 V and the supplies ramping from 0 V. The comparator benches'
+operating points converge through ngspice's dynamic gmin stepping at some
+crossings. The tables were written by `benches/crossings_table.py` and are
+copied here unchanged. The whole target took 8 min 40 s, two runs side by side.
 
 | row | figure | limit | slow_cold_high | slow_hot_low | fast_hot_low | ss_bcs_cold | ff_wcs_hot |
 |---|---|---|---|---|---|---|---|
-| dnl | `dac_lin.dnl_lsb` | <= 0.6 LSB | 1 (missed) | 1 (missed) | 1 (missed) | 1 (missed) | 1 (missed) |
-| inl | `dac_lin.inl_lsb` | <= 1 LSB | 1.181 (missed) | 1.18 (missed) | 1.18 (missed) | 1.28 (missed) | 1.096 (missed) |
+| dnl | `dac_lin.dnl_lsb` | <= 0.6 LSB | 0.3955 | 0.3955 | 0.3955 | 0.4127 | 0.3822 |
+| inl | `dac_lin.inl_lsb` | <= 1 LSB | 0.2458 | 0.2456 | 0.2454 | 0.2562 | 0.2376 |
 | code_reversals | `dac_lin.reversals` | <= 0 | 0 | 0 | 0 | 0 | 0 |
-| driver_settling | `bpdrv_settle.settle_lsb` | <= 0.25 LSB | 0.01204 | 0.02242 | 0.02242 | 0.02441 | 0.01685 |
-| comparator_resolution | `comp_dynamics.resolve_ns` | <= 200 ns | 16.71 | 24.24 | 14.5 | 19.5 | 13.33 |
+| driver_settling | `bpdrv_settle.settle_lsb` | <= 0.25 LSB | 0.01204 | 0.02242 | 0.02242 | 0.02428 | 0.01685 |
+| comparator_resolution | `comp_dynamics.resolve_ns` | <= 200 ns | 16.85 | 24.47 | 14.61 | 19.66 | 13.42 |
 | preamp_energy | `comp_dynamics.preamp_pj` | <= 0.3 pJ | 0.2148 | 0.1603 | 0.18 | 0.1406 | 0.2659 |
-| latch_energy | `comp_dynamics.latch_pj` | <= 0.1 pJ | 0.05233 | 0.03532 | 0.05392 | 0.03253 | 0.09331 |
-| comparator_kickback | `comp_dynamics.kick_residual_uv` | <= 156 uV | 0.91 | 2.17 | 36.51 | 1.01 | 33.66 |
+| latch_energy | `comp_dynamics.latch_pj` | <= 0.1 pJ | 0.05573 | 0.03762 | 0.05629 | 0.03469 | 0.09773 |
+| comparator_kickback | `comp_dynamics.kick_residual_uv` | <= 156 uV | 0.9 | 2.17 | 36.51 | 1 | 33.63 |
 | comparator_noise | `comp_noise.noise_uv` | <= 500 uV (stretch) | 111.6 | 182.2 | 211.9 | 115.5 | 208.9 |
 | switch_ron | `bootswitch.ron_max_ohm` | <= 300 ohm | 129 | 235.3 | 199.4 | 224.7 | 142.5 |
 | switch_injection | `bootswitch.injection_lsb` | <= 1 LSB | 0.2221 | 0.05165 | 0.2591 | 9.727 (missed) | 0.07462 |
@@ -107,45 +109,38 @@ written by `benches/crossings_table.py` and are copied here unchanged.
 | switch_startup_stress | `bootswitch_startup.stress_margin_v` | >= 0 V | 0.03363 | 0.04007 | 0.04399 | -0.3614 (missed) | 0.0382 |
 | switch_startup_junctions | `bootswitch_startup.junction_margin_v` | >= 0 V | -0.5687 (missed) | -0.4726 (missed) | -0.3571 (missed) | -0.5568 (missed) | -0.3801 (missed) |
 | converts_dc | `top_dc.bad_conversions` | <= 0 | not run | not run | 0 | not run | not run |
-| gain_error | `top_dc.gain_error_pct` | -2 to 2 % | not run | not run | 2.132 (missed) | not run | not run |
-| analog_power | `top_dc.power_uw` | <= 5 uW (row at tt only) | not run | not run | 0.3623 | not run | not run |
-
-The array is being redrawn, so its figures are provisional: dnl, inl,
-reversals, and the converter's gain error, which was 1.017 % at fast_hot_low
-with the schematic array and is 2.132 % with the extracted one. Each run was timed by the make target (wall time, one ngspice
-thread a run, two runs side by side). The whole target took 8 min 40 s.
+| gain_error | `top_dc.gain_error_pct` | -2 to 2 % | not run | not run | 1.463 | not run | not run |
+| analog_power | `top_dc.power_uw` | <= 5 uW (row at tt only) | not run | not run | 0.3903 | not run | not run |
 
 | bench | slow_cold_high | slow_hot_low | fast_hot_low | ss_bcs_cold | ff_wcs_hot |
 |---|---|---|---|---|---|
-| top_dc | not run | not run | 520 s | not run | not run |
-| bootswitch | 8 s | 9 s | 8 s | 10 s | 6 s |
-| bootswitch_startup | 2 s | 2 s | 2 s | 2 s | 2 s |
-| bpdrv_settle | 2 s | 2 s | 2 s | 2 s | 2 s |
-| comp_dynamics | 14 s | 11 s | 12 s | 16 s | 13 s |
-| comp_noise | 2 s | 2 s | 2 s | 2 s | 1 s |
-| dac_lin | 26 s | 22 s | 22 s | 35 s | 30 s |
+| top_dc | not run | not run | 521 s | not run | not run |
+| bootswitch | 8 s | 6 s | 7 s | 7 s | 7 s |
+| bootswitch_startup | 2 s | 3 s | 2 s | 2 s | 3 s |
+| bpdrv_settle | 2 s | 3 s | 3 s | 4 s | 3 s |
+| comp_dynamics | 20 s | 15 s | 12 s | 17 s | 16 s |
+| comp_noise | 3 s | 4 s | 1 s | 2 s | 2 s |
+| dac_lin | 32 s | 26 s | 30 s | 37 s | 29 s |
 
-`comp_dynamics` takes three times as long as with the cap_cmim stand-ins it
-had before, because each latch output now drives a kit flip-flop.
+`comp_dynamics` takes about three times as long as with the cap_cmim stand-ins
+it had before, because each latch output now drives a kit flip-flop.
 
 ## Misses
 
-The driver, the comparator and the code reversals meet their rows at every
-crossing run. The misses are listed below. Each figure is from the run above.
+The array's linearity, the driver, the comparator and the converter's gain
+error meet their rows at every crossing run. The misses are listed below.
+Each figure is from the run above.
 
 | row | crossing | figure | limit | known or new |
 |---|---|---|---|---|
-| dnl | all five | 1 LSB | <= 0.6 LSB | new, extracted array; 0 to 3 missing codes a sample |
-| inl | all five | 1.10 to 1.28 LSB | <= 1 LSB | new, extracted array |
-| gain_error | fast_hot_low | 2.132 % | -2 to 2 % | new, extracted array (1.017 % on the schematic array) |
 | switch_droop | fast_hot_low | 0.236 LSB | <= 0.2 LSB | known, the pending droop row |
 | switch_droop | ff_wcs_hot | 0.219 LSB | <= 0.2 LSB | known, the pending droop row |
 | switch_junctions | all five | -0.098 to -0.161 V | >= 0 V | known, the pending junction row |
 | switch_startup_junctions | all five | -0.357 to -0.569 V | >= 0 V | known, the pending start-up junction row |
-| switch_injection | ss_bcs_cold | 9.73 LSB | <= 1 LSB | known, not mended |
-| switch_stress | ss_bcs_cold | -0.371 V | >= 0 V | known, not mended |
-| switch_first_sample | ss_bcs_cold | 14.46 mV | <= 0.78 mV | known, not mended |
-| switch_startup_stress | ss_bcs_cold | -0.361 V | >= 0 V | known, not mended |
+| switch_injection | ss_bcs_cold | 9.73 LSB | <= 1 LSB | known, three attempts, pending |
+| switch_stress | ss_bcs_cold | -0.371 V | >= 0 V | known, three attempts, pending |
+| switch_first_sample | ss_bcs_cold | 14.46 mV | <= 0.78 mV | known, three attempts, pending |
+| switch_startup_stress | ss_bcs_cold | -0.361 V | >= 0 V | known, three attempts, pending |
 
 The four switch misses at ss_bcs_cold come from the latch on the bootstrap
 capacitor, not from the delay of `late`. In the `bootswitch` deck of both
@@ -164,10 +159,10 @@ crossings), a longer delay of `late` mended nothing, and the two sizings that
 mend the four rows made a pending junction row worse at a sign-off corner. The
 switch is therefore unchanged and the case stays pending.
 
-The latch energy at ff_wcs_hot now meets its row (0.0933 pJ against 0.1 pJ)
+The latch energy at ff_wcs_hot now meets its row (0.0977 pJ against 0.1 pJ)
 because `comp_dynamics` loads each latch output with the D pin of the kit
-flip-flop `sg13g2_dfrbp_1`, the gate that the converter hangs on `cmp`, in
-place of a cap_cmim that grew with the wcs capacitors. The latch itself is
+flip-flop `sg13g2_dfrbp_1`, the gate that the converter hangs on `cmp`, and a
+2 fF route estimate, in place of a cap_cmim that grew with the wcs capacitors. The latch itself is
 unchanged.
 
 Switch stress at ff_wcs_hot is met with 7.7 mV to spare, the thinnest margin
