@@ -36,7 +36,7 @@ def main(folder, output):
     bottom.set_ylabel("power (dBFS)")
     bottom.set_ylim(-100, 5)
     bottom.grid(alpha=0.3)
-    top.set_title(f"top_sine at tt, schematic, {codes.size} conversions, SNDR {figure:.1f} dB")
+    top.set_title(f"top_sine at tt, extracted array, {codes.size} conversions, SNDR {figure:.1f} dB")
     fig.tight_layout()
     fig.savefig(output, dpi=80)
     print(f"wrote {output}")

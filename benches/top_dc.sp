@@ -15,7 +15,9 @@ vinn vinn_source 0 pwl(0 0.95 44.6u 0.95 44.602u 0.775 84.6u 0.775 84.602u 0.595
 * keep reltol at 1e-4, at 1e-3 the run stops with "timestep too small"
 .option reltol=1e-4
 * start every node at 0 V, the state before the supplies ramp
-.tran 2n 206u 0 50n uic
+* Cap the step at 20 ns: with 50 ns the run at ss_cold stops at a clock edge with
+* "timestep too small" on the extracted array.
+.tran 2n 206u 0 20n uic
 
 .control
 run

@@ -376,3 +376,16 @@ ff_hot. The array holds 33.5 fF from `top` to vss (25.2 fF in attempt 4), and
 signoff/pot_radix.toml top_parasitic --corner ff_hot --samples 0`). `signoff
 run signoff/dac_array.toml` ends in SIGNOFF PASS, and the area falls from
 16,450 to 14,346 um2. This attempt is the one kept.
+
+### 28. `top_dc` stops at ss_cold on the extracted array
+
+With the extracted array in the core, `top_dc` at ss_cold stopped at
+192.511 us with "timestep too small" (timestep 6.25e-20 s) in the CI run of
+commit 078aa19, so converts_dc and gain_error had no value there. The stop is
+just after a falling clock edge, where the logic moves the bottom plates and
+the comparator resets, as in note 12. The same deck reproduced it at the same
+time. With reltol at 5e-5 it stopped at 101.5 us and with rshunt at 1 Tohm at
+133.5 us. With the step capped at 20 ns instead of 50 ns it ran through, with
+no bad conversion and a gain error of 1.463 % (`signoff sim` of the deck with
+that cap at ss_cold, extracted array), in 9 min 34 s. `top_dc` now caps the
+step at 20 ns.
