@@ -25,56 +25,57 @@ in units of vref/1025.
 
 ## Results
 
-Every figure below comes from `.ci/run` in a clean clone (commit 668eab6, 30 min
-47 s on 8 cores), which ran `signoff run signoff/pot_radix.toml` and
-`signoff run signoff/dac_array.toml` side by side. The converter's rows are on the
-schematics (transistors of every analog block, the DAC array as its schematic with
-estimated wire loads). Only `half_error` is on the extracted array. The corners are
+Every figure below comes from `.ci/run` in a clean clone (commit 44c0799,
+31 min 55 s on 8 cores), which ran `signoff run signoff/pot_radix.toml` and
+`signoff run signoff/dac_array.toml` side by side. The converter's rows are on
+the transistors of every analog block from their schematics, with the DAC array
+of each side extracted from its layout (C only). Sign-off's own table labels
+these runs "schematic", because the other blocks are schematics. The corners are
 tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 85 C). The worst
 value over the corners is given with the corner that set it.
 
-| row | limit | worst | corner | status |
-|---|---|---|---|---|
-| converts_sine, `top_sine.sndr_db` (32 conversions, 23.4 kHz, -0.5 dBFS) | >= 50 dB | 62.1 dB | tt | met |
-| converts_dc, `top_dc.bad_conversions` (from power-up, five DC inputs) | 0 | 0 | all three | met |
-| analog_power, `top_dc.power_uw` (vdda and reference charge) | <= 5 uW (stretch 2.5) | 0.26 uW | tt | met |
-| comparator_offset, `comp_offset.offset_mv`, sigma of 30 samples | <= 6 mV | 2.5 mV | ff_hot | met |
-| comparator_noise, `comp_noise.noise_uv`, estimate from .noise (stretch) | <= 500 uV | 221 uV | ff_hot | met |
-| dnl, `dac_lin.dnl_lsb`, 20 samples a corner | <= 0.6 LSB | 0.470 LSB | ss_cold | met on the schematic array, not yet on the extracted one |
-| inl, `dac_lin.inl_lsb`, end-point fit, 20 samples a corner | <= 1 LSB | 0.243 LSB | ff_hot | met on the schematic array, not yet on the extracted one |
-| sndr, settling_loss, model_agreement | see the specification | | | not built (model) |
-| logic_bench, logic_reset, logic slack and route | see the specification | | | not built (logic testbench, flow) |
+| row | limit | worst | corner | source | status |
+|---|---|---|---|---|---|
+| converts_sine, `top_sine.sndr_db` (32 conversions, 23.4 kHz, -0.5 dBFS) | >= 50 dB | 59.6 dB | tt | extracted array | met |
+| converts_dc, `top_dc.bad_conversions` (from power-up, five DC inputs) | 0 | 0 | all three | extracted array | met |
+| analog_power, `top_dc.power_uw` (vdda and reference charge) | <= 5 uW (stretch 2.5) | 0.39 uW | tt | extracted array | met |
+| comparator_offset, `comp_offset.offset_mv`, sigma of 30 samples | <= 6 mV | 2.53 mV | ff_hot | schematic | met |
+| comparator_noise, `comp_noise.noise_uv`, estimate from .noise (stretch) | <= 500 uV | 221 uV | ff_hot | schematic | met |
+| dnl, `dac_lin.dnl_lsb`, 20 samples a corner | <= 0.6 LSB | 0.411 LSB | ff_hot | extracted array | met |
+| inl, `dac_lin.inl_lsb`, end-point fit, 20 samples a corner | <= 1 LSB | 0.254 LSB | ff_hot | extracted array | met |
+| sndr, settling_loss, model_agreement | see the specification | | | | not built (model) |
+| logic_bench, logic_reset, logic slack and route | see the specification | | | | not built (logic testbench, flow) |
 
 The project's own rows for the blocks:
 
-| row | limit | worst | corner | status |
-|---|---|---|---|---|
-| gain_error, `top_dc.gain_error_pct` | within +-2 % | 1.017 % | tt | met |
-| top_plate_parasitic, share of one side's switched capacitance | <= 2 % | 1.006 % | ff_hot | met |
-| code_reversals, `dac_lin.reversals`, 20 samples a corner | 0 | 0 | all three | met |
-| half_error, `array_halves.half_error_units`, extracted array against its mean unit  | <= 0.2 units | 0.84 units | tt | missed |
-| driver_settling, largest half 450 ns after a step | <= 0.25 LSB | 0.021 LSB | tt | met |
-| comparator_resolution, 0.1 LSB | <= 200 ns | 22.6 ns | ss_cold | met |
-| preamp_energy, a decision | <= 0.3 pJ | 0.24 pJ | ff_hot | met |
-| latch_energy, a decision | <= 0.1 pJ | 0.096 pJ | ff_hot | met |
-| comparator_kickback, residual at the next decision | <= 156 uV | 41 uV | ff_hot | met |
-| switch_ron, vin 0.2 to 1.0 V | <= 300 ohm | 220 ohm | ss_cold | met |
-| switch_injection, differential | <= 1 LSB | 0.064 LSB | tt | met |
-| switch_droop, differential in 13 us | <= 0.2 LSB | 0.248 LSB | ff_hot | missed |
-| switch_energy, both switches | <= 2 pJ | 0.39 pJ | ff_hot | met |
-| switch_stress, margin to vdd + 0.1 V | >= 0 V | 0.010 V | ss_cold | met |
-| switch_junctions, least reverse bias | >= 0 V | -0.16 V | ss_cold | missed |
-| switch_first_sample, after power-up | <= 0.78 mV | 0.15 mV | tt | met |
-| switch_startup_stress | >= 0 V | 0.016 V | ss_cold | met |
-| switch_startup_junctions | >= 0 V | -0.56 V | ss_cold | missed |
-| switch_long_track, after 1 ms of track | <= 1.56 mV | 0.72 mV | ff_hot | met |
-| switch_long_track_stress | >= 0 V | -0.17 V | ff_hot | missed |
-| switch_long_track_junctions | >= 0 V | -0.53 V | ff_hot | missed |
+| row | limit | worst | corner | source | status |
+|---|---|---|---|---|---|
+| gain_error, `top_dc.gain_error_pct` | within +-2 % | 1.463 % | all three | extracted array | met |
+| top_plate_parasitic, share of one side's switched capacitance | <= 2 % | 1.590 % | ff_hot | extracted array | met |
+| code_reversals, `dac_lin.reversals`, 20 samples a corner | 0 | 0 | all three | extracted array | met |
+| half_error, `array_halves.half_error_units`, against the array's mean unit | <= 0.2 units | 0.076 units | ff_hot | extracted array | met |
+| driver_settling, largest half 450 ns after a step | <= 0.25 LSB | 0.019 LSB | tt | extracted array | met |
+| comparator_resolution, 0.1 LSB | <= 200 ns | 22.4 ns | ss_cold | schematic | met |
+| preamp_energy, a decision | <= 0.3 pJ | 0.24 pJ | ff_hot | schematic | met |
+| latch_energy, a decision | <= 0.1 pJ | 0.095 pJ | ff_hot | schematic | met |
+| comparator_kickback, residual at the next decision | <= 156 uV | 41 uV | ff_hot | schematic | met |
+| switch_ron, vin 0.2 to 1.0 V | <= 300 ohm | 220 ohm | ss_cold | schematic | met |
+| switch_injection, differential | <= 1 LSB | 0.064 LSB | tt | schematic | met |
+| switch_droop, differential in 13 us | <= 0.2 LSB | 0.248 LSB | ff_hot | schematic | missed |
+| switch_energy, both switches | <= 2 pJ | 0.39 pJ | ff_hot | schematic | met |
+| switch_stress, margin to vdd + 0.1 V | >= 0 V | 0.010 V | ss_cold | schematic | met |
+| switch_junctions, least reverse bias | >= 0 V | -0.16 V | ss_cold | schematic | missed |
+| switch_first_sample, after power-up | <= 0.78 mV | 0.15 mV | tt | schematic | met |
+| switch_startup_stress | >= 0 V | 0.015 V | ss_cold | schematic | met |
+| switch_startup_junctions | >= 0 V | -0.56 V | ss_cold | schematic | missed |
+| switch_long_track, after 1 ms of track | <= 1.56 mV | 0.72 mV | ff_hot | schematic | met |
+| switch_long_track_stress | >= 0 V | -0.17 V | ff_hot | schematic | missed |
+| switch_long_track_junctions | >= 0 V | -0.53 V | ff_hot | schematic | missed |
 
 The missed rows and every part not yet built are listed with their reasons in
 `signoff/pending`, which CI prints. The plot below shows the codes of the
-`top_sine` run at tt of that sign-off run (schematic). `make demo` makes it
-anew.
+`top_sine` run at tt of that sign-off run (extracted array). `make demo` makes
+it anew.
 
 ![Codes and spectrum of a sine on transistors at tt](doc/top_sine_tt.png)
 
@@ -117,30 +118,34 @@ holds the metal rules, and the project never duplicates a sign-off check.
 
 The corner crossings (slow and cold at high supply, slow and fast hot at low
 supply, and devices against passives) are run by `make crossings` outside CI.
-`doc/crossings.md` tables their figures. Two of them miss rows, as
-`signoff/pending` lists.
+`doc/crossings.md` tables their figures, with the array's linearity on 20
+samples at each crossing. Beyond the switch rows that miss at the sign-off
+corners too, the switch misses four rows at ss devices with bcs passives, cold
+and at low supply, which `signoff/pending` lists after three attempts.
 
 ### Bench times
 
-Each bench was timed once with `signoff sim` at tt on this machine, one
-ngspice thread a run. Three benches are over their CPU budgets, as the design
-notes record.
+Each bench was timed once with `signoff sim` on this machine, one ngspice
+thread a run, with the extracted array where the bench holds it. Three benches
+are over their CPU budgets, as the design notes record.
 
 | bench | time | budget |
 |---|---|---|
-| top_sine (32 conversions) | 21 min 43 s | 10 min |
-| top_dc (ten conversions from power-up, with the flip-flop on cmp) | 7 min 37 s | 4 min |
-| dac_lin | about 1 s a sample | 20 s a sample |
-| top_parasitic | about 2 s | |
-| array_halves (extracted array) | 2.7 s | |
+| top_sine (32 conversions, tt) | 27 min 31 s | 10 min |
+| top_dc (ten conversions from power-up, ss_cold, 20 ns step cap) | 9 min 34 s | 4 min |
+| dac_lin | about 1.5 s a sample | 20 s a sample |
+| top_parasitic | about 3 s | |
+| array_halves | about 3 s | |
 | comp_offset | 10.4 s a sample (ss_cold) | 5 s a sample |
 | comp_noise | 3.4 s | |
-| comp_dynamics | 3.9 s | |
+| comp_dynamics (a kit flip-flop on each latch output) | 12 to 20 s | |
 | bootswitch, bootswitch_startup, bootswitch_leak | 7.6 s, 3.3 s, 8.2 s | |
-| bpdrv_settle | 1.2 s | |
+| bpdrv_settle | 2 to 4 s | |
 | logic_cosim (outside sign-off) | 58 s | |
 
-The whole `.ci/run` took 30 min 47 s on 8 cores (commit 668eab6), against an aim of 30 min.
+The whole `.ci/run` took 31 min 55 s on 8 cores (commit 44c0799), against an aim
+of 30 min. `top_sine` at tt sets it, and the DC and linearity runs at the
+other corners run beside it.
 
 ## Commands
 

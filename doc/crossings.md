@@ -77,8 +77,7 @@ is printed without a mark.
 ## Results
 
 The figures below come from one run of
-`make crossings CROSSINGS_OUT=build/crossings` (commit 1205e3c with the
-2 fF route on the latch outputs), that is
+`make crossings CROSSINGS_OUT=build/crossings` at commit 1205e3c, that is
 `signoff sim benches/crossings.toml BENCH --corner CROSSING -j 1` (with
 `--samples 20` for `dac_lin`) for the bench that the figure names and the
 crossing of its column. They are from the schematics of the leaf cells and the
@@ -87,6 +86,8 @@ every node at 0 V and the supplies ramping from 0 V. The comparator benches'
 operating points converge through ngspice's dynamic gmin stepping at some
 crossings. The tables were written by `benches/crossings_table.py` and are
 copied here unchanged. The whole target took 8 min 40 s, two runs side by side.
+`top_dc` ran with its step capped at 50 ns, before the 20 ns cap of design
+notes 28, and was not run again.
 
 | row | figure | limit | slow_cold_high | slow_hot_low | fast_hot_low | ss_bcs_cold | ff_wcs_hot |
 |---|---|---|---|---|---|---|---|
