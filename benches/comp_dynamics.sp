@@ -27,10 +27,12 @@ xlatch prep pren clk_cmp outp outn vdda_lat 0 latch
 * leaves cmp_b open, so both on each output are at least its load. A gate load,
 * unlike a cap_cmim stand-in, does not grow with the MIM corner. Clock held low,
 * reset released.
-xloadp outp_q outp_q_b 0 outp vddd vddd 0 sg13g2_dfrbp_1
-xloadn outn_q outn_q_b 0 outn vddd vddd 0 sg13g2_dfrbp_1
-xwirep outp 0 cparasitic c=2f
-xwiren outn 0 cparasitic c=2f
+.subckt latch_load out vddd
+xflop q q_b 0 out vddd vddd 0 sg13g2_dfrbp_1
+xwire out 0 cparasitic c=2f
+.ends latch_load
+xloadp outp vddd latch_load
+xloadn outn vddd latch_load
 
 * kickback comparators on floating top plates, held only through 1 Gohm
 * A 1 Gohm path keeps the operating point defined and leaves the plates
@@ -43,10 +45,8 @@ xsmalltopp small_topp 0 cap_cmim w=49.7u l=49.7u
 xsmalltopn small_topn 0 cap_cmim w=49.7u l=49.7u
 xsmallpreamp small_topp small_topn clk_cmp small_prep small_pren vdda 0 preamp
 xsmalllatch small_prep small_pren clk_cmp small_outp small_outn vdda 0 latch
-xsmallloadp small_outp_q small_outp_q_b 0 small_outp vddd vddd 0 sg13g2_dfrbp_1
-xsmallloadn small_outn_q small_outn_q_b 0 small_outn vddd vddd 0 sg13g2_dfrbp_1
-xwiresmallp small_outp 0 cparasitic c=2f
-xwiresmalln small_outn 0 cparasitic c=2f
+xsmallloadp small_outp vddd latch_load
+xsmallloadn small_outn vddd latch_load
 vlargep large_source_p 0 {vcm + 50m}
 vlargen large_source_n 0 {vcm - 50m}
 rlargep large_source_p large_topp 1g
@@ -55,10 +55,8 @@ xlargetopp large_topp 0 cap_cmim w=49.7u l=49.7u
 xlargetopn large_topn 0 cap_cmim w=49.7u l=49.7u
 xlargepreamp large_topp large_topn clk_cmp large_prep large_pren vdda 0 preamp
 xlargelatch large_prep large_pren clk_cmp large_outp large_outn vdda 0 latch
-xlargeloadp large_outp_q large_outp_q_b 0 large_outp vddd vddd 0 sg13g2_dfrbp_1
-xlargeloadn large_outn_q large_outn_q_b 0 large_outn vddd vddd 0 sg13g2_dfrbp_1
-xwirelargep large_outp 0 cparasitic c=2f
-xwirelargen large_outn 0 cparasitic c=2f
+xlargeloadp large_outp vddd latch_load
+xlargeloadn large_outn vddd latch_load
 
 .option method=gear reltol=1e-4 chgtol=1e-16
 .tran 0.1n 3u 0 5n
