@@ -389,3 +389,17 @@ time. With reltol at 5e-5 it stopped at 101.5 us and with rshunt at 1 Tohm at
 no bad conversion and a gain error of 1.463 % (`signoff sim` of the deck with
 that cap at ss_cold, extracted array), in 9 min 34 s. `top_dc` now caps the
 step at 20 ns.
+
+### 29. `top_dc` and `top_sine` time out on a slower machine
+
+The clean-clone CI run of commit 57da3c7 on a slower machine (8 cores at
+2 GHz) took 66 min 38 s and ended in SIGNOFF FAIL for `signoff/pot_radix.toml`:
+`top_dc` ran past its 20-minute time-out at all three corners, so converts_dc,
+gain_error and analog_power had no value, and `top_sine` took 57 min of its
+60. Alone on that machine `top_dc` takes about 14 min at ss_cold; with the
+other corners and the linearity samples beside it, it took more than 20. KLU in
+place of the default sparse solver was tried on `top_dc` at tt and ran about
+six times slower, so it was left out. The decks and their step caps are
+unchanged; the time-outs are now 45 minutes for `top_dc` and 100 minutes for
+`top_sine`: about three times what `top_dc` took alone on the slower machine,
+and 1.75 times what `top_sine` took in that CI run. No limit changed.
