@@ -97,25 +97,25 @@ names what is not built yet.
      - minor
      - A kit ``sg13g2_dfrbp_1`` hangs its D pin on ``cmp`` inside the logic wrapper.
      - ``top_dc`` and ``top_sine`` at their corners.
-     - passes at every corner in the CI run of commit 44c0799 (extracted array).
+     - passes at every corner in the CI run of commit 22a646f (extracted array).
    * - R10
      - ``top_dc`` reads a gain of +1.1 % that no figure reports, so a 5 % gain error would pass as well.
      - minor
      - ``top_dc`` prints ``gain_error_pct`` and ``offset_lsb``, and the ``gain_error`` row holds the gain within 2 % of full scale.
      - ``gain_error`` row at every corner; ``tests/test_top_post.py``.
-     - passes, 1.463 % at all three corners in the CI run of commit 44c0799 (extracted array).
+     - passes, 1.463 % at all three corners in the CI run of commit 22a646f (extracted array).
    * - R11
      - An extracted netlist that merges units with ``m`` gives a half one mismatch draw, so dnl and inl are judged on a wrong array.
      - serious
      - ``dac_lin`` counts the units of each side in the netlist it simulates and fails below 1025 or on any ``m``, and draws the two sides separately.
      - ``dac_lin``; ``tests/test_linearity.py`` with ``tests/cases`` netlists.
-     - passes on the extracted array, 1025 units counted a side (a dummy shorted to the top plate is not counted), CI run of commit 44c0799.
+     - passes on the extracted array, 1025 units counted a side (a dummy shorted to the top plate is not counted), CI run of commit 22a646f.
    * - R12
      - The CI time grows with the layout and the model, and could pass an hour on two cores.
      - minor
      - Each new bench is timed once, ``.ci/run`` prints its wall time.
      - Bench times in the README, the wall time of ``.ci/run``.
-     - bench times recorded in the README. ``top_dc`` and ``top_sine`` are over their budgets (design notes 3, 17), and ``.ci/run`` took 31 min 55 s.
+     - bench times recorded in the README. ``top_dc`` and ``top_sine`` are over their budgets (design notes 3, 17), and ``.ci/run`` took 32 min 8 s (commit 22a646f).
    * - R13
      - Preamplifier integration capacitors at a tenth raise the noise only to about 0.31 mV, so the planted model fault fails no row.
      - serious
@@ -125,9 +125,9 @@ names what is not built yet.
    * - R14
      - With the layout, the linearity bench, the agreement runs and the flow, CI reaches about 40 min on 8 cores, and ``top_sine`` nears the 30-minute run time-out.
      - serious
-     - The two configurations run side by side in ``make check``, ``top_dc`` and ``top_sine`` carry 20 and 60 minute time-outs.
+     - The two configurations run side by side in ``make check``, ``top_dc`` and ``top_sine`` carry 45 and 100 minute time-outs (design note 29).
      - ``.ci/run`` wall time.
-     - side-by-side runs and time-outs are in, ``.ci/run`` took 31 min 55 s on 8 cores. The agreement bench and the flow are not built yet.
+     - side-by-side runs and time-outs are in, ``.ci/run`` took 32 min 8 s on 8 cores (commit 22a646f). The agreement bench and the flow are not built yet.
    * - R15
      - A command bench gets no co-simulation set-up, so the agreement bench's deck would hand Icarus a literal ``$ROOT``.
      - serious
@@ -145,7 +145,7 @@ names what is not built yet.
      - minor
      - Only the array's own estimates leave the core. 10 fF a top plate stays for the route from the array's port to the switch and the preamplifier, with 5 fF on clk_cmp and 2 fF on cmp.
      - ``top_parasitic``, ``top_dc`` and ``top_sine`` on the extracted array.
-     - passes: ``top_plate_parasitic`` 1.590 % at ff_hot, ``top_dc`` and ``top_sine`` on the extracted array in the CI run of commit 44c0799.
+     - passes: ``top_plate_parasitic`` 1.590 % at ff_hot, ``top_dc`` and ``top_sine`` on the extracted array in the CI run of commit 22a646f.
    * - R18
      - The switch benches reached their operating point only through ngspice's transient fallback.
      - minor

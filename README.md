@@ -25,8 +25,8 @@ in units of vref/1025.
 
 ## Results
 
-Every figure below comes from `.ci/run` in a clean clone (commit 44c0799,
-31 min 55 s on 8 cores), which ran `signoff run signoff/pot_radix.toml` and
+Every figure below comes from `.ci/run` in a clean clone (commit 22a646f,
+32 min 8 s on 8 cores), which ran `signoff run signoff/pot_radix.toml` and
 `signoff run signoff/dac_array.toml` side by side. The converter's rows are on
 the transistors of every analog block from their schematics, with the DAC array
 of each side extracted from its layout (C only). Sign-off's own table labels
@@ -143,9 +143,12 @@ are over their CPU budgets, as the design notes record.
 | bpdrv_settle | 2 to 4 s | |
 | logic_cosim (outside sign-off) | 58 s | |
 
-The whole `.ci/run` took 31 min 55 s on 8 cores (commit 44c0799), against an aim
-of 30 min. `top_sine` at tt sets it, and the DC and linearity runs at the
-other corners run beside it.
+The whole `.ci/run` took 32 min 8 s on 8 cores (commit 22a646f), against an aim
+of 30 min. `top_sine` at tt sets it (26 min 42 s in that run), and the DC and
+linearity runs at the other corners run beside it (`top_dc` took about 8.5 min
+a corner). On a slower machine (8 cores at 2 GHz) the run of commit 57da3c7
+took 66 min 38 s and `top_dc` took about 14 min alone at ss_cold, so `top_dc`
+and `top_sine` now carry time-outs of 45 and 100 minutes (design note 29).
 
 ## Commands
 
