@@ -37,6 +37,15 @@ def sndr_db(codes, signal_bin=None):
     return 10.0 * math.log10(signal / rest)
 
 
+def coherent_sndr_db(codes, conversions, cycles):
+    """SNDR of a record that must hold exactly `conversions` codes of `cycles` input cycles."""
+    if len(codes) != conversions:
+        raise RecordError(f"the record holds {len(codes)} codes, expected {conversions}")
+    if not 0 < cycles < conversions / 2:
+        raise RecordError(f"{cycles} cycles do not fit below Nyquist in {conversions} conversions")
+    return sndr_db(codes, cycles)
+
+
 def read_wrdata(path, count):
     """Read an ngspice wrdata file of `count` vectors into time and values.
 

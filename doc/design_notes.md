@@ -403,3 +403,52 @@ six times slower, so it was left out. The decks and their step caps are
 unchanged; the time-outs are now 45 minutes for `top_dc` and 100 minutes for
 `top_sine`: about three times what `top_dc` took alone on the slower machine,
 and 1.75 times what `top_sine` took in that CI run. No limit changed.
+
+## Model
+
+### 30. The planted driver fault does not move the model's SNDR
+
+The fault `driver_long_pmos` draws the bottom-plate driver's PMOS at 1.3 um
+for 0.13 um. The plan expected the largest low half (236 units) to settle with
+a time constant near 0.5 us, so that decision 2 would see about 100 units
+against its 45 and the model's SNDR would fall far under 56 dB. On the kit's
+models the half settles well inside the 500 ns between the step and the next
+decision, so the model's SNDR does not move and `sndr` does not fail. Three
+attempts were made on it, all with the patch applied to a copy of the
+project.
+
+1. The model first took the time constant as the time to 63 % of the step
+   (`signoff sim ... model --corner tt`). With the fault it read 115 ns
+   against 18 ns, which leaves 0.013 of the step (3 units) after 500 ns, and
+   the SNDR stayed at 60.87 dB against 60.92 dB without the fault.
+2. The PMOS slews before it settles, so the model now fits the tail through
+   its 10 % and 1 % points and adds the driver's delay, and settles each half
+   as exp(-(t - delay)/tau). At ss_cold with the fault this gives a delay of
+   118 ns and a tail of 46 ns (9.8 ns and 32 ns without it), a residue of
+   2e-4 of the step after 500 ns, and an SNDR of 61.18 dB. The top plate is
+   within 0.1 % of its final value 400 ns after the edge.
+3. The transistor bench `bpdrv_settle` with the fault at ss_cold (`signoff
+   sim ... bpdrv_settle --corner ss_cold`, no model) leaves 0.083 LSB 450 ns
+   after the step against the 0.25 LSB of driver_settling. The transistors
+   agree with the model: the tenfold PMOS still charges the 0.92 pF half from
+   vref in about 300 ns, about three times faster than the plan's estimate.
+
+The fault stays in `signoff/pot_radix.toml` as it is, with `fails =
+"spec:sndr"`, and is listed in `signoff/pending` as a fault that is not
+caught. The driver was not made weaker to let the fault show.
+
+### 31. Top-plate droop with the extracted array
+
+The model's switch bench holds each top plate on its extracted array, and its
+droop in 13 us was 0.35 LSB differential at full scale at tt, against 0.006 LSB
+in `bootswitch`, which loads the switch with one `cap_cmim` of m = 1025. Both
+top plates lose charge in proportion to their voltage, about 0.2 nA at 1 V,
+with the bottom plates on ideal sources as much as on their drivers, with or
+without the preamplifier, and with or without the array's wiring capacitors
+(hand runs of the model's switch deck at tt). With reltol at 1e-5 the figure
+is the same, and with trapezoidal integration it doubles to 0.72 LSB. No
+device of the array conducts, so this is taken as an integration error of
+ngspice on the 1025 separate unit instances, not a leakage of the kit's
+devices. The converter benches simulate the same netlist, so the model keeps
+the measured droop, which keeps it alike to the transistor runs that it is
+compared with. The switch_droop row is still judged on `bootswitch`.
