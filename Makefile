@@ -33,7 +33,7 @@ include layout/Makefile.inc
 
 rtl: build/rtl/sar_cosim.vvp
 
-test: all sar_check
+test: all logic_tb
 	$(PYTHON) -m pytest -q tests
 
 # run the configurations side by side, each into its own log

@@ -1,4 +1,4 @@
-# SAR logic: co-simulation image and logic check
+# SAR logic: co-simulation image and logic tests
 
 SAR_RTL = rtl/sar_pkg.sv rtl/sar_logic.sv
 
@@ -6,10 +6,7 @@ build/rtl/sar_cosim.vvp: $(SAR_RTL) tb/cosim/sar_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $(SAR_RTL) tb/cosim/sar_cosim.sv
 
-build/rtl/sar_check.vvp: $(SAR_RTL) tb/cosim/sar_check.sv
-	mkdir -p build/rtl
-	iverilog -g2012 -o $@ $(SAR_RTL) tb/cosim/sar_check.sv
-
-.PHONY: sar_check
-sar_check: build/rtl/sar_check.vvp
-	vvp -n build/rtl/sar_check.vvp
+# testbench and reset test, as sign-off runs them, into build/logic
+.PHONY: logic_tb
+logic_tb:
+	$(PYTHON) benches/logic_tb.py --require-zero failures --require-zero unknown_after_reset

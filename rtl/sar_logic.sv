@@ -33,13 +33,18 @@ module sar_logic (
   logic [11:1] decision_n;
   logic        decision_last;
   logic [10:0] decision_sum;
+  logic [9:0]  code_held;
+  logic [11:0] raw_held;
+  logic        done_held;
 
   // Synchronize reset release
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) reset_sync <= 2'b00;
     else        reset_sync <= {reset_sync[0], 1'b1};
 
-  assign reset_n = reset_sync[1];
+  // Gate with rst_n too, so that a reset held low from power-up acts on the
+  // outputs below with no edge on it
+  assign reset_n = reset_sync[1] & rst_n;
 
   // Count clocks, idle at the last clock in reset
   always_ff @(posedge clk or negedge reset_n)
@@ -56,7 +61,7 @@ module sar_logic (
     if (!reset_n) track_end <= 1'b0;
     else          track_end <= (clock_count == TRACK_LAST);
 
-  assign smp   = track & ~track_end;
+  assign smp   = track & ~track_end & reset_n;
   assign smp_b = ~smp;
 
   // Gate the comparator clock with an enable that changes while clk is low
@@ -64,7 +69,7 @@ module sar_logic (
     if (!reset_n) compare_enable <= 1'b0;
     else          compare_enable <= (clock_count >= TRACK_LAST) && (clock_count < DECISION_LAST);
 
-  assign clk_cmp = clk & compare_enable;
+  assign clk_cmp = clk & compare_enable & reset_n;
 
   // Take decisions on the falling edge
   always_ff @(negedge clk or negedge reset_n)
@@ -84,8 +89,8 @@ module sar_logic (
     end
 
   // Drive the bottom plates, sampled state while tracking
-  assign dnp   = decision_p & {11{~track}};
-  assign dnn   = decision_n & {11{~track}};
+  assign dnp   = decision_p & {11{~track & reset_n}};
+  assign dnn   = decision_n & {11{~track & reset_n}};
   assign upn_b = ~dnp[11:2];
   assign upp_b = ~dnn[11:2];
 
@@ -100,15 +105,19 @@ module sar_logic (
   // Register the result in clock 19
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
-      code <= '0;
-      raw  <= '0;
-      done <= 1'b0;
+      code_held <= '0;
+      raw_held  <= '0;
+      done_held <= 1'b0;
     end else begin
-      done <= (clock_count == DECISION_LAST);
+      done_held <= (clock_count == DECISION_LAST);
       if (clock_count == DECISION_LAST) begin
-        code <= (decision_sum > 11'(sar_pkg::CODE_MAX)) ? 10'(sar_pkg::CODE_MAX) : decision_sum[9:0];
-        raw  <= {decision_p, decision_last};
+        code_held <= (decision_sum > 11'(sar_pkg::CODE_MAX)) ? 10'(sar_pkg::CODE_MAX) : decision_sum[9:0];
+        raw_held  <= {decision_p, decision_last};
       end
     end
+
+  assign code = code_held & {10{reset_n}};
+  assign raw  = raw_held & {12{reset_n}};
+  assign done = done_held & reset_n;
 
 endmodule

@@ -452,3 +452,25 @@ ngspice on the 1025 separate unit instances, not a leakage of the kit's
 devices. The converter benches simulate the same netlist, so the model keeps
 the measured droop, which keeps it alike to the transistor runs that it is
 compared with. The switch_droop row is still judged on `bootswitch`.
+
+## Logic
+
+### 32. Unknown outputs after a reset held from power-up
+
+The Icarus reset test powers the logic up with rst_n low from time 0 and no
+edge on it. In the first run of `logic_tb` it counted 3 unknown outputs. With
+the clock low at power-up, clk_cmp turned unknown for no time at the first
+rising edge. With the clock high, smp, the plate drives, code, done and raw
+were unknown from the first falling edge to the first rising one. The
+asynchronous resets of the RTL act on an edge of reset_n, and a level that is
+there from time 0 gives none, so each register stayed unknown until its own
+clock edge found reset_n low. Silicon clears on the level, but the outputs are
+what the test judges.
+
+Fix: reset_n is now the synchroniser's output ANDed with rst_n, and every
+output is gated with it (smp, clk_cmp, the plate drives, code, done and raw),
+so a low rst_n forces known outputs with no edge. Release is still synchronous
+through the two-stage synchroniser. `logic_tb` now prints
+`unknown_after_reset = 0` and `failures = 0`, and the planted fault
+`logic_weight` still gives `failures = 3892` on a patched copy (hand runs of
+`benches/logic_tb.py`).
