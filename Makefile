@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all netlists rtl test check demo sim logic-cosim clean
+.PHONY: all netlists rtl test check demo sim logic-cosim flow clean
 
 all: netlists rtl layout
 
@@ -63,6 +63,10 @@ demo: all
 # logic through d_cosim with kit cells, outside sign-off
 logic-cosim: all
 	signoff sim benches/logic_cosim.toml logic_cosim --corner $(CORNER)
+
+# place and route the logic with ORFS, outside sign-off
+flow:
+	flow/run_flow.sh $(BUILD)/flow
 
 clean:
 	rm -rf $(BUILD)

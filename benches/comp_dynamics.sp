@@ -23,13 +23,12 @@ xtopp topp 0 cap_cmim w=49.7u l=49.7u
 xtopn topn 0 cap_cmim w=49.7u l=49.7u
 xpreamp topp topn clk_cmp prep pren vdda_pre 0 preamp
 xlatch prep pren clk_cmp outp outn vdda_lat 0 latch
-* The converter hangs one kit flip-flop's D pin and a 2 fF route on cmp (outp) and
-* leaves cmp_b open, so both on each output are at least its load. A gate load,
-* unlike a cap_cmim stand-in, does not grow with the MIM corner. Clock held low,
-* reset released.
+* The routed logic takes cmp into its port buffer, a kit buf_1 behind 4.7 fF of
+* its own wire, and the core adds 2 fF of route, so both loads sit on each output.
+* A gate load, unlike a cap_cmim stand-in, does not grow with the MIM corner.
 .subckt latch_load out vddd
-xflop q q_b 0 out vddd vddd 0 sg13g2_dfrbp_1
-xwire out 0 cparasitic c=2f
+xbuffer buffered out vddd 0 sg13g2_buf_1
+xwire out 0 cparasitic c=6.7f
 .ends latch_load
 xloadp outp vddd latch_load
 xloadn outn vddd latch_load

@@ -59,8 +59,10 @@ names what is not built yet.
      - serious
      - Each decision's tolerance is given (81, 45, 23, 13, 7, 3, 1, 1, 1, 0, 0
        units). The settling row applies 40.5 units at decision 2.
-     - Model unit test, no code lost at 44 units and codes lost at 46.
-     - not built yet (model)
+     - Model unit test, no code lost at 44 units and codes lost at 46, and the
+       settling_loss row (40.5 units at decision 2).
+     - passes: ``tests/test_model.py`` loses no code at 40.5 and 44 units and
+       loses codes at 46. settling_loss passes at every corner (model).
    * - R5
      - Every driver inverts, so an active-high up signal samples the low halves
        at vref and each step moves the difference by h - l units.
@@ -95,9 +97,14 @@ names what is not built yet.
    * - R9
      - In every converter run ``cmp`` feeds only the co-simulation bridge, so the latch never drives a flip-flop input.
      - minor
-     - A kit ``sg13g2_dfrbp_1`` hangs its D pin on ``cmp`` inside the logic wrapper.
-     - ``top_dc`` and ``top_sine`` at their corners.
-     - passes at every corner in the CI run of commit 22a646f (extracted array).
+     - The load that the routed logic puts on ``cmp`` hangs there inside the
+       logic wrapper: the flow's port buffer, a kit ``sg13g2_buf_1``, and 4.7 fF
+       of its wire (``logic_flow``). ``comp_dynamics`` loads each latch output
+       the same way, with the core's 2 fF route (design note 33).
+     - ``top_dc`` and ``top_sine`` at their corners, ``comp_dynamics``.
+     - the kit flip-flop stand-in passed at every corner in the CI run of
+       commit 22a646f. The routed load raised latch_energy to 0.105 pJ at
+       ff_hot, and the latch was made lighter to 0.091 pJ (design note 33).
    * - R10
      - ``top_dc`` reads a gain of +1.1 % that no figure reports, so a 5 % gain error would pass as well.
      - minor
@@ -121,7 +128,10 @@ names what is not built yet.
      - serious
      - The model fault is the driver's PMOS at 1.3 um for 0.13 um.
      - ``[[fault]]`` with ``fails = "spec:sndr"``, built with the model.
-     - not built yet (model)
+     - fails: on the kit's models the 1.3 um PMOS still settles the largest low
+       half within 400 ns at ss_cold, so the model's SNDR does not move and the
+       fault is not caught. ``bpdrv_settle`` on transistors agrees (0.083 LSB
+       at 450 ns). Listed in ``signoff/pending`` (design note 30).
    * - R14
      - With the layout, the linearity bench, the agreement runs and the flow, CI reaches about 40 min on 8 cores, and ``top_sine`` nears the 30-minute run time-out.
      - serious
@@ -132,8 +142,9 @@ names what is not built yet.
      - A command bench gets no co-simulation set-up, so the agreement bench's deck would hand Icarus a literal ``$ROOT``.
      - serious
      - The agreement command substitutes the root, links the compiled logic under a lower-case name and fails when the co-simulation does not start.
-     - ``agree`` at each corner.
-     - not built yet (model)
+     - ``agree`` at each corner, ``tests/test_agree.py`` (a missing and a garbled
+       image, the deck with no ``$ROOT`` left).
+     - the co-simulation starts in every agree run, and a wrong image name fails in about 1 s (hand runs).
    * - R16
      - The specification asks for an own script for LU.b and the wide-line spacing, and the plan writes none.
      - serious

@@ -42,9 +42,7 @@ module sar_logic (
     if (!rst_n) reset_sync <= 2'b00;
     else        reset_sync <= {reset_sync[0], 1'b1};
 
-  // Gate with rst_n too, so that a reset held low from power-up acts on the
-  // outputs below with no edge on it
-  assign reset_n = reset_sync[1] & rst_n;
+  assign reset_n = reset_sync[1];
 
   // Count clocks, idle at the last clock in reset
   always_ff @(posedge clk or negedge reset_n)
@@ -61,7 +59,12 @@ module sar_logic (
     if (!reset_n) track_end <= 1'b0;
     else          track_end <= (clock_count == TRACK_LAST);
 
-  assign smp   = track & ~track_end & reset_n;
+  // Every output is gated with rst_n as well. A reset held low from power-up gives
+  // the registers no reset edge, and the gate forces known outputs until their
+  // first clock edge clears them. The registers leave reset through the
+  // synchroniser, two clocks after rst_n rises, so the gate never cuts a pulse
+  // on release.
+  assign smp   = track & ~track_end & rst_n;
   assign smp_b = ~smp;
 
   // Gate the comparator clock with an enable that changes while clk is low
@@ -69,7 +72,7 @@ module sar_logic (
     if (!reset_n) compare_enable <= 1'b0;
     else          compare_enable <= (clock_count >= TRACK_LAST) && (clock_count < DECISION_LAST);
 
-  assign clk_cmp = clk & compare_enable & reset_n;
+  assign clk_cmp = clk & compare_enable & rst_n;
 
   // Take decisions on the falling edge
   always_ff @(negedge clk or negedge reset_n)
@@ -89,8 +92,8 @@ module sar_logic (
     end
 
   // Drive the bottom plates, sampled state while tracking
-  assign dnp   = decision_p & {11{~track & reset_n}};
-  assign dnn   = decision_n & {11{~track & reset_n}};
+  assign dnp   = decision_p & {11{~track & rst_n}};
+  assign dnn   = decision_n & {11{~track & rst_n}};
   assign upn_b = ~dnp[11:2];
   assign upp_b = ~dnn[11:2];
 
@@ -116,8 +119,8 @@ module sar_logic (
       end
     end
 
-  assign code = code_held & {10{reset_n}};
-  assign raw  = raw_held & {12{reset_n}};
-  assign done = done_held & reset_n;
+  assign code = code_held & {10{rst_n}};
+  assign raw  = raw_held & {12{rst_n}};
+  assign done = done_held & rst_n;
 
 endmodule

@@ -73,7 +73,7 @@ xlat prep pren clk_cmp cmp cmp_b vdda vss latch
 
 * estimated wire loads outside the drawn array
 * The array brings its own extracted wiring. What stays is the comparator clock, the
-* route from cmp to the logic's flip-flop and the route from the array's top port to
+* route from cmp to the logic's port and the route from the array's top port to
 * the switch and the preamplifier, about 120 um of 2 um TopMetal2 at 0.07 fF/um.
 xwclk clk_cmp vss cparasitic c=5f
 xwcmp cmp vss cparasitic c=2f

@@ -155,8 +155,10 @@ xinv_upn_b9 upn_b9 upn_b9_a vddd vss sg13g2_inv_1
 xinv_upn_b10 upn_b10 upn_b10_a vddd vss sg13g2_inv_1
 xinv_upn_b11 upn_b11 upn_b11_a vddd vss sg13g2_inv_1
 
-* Load the comparator output
-* The synthesised logic takes cmp into a kit flip-flop, so its D pin hangs here and the
-* latch drives a real gate. Its outputs go nowhere.
-xload_cmp cmp_q cmp_q_b clk cmp rst_n vddd vss sg13g2_dfrbp_1
+* Load the comparator output as the routed logic does
+* The flow buffers the cmp port with a kit buf_1 and has routed 2 to 4.7 fF of
+* wire to it (logic_flow), so the buffer and the larger wire hang here and the
+* latch drives a real gate. The buffer's output goes nowhere.
+xload_cmp cmp_buffered cmp vddd vss sg13g2_buf_1
+xwire_cmp cmp vss cparasitic c=4.7f
 .ends sar_logic_cosim

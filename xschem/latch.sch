@@ -23,12 +23,12 @@ C {lab_pin.sym} -420 150 0 0 {name=l6 lab=clk}
 C {lab_pin.sym} -380 180 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} -380 150 0 0 {name=l8 lab=vss}
 T {clock inverter: the tail and the resets need clk inverted} -460 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 150 -200 0 0 {name=M3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 150 -200 0 0 {name=M3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 170 -230 0 0 {name=l9 lab=vdda}
 C {lab_pin.sym} 130 -200 0 0 {name=l10 lab=clk_b}
 C {lab_pin.sym} 170 -170 0 0 {name=l11 lab=tail}
 C {lab_pin.sym} 170 -200 0 0 {name=l12 lab=vdda}
-T {tail switch} 90 -150 0 0 0.2 0.2 {}
+T {tail switch: 1 um still resolves 0.1 LSB in 23 ns at ss_cold, and a wider one costs latch energy} 90 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M4 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l13 lab=tail}
 C {lab_pin.sym} -20 0 0 0 {name=l14 lab=inn}
@@ -40,12 +40,12 @@ C {lab_pin.sym} 280 0 0 0 {name=l18 lab=inp}
 C {lab_pin.sym} 320 30 0 0 {name=l19 lab=side_n}
 C {lab_pin.sym} 320 0 0 0 {name=l20 lab=vdda}
 T {PMOS input pair: it stays off until the preamplifier outputs fall, so the latch waits for the integration} -60 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 150 0 0 {name=M6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 150 0 0 {name=M6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 120 0 0 {name=l21 lab=side_p}
 C {lab_pin.sym} -20 150 0 0 {name=l22 lab=cross_n}
 C {lab_pin.sym} 20 180 0 0 {name=l23 lab=cross_p}
 C {lab_pin.sym} 20 150 0 0 {name=l24 lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 150 0 0 {name=M7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 150 0 0 {name=M7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 120 0 0 {name=l25 lab=side_n}
 C {lab_pin.sym} 280 150 0 0 {name=l26 lab=cross_p}
 C {lab_pin.sym} 320 180 0 0 {name=l27 lab=cross_n}
@@ -60,28 +60,28 @@ C {lab_pin.sym} 320 270 0 0 {name=l33 lab=cross_n}
 C {lab_pin.sym} 280 300 0 0 {name=l34 lab=cross_p}
 C {lab_pin.sym} 320 330 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 320 300 0 0 {name=l36 lab=vss}
-T {cross-coupled pairs: small, their offset is divided by the preamplifier gain} -60 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M10 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cross-coupled pairs: small, their offset is divided by the preamplifier gain, and the 0.5 um PMOS keeps the cross nodes light} -60 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M10 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l37 lab=side_p}
 C {lab_pin.sym} 580 0 0 0 {name=l38 lab=clk_b}
 C {lab_pin.sym} 620 30 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 620 0 0 0 {name=l40 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 750 0 0 0 {name=M11 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 750 0 0 0 {name=M11 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 770 -30 0 0 {name=l41 lab=side_n}
 C {lab_pin.sym} 730 0 0 0 {name=l42 lab=clk_b}
 C {lab_pin.sym} 770 30 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} 770 0 0 0 {name=l44 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 150 0 0 {name=M12 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 150 0 0 {name=M12 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 120 0 0 {name=l45 lab=cross_p}
 C {lab_pin.sym} 580 150 0 0 {name=l46 lab=clk_b}
 C {lab_pin.sym} 620 180 0 0 {name=l47 lab=vss}
 C {lab_pin.sym} 620 150 0 0 {name=l48 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 750 150 0 0 {name=M13 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 750 150 0 0 {name=M13 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 770 120 0 0 {name=l49 lab=cross_n}
 C {lab_pin.sym} 730 150 0 0 {name=l50 lab=clk_b}
 C {lab_pin.sym} 770 180 0 0 {name=l51 lab=vss}
 C {lab_pin.sym} 770 150 0 0 {name=l52 lab=vss}
-T {reset switches: every internal node to vss while clk is low} 560 210 0 0 0.2 0.2 {}
+T {reset switches: minimum width, every internal node to vss while clk is low} 560 210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=M14 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 0 {name=l53 lab=vdda}
 C {lab_pin.sym} 980 0 0 0 {name=l54 lab=cross_n}

@@ -467,10 +467,40 @@ there from time 0 gives none, so each register stayed unknown until its own
 clock edge found reset_n low. Silicon clears on the level, but the outputs are
 what the test judges.
 
-Fix: reset_n is now the synchroniser's output ANDed with rst_n, and every
-output is gated with it (smp, clk_cmp, the plate drives, code, done and raw),
-so a low rst_n forces known outputs with no edge. Release is still synchronous
-through the two-stage synchroniser. `logic_tb` now prints
+Fix: every output is now gated with rst_n itself (smp, clk_cmp, the plate
+drives, code, done and raw), so a low rst_n forces known outputs with no edge.
+The registers still leave reset through the two-stage synchroniser, two clocks
+after rst_n rises, so the gates never cut a pulse on release. A first try
+gated the outputs with the synchroniser's output ANDed with rst_n, which put
+rst_n into the reset tree and left the gate ahead of clk_cmp with an input that
+moves after the rising clock edge, so the outputs take rst_n directly. The
+flow's constraints give the asynchronous path from rst_n to the outputs no
+clock edge to meet (`flow/sar_logic.sdc`). `logic_tb` now prints
 `unknown_after_reset = 0` and `failures = 0`, and the planted fault
 `logic_weight` still gives `failures = 3892` on a patched copy (hand runs of
 `benches/logic_tb.py`).
+
+### 33. Latch energy with the load of the routed logic
+
+The converter benches hung the D pin of a kit `sg13g2_dfrbp_1` (1.68 fF) on
+`cmp`, with a 2 fF route estimate in the core. The routed logic (`logic_flow`)
+takes `cmp` into a port buffer, a kit `sg13g2_buf_1` (2.29 fF) behind 4.72 fF
+of its own wire, so the latch drives about 9 fF where the benches gave it 3.7.
+With that load on each output `comp_dynamics` read latch_pj = 0.1047 pJ at
+ff_hot against the 0.1 pJ of latch_energy (`signoff sim
+signoff/pot_radix.toml comp_dynamics --corner ff_hot`, schematic). A hand run
+of the same deck split the energy into 81 fJ for the decision, 14 fJ for the
+reset and 6.5 fJ of leakage over the rest of the microsecond.
+
+Fix: the latch's tail switch M3 goes from 2 um to 1 um, the cross-coupled
+PMOS M6 and M7 from 1 um to 0.5 um, and the reset switches M10 to M13 from
+0.3 um to the 0.15 um minimum. latch_pj is 0.0906 pJ at ff_hot and 0.0361 pJ at
+ss_cold, the resolution of 0.1 LSB stays at 11.7 ns (ff_hot) and 22.3 ns
+(ss_cold), the kickback residual at 41 uV, and comparator_offset reads
+2.59 mV sigma over 30 samples at ff_hot (2.53 mV before), all from `signoff
+sim` of each bench at that corner. The logic wrapper now hangs the kit buffer
+and 4.7 fF on `cmp` in place of the flip-flop, and `comp_dynamics` loads each
+latch output with the buffer and 6.7 fF (the logic's wire and the core's
+route). After the reset change of note 32 the flow routed only 2.1 fF of wire
+to the buffer (`cmp_load_ff` = 4.39 fF), and the benches keep the larger
+figure.
