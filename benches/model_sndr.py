@@ -62,6 +62,7 @@ def main():
     settled = coherent_sndr_db(codes, CONVERSIONS, CYCLES)
     (folder / "model_codes.csv").write_text("".join(f"{code}\n" for code in codes))
     slowed = coherent_sndr_db(sine_record(parameters, {2: SETTLING_ERROR_UNITS}), CONVERSIONS, CYCLES)
+    print("the figures below come from the model, on block parameters simulated at this corner")
     print(f"sndr_db = {settled:.3f}")
     print(f"sndr_settling_error_db = {slowed:.3f}")
     print(f"settling_loss_db = {settled - slowed:.3f}")
