@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Model SNDR and settling loss on block parameters of this corner."""
 
-import os
 import sys
 import time
 from pathlib import Path
@@ -11,7 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model.blocks import describe, measure_parameters  # noqa: E402
+from model.blocks import DAC_LIN, describe, measure_parameters  # noqa: E402
 from model.converter import coherent_sine, convert, phi_built, phi_nominal, phi_rounded  # noqa: E402
 from model.linearity import MeasurementError, package_weights  # noqa: E402
 from model.measure import RecordError, coherent_sndr_db  # noqa: E402
@@ -35,11 +34,7 @@ def sine_record(parameters, decision_error=None):
 
 
 def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    except KeyError as missing:
-        raise MeasurementError(f"{missing} is not set: run the bench through signoff") from None
+    folder, header, netlist, _ = DAC_LIN.environment()
     weights, _ = package_weights()
     started = time.monotonic()
 

@@ -5,7 +5,7 @@ The plan was reviewed against the requirements before any design work, and
 each finding below comes with a failing case worked through the plan. The plan
 was fixed where the table says so, and no requirement was eased. The last
 column says whether the covering test or run passes in the current tree, and
-names what is not built yet.
+names the run that made each figure.
 
 .. list-table::
    :header-rows: 1
@@ -28,7 +28,7 @@ names what is not built yet.
      - ``tests/test_weights.py`` holds the logic package and the array
        schematic to the same weights. Reversal count in the linearity bench and
        the odd-sum unit test of the model.
-     - weights test, ``dac_lin`` reversal count (0 in 20 samples a corner, schematic array) and the odd-sum test in ``tests/test_linearity.py`` pass.
+     - weights test, ``dac_lin`` reversal count (0 in 20 samples a corner, extracted array, CI run of commit bc8007e) and the odd-sum test in ``tests/test_linearity.py`` pass.
    * - R2
      - After the supply ramp the bootstrap capacitors are empty. A track in the
        first clock after reset samples with the gate at vdda only, Ron at
@@ -50,8 +50,9 @@ names what is not built yet.
      - Explicit TMAX in every transient deck, a CPU budget a bench, one
        conversion an input for the agreement bench, each bench timed once.
      - Bench times in the README. ``.ci/run`` prints its wall time.
-     - Every transient deck gives TMAX. ``top_dc``, ``top_sine`` and
-       ``comp_offset`` are over their CPU budgets (design notes 3 and 12).
+     - Every transient deck gives TMAX, and ``agree`` converts each input
+       once. ``top_dc``, ``top_sine`` and ``comp_offset`` are over their CPU
+       budgets (design notes 3 and 12).
    * - R4
      - The first step's tolerance was given as 81 units. At x = 421 units a
        settling error of 60 units flips decision 2 and the code is 725 instead
@@ -86,7 +87,7 @@ names what is not built yet.
        kept within 2 % of full scale and given in the datasheet. Beyond full
        scale the code holds at 0 or 1023.
      - ``top_parasitic`` at every corner, and the model's DC test.
-     - ``top_parasitic`` passes, 1.006 % at ff_hot (sim, schematic array). The model is not built yet.
+     - passes: ``top_plate_parasitic`` 1.590 % at ff_hot (extracted array), the model carries it as attenuation (``tests/test_model.py`` holds the range ends to the hand figure), and the datasheet gives the 1.57 % shortfall, CI run of commit bc8007e.
    * - R8
      - The odd weights lower the top-plate common mode by half a unit each,
        1 unit (0.8 mV) with 472.
@@ -104,25 +105,26 @@ names what is not built yet.
      - ``top_dc`` and ``top_sine`` at their corners, ``comp_dynamics``.
      - the kit flip-flop stand-in passed at every corner in the CI run of
        commit 22a646f. The routed load raised latch_energy to 0.105 pJ at
-       ff_hot, and the latch was made lighter to 0.091 pJ (design note 33).
+       ff_hot, and the lighter latch meets it with 0.091 pJ (design note 33),
+       with ``top_dc`` and ``top_sine`` passing in the CI run of commit bc8007e.
    * - R10
      - ``top_dc`` reads a gain of +1.1 % that no figure reports, so a 5 % gain error would pass as well.
      - minor
      - ``top_dc`` prints ``gain_error_pct`` and ``offset_lsb``, and the ``gain_error`` row holds the gain within 2 % of full scale.
      - ``gain_error`` row at every corner; ``tests/test_top_post.py``.
-     - passes, 1.463 % at all three corners in the CI run of commit 22a646f (extracted array).
+     - passes, 1.463 % at all three corners in the CI run of commit bc8007e (extracted array).
    * - R11
      - An extracted netlist that merges units with ``m`` gives a half one mismatch draw, so dnl and inl are judged on a wrong array.
      - serious
      - ``dac_lin`` counts the units of each side in the netlist it simulates and fails below 1025 or on any ``m``, and draws the two sides separately.
      - ``dac_lin``; ``tests/test_linearity.py`` with ``tests/cases`` netlists.
-     - passes on the extracted array, 1025 units counted a side (a dummy shorted to the top plate is not counted), CI run of commit 22a646f.
+     - passes on the extracted array, 1025 units counted a side (a dummy shorted to the top plate is not counted), CI run of commit bc8007e.
    * - R12
      - The CI time grows with the layout and the model, and could pass an hour on two cores.
      - minor
      - Each new bench is timed once, ``.ci/run`` prints its wall time.
      - Bench times in the README, the wall time of ``.ci/run``.
-     - bench times recorded in the README. ``top_dc`` and ``top_sine`` are over their budgets (design notes 3, 17), and ``.ci/run`` took 32 min 8 s (commit 22a646f).
+     - bench times recorded in the README. ``top_dc`` and ``top_sine`` are over their budgets (design notes 3, 17), and ``.ci/run`` took 33 min 54 s (commit bc8007e).
    * - R13
      - Preamplifier integration capacitors at a tenth raise the noise only to about 0.31 mV, so the planted model fault fails no row.
      - serious
@@ -137,14 +139,14 @@ names what is not built yet.
      - serious
      - The two configurations run side by side in ``make check``, ``top_dc`` and ``top_sine`` carry 45 and 100 minute time-outs (design note 29).
      - ``.ci/run`` wall time.
-     - side-by-side runs and time-outs are in, ``.ci/run`` took 32 min 8 s on 8 cores (commit 22a646f). The agreement bench and the flow are not built yet.
+     - side-by-side runs and time-outs are in. With the agreement bench (45-minute time-out), the model and the flow, ``.ci/run`` took 33 min 54 s on 8 cores (commit bc8007e), over the 30 min aim.
    * - R15
      - A command bench gets no co-simulation set-up, so the agreement bench's deck would hand Icarus a literal ``$ROOT``.
      - serious
      - The agreement command substitutes the root, links the compiled logic under a lower-case name and fails when the co-simulation does not start.
      - ``agree`` at each corner, ``tests/test_agree.py`` (a missing and a garbled
        image, the deck with no ``$ROOT`` left).
-     - the co-simulation starts in every agree run, and a wrong image name fails in about 1 s (hand runs).
+     - passes: the co-simulation starts in ``agree`` at every corner (model_agreement 1 LSB at worst, CI run of commit bc8007e), and a wrong image name fails in about 1 s (hand runs).
    * - R16
      - The specification asks for an own script for LU.b and the wide-line spacing, and the plan writes none.
      - serious
@@ -156,7 +158,7 @@ names what is not built yet.
      - minor
      - Only the array's own estimates leave the core. 10 fF a top plate stays for the route from the array's port to the switch and the preamplifier, with 5 fF on clk_cmp and 2 fF on cmp.
      - ``top_parasitic``, ``top_dc`` and ``top_sine`` on the extracted array.
-     - passes: ``top_plate_parasitic`` 1.590 % at ff_hot, ``top_dc`` and ``top_sine`` on the extracted array in the CI run of commit 22a646f.
+     - passes: ``top_plate_parasitic`` 1.590 % at ff_hot, ``top_dc`` and ``top_sine`` on the extracted array in the CI run of commit bc8007e.
    * - R18
      - The switch benches reached their operating point only through ngspice's transient fallback.
      - minor

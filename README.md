@@ -5,6 +5,42 @@ channel of an optical-transceiver chip, where it digitises laser bias,
 monitor-photodiode power and received power. It is built in IHP SG13G2 with the
 1.2 V sg13_lv devices, for a 1.08 to 1.32 V supply and -40 to 85 C.
 
+| spec row | limit | worst | corner | source | status |
+|---|---|---|---|---|---|
+| dnl, `dac_lin.dnl_lsb`, 20 mismatch samples a corner | <= 0.6 LSB | 0.411 LSB | ff_hot | model on the extracted array's weights | met |
+| inl, `dac_lin.inl_lsb`, end-point fit, 20 samples a corner | <= 1 LSB | 0.254 LSB | ff_hot | model on the extracted array's weights | met |
+| sndr, `model.sndr_db`, 4096 conversions at 24.9 kHz, -0.5 dBFS | >= 56 dB | 60.53 dB | ff_hot | model | met |
+| settling_loss, `model.settling_loss_db`, 40.5 units at decision 2 | <= 1 dB | 0.006 dB | ss_cold | model | met |
+| comparator_offset, `comp_offset.offset_mv`, sigma of 30 samples | <= 6 mV | 2.59 mV | ff_hot | schematic | met |
+| analog_power, `top_dc.power_uw`, vdda and reference charge | <= 5 uW | 0.382 uW | tt | extracted array | met |
+| model_agreement, `agree.max_diff_lsb`, five DC inputs | <= 1 LSB | 1 LSB | tt and ff_hot | extracted array and model | met |
+| sndr_stretch, `model.sndr_db` (stretch) | >= 59 dB | 60.53 dB | ff_hot | model | met |
+| analog_power_stretch, `top_dc.power_uw` (stretch) | <= 2.5 uW | 0.382 uW | tt | extracted array | met |
+| comparator_noise, `comp_noise.noise_uv`, estimate from .noise (stretch) | <= 500 uV | 222 uV | ff_hot | schematic | met |
+| converts_sine, `top_sine.sndr_db`, 32 conversions at 23.4 kHz | >= 50 dB | 59.6 dB | tt | extracted array | met |
+| converts_dc, `top_dc.bad_conversions`, from power-up | 0 | 0 | all three | extracted array | met |
+| logic_bench, `logic_tb.failures` | 0 | 0 | RTL | Icarus | met |
+| logic_reset, `logic_tb.unknown_after_reset` | 0 | 0 | RTL | Icarus | met |
+| logic_setup_slack, `logic_flow.setup_slack_ns`, 5 % derate | >= 0 ns | 48.35 ns | slow Liberty | routed logic | met |
+| logic_hold_slack, `logic_flow.hold_slack_ns`, 5 % derate | >= 0 ns | 0.125 ns | fast Liberty | routed logic | met |
+| logic_route, `logic_flow.route_violations` | 0 | 0 | | routed logic | met |
+| logic_power, `logic_flow.power_uw` (reported) | | 5.18 uW | typical Liberty | routed logic | reported |
+
+The table comes from one `.ci/run` in a clean clone of commit bc8007e
+(33 min 54 s on 8 cores), which ran `signoff run signoff/pot_radix.toml` and
+`signoff run signoff/dac_array.toml` side by side, at tt (1.2 V, 27 C), ss_cold
+(1.08 V, -40 C) and ff_hot (1.32 V, 85 C). "Extracted array" means every analog
+block as transistors from its schematic with the DAC array of each side
+extracted from its layout (C only), and "model" the Python behavioural model on
+block parameters that its bench simulates at that corner. Sign-off's own table
+labels every ngspice run "schematic". Only a `signoff run` that ends in
+SIGNOFF PASS is signed off. `signoff/dac_array.toml` ends in SIGNOFF PASS, and
+`signoff/pot_radix.toml` in SIGNOFF OPEN: 29 of its 34 spec items pass, the five
+that fail are switch rows missed after three attempts, and the planted fault
+`driver_long_pmos` is not caught. All of them are listed in `signoff/pending`,
+which CI prints. `doc/datasheet.md` gives the ports, timing, transfer, figures
+of merit, weights, area and plots.
+
 The charge-redistribution DAC has sub-binary weights (radix 1.85), so the
 converter takes 12 decisions for 10 bits. An early decision that errs within
 its step's redundancy costs no code, and the logic re-weights the decisions into
@@ -23,41 +59,21 @@ in units of vref/1025.
  clk 1 MHz, rst_n ----------------------------------------------> code[9:0], done, raw[11:0]
 ```
 
-## Results
+## Design results
 
-Every figure below comes from `.ci/run` in a clean clone (commit 22a646f,
-32 min 8 s on 8 cores), which ran `signoff run signoff/pot_radix.toml` and
-`signoff run signoff/dac_array.toml` side by side. The converter's rows are on
-the transistors of every analog block from their schematics, with the DAC array
-of each side extracted from its layout (C only). Sign-off's own table labels
-these runs "schematic", because the other blocks are schematics. The corners are
-tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 85 C). The worst
-value over the corners is given with the corner that set it.
+The project's own rows hold the blocks to the budgets of the design, in the same
+run.
 
 | row | limit | worst | corner | source | status |
 |---|---|---|---|---|---|
-| converts_sine, `top_sine.sndr_db` (32 conversions, 23.4 kHz, -0.5 dBFS) | >= 50 dB | 59.6 dB | tt | extracted array | met |
-| converts_dc, `top_dc.bad_conversions` (from power-up, five DC inputs) | 0 | 0 | all three | extracted array | met |
-| analog_power, `top_dc.power_uw` (vdda and reference charge) | <= 5 uW (stretch 2.5) | 0.39 uW | tt | extracted array | met |
-| comparator_offset, `comp_offset.offset_mv`, sigma of 30 samples | <= 6 mV | 2.53 mV | ff_hot | schematic | met |
-| comparator_noise, `comp_noise.noise_uv`, estimate from .noise (stretch) | <= 500 uV | 221 uV | ff_hot | schematic | met |
-| dnl, `dac_lin.dnl_lsb`, 20 samples a corner | <= 0.6 LSB | 0.411 LSB | ff_hot | extracted array | met |
-| inl, `dac_lin.inl_lsb`, end-point fit, 20 samples a corner | <= 1 LSB | 0.254 LSB | ff_hot | extracted array | met |
-| sndr, settling_loss, model_agreement | see the specification | | | | not built (model) |
-| logic_bench, logic_reset, logic slack and route | see the specification | | | | not built (logic testbench, flow) |
-
-The project's own rows for the blocks:
-
-| row | limit | worst | corner | source | status |
-|---|---|---|---|---|---|
-| gain_error, `top_dc.gain_error_pct` | within +-2 % | 1.463 % | all three | extracted array | met |
+| gain_error, `top_dc.gain_error_pct`, end points | within +-2 % | 1.463 % | all three | extracted array | met |
 | top_plate_parasitic, share of one side's switched capacitance | <= 2 % | 1.590 % | ff_hot | extracted array | met |
 | code_reversals, `dac_lin.reversals`, 20 samples a corner | 0 | 0 | all three | extracted array | met |
 | half_error, `array_halves.half_error_units`, against the array's mean unit | <= 0.2 units | 0.076 units | ff_hot | extracted array | met |
 | driver_settling, largest half 450 ns after a step | <= 0.25 LSB | 0.019 LSB | tt | extracted array | met |
-| comparator_resolution, 0.1 LSB | <= 200 ns | 22.4 ns | ss_cold | schematic | met |
-| preamp_energy, a decision | <= 0.3 pJ | 0.24 pJ | ff_hot | schematic | met |
-| latch_energy, a decision | <= 0.1 pJ | 0.095 pJ | ff_hot | schematic | met |
+| comparator_resolution, 0.1 LSB | <= 200 ns | 22.3 ns | ss_cold | schematic | met |
+| preamp_energy, a decision | <= 0.3 pJ | 0.240 pJ | ff_hot | schematic | met |
+| latch_energy, a decision, loaded as the routed logic loads cmp | <= 0.1 pJ | 0.0906 pJ | ff_hot | schematic | met |
 | comparator_kickback, residual at the next decision | <= 156 uV | 41 uV | ff_hot | schematic | met |
 | switch_ron, vin 0.2 to 1.0 V | <= 300 ohm | 220 ohm | ss_cold | schematic | met |
 | switch_injection, differential | <= 1 LSB | 0.064 LSB | tt | schematic | met |
@@ -72,10 +88,8 @@ The project's own rows for the blocks:
 | switch_long_track_stress | >= 0 V | -0.17 V | ff_hot | schematic | missed |
 | switch_long_track_junctions | >= 0 V | -0.53 V | ff_hot | schematic | missed |
 
-The missed rows and every part not yet built are listed with their reasons in
-`signoff/pending`, which CI prints. The plot below shows the codes of the
-`top_sine` run at tt of that sign-off run (extracted array). `make demo` makes
-it anew.
+The plot below shows the codes of the `top_sine` run at tt of that run
+(extracted array). `make demo` makes it anew.
 
 ![Codes and spectrum of a sine on transistors at tt](doc/top_sine_tt.png)
 
@@ -123,46 +137,118 @@ samples at each crossing. Beyond the switch rows that miss at the sign-off
 corners too, the switch misses four rows at ss devices with bcs passives, cold
 and at low supply, which `signoff/pending` lists after three attempts.
 
+### Model
+
+`model/converter.py` is a behavioural model of the converter, one function an
+equation. It samples the input with kT/C noise of both sides and the switch's
+tracking lag through the source and its measured on-resistance, adds the
+switch's sampling offset and its droop over the hold, takes each step of the
+DAC from the measured half capacitances of each side with the top-plate
+parasitic as attenuation, leaves the unsettled part of every earlier step as
+exp(-(t - delay)/tau) on the residue that a decision sees, decides with the
+comparator's offset and Gaussian noise, and re-weights the decisions with the
+weights of `rtl/sar_pkg.sv`, as the logic does.
+
+Its parameters come from block simulations that the bench makes at the same
+corner (`model/blocks.py`), through the corner's models and netlists:
+
+| parameter | simulation |
+|---|---|
+| half capacitances, termination and top-plate parasitic of each side | both extracted arrays by AC, top plates loaded as in the core |
+| settling delay and tail time constant of a high half falling and a low half rising | the largest halves stepped through their drivers, tail fitted between 10 % and 1 % |
+| on-resistance over the input range, sampling offset and droop in 13 us | both switches into their arrays, a staircase while tracking and three holds |
+| comparator noise | the `comp_noise` deck, an estimate from `.noise` |
+
+The `model` bench converts a coherent sine of 4096 conversions (2039 cycles,
+24.9 kHz, -0.5 dBFS, fixed seed) with a comparator offset at the offset row's
+6 mV, prints its SNDR, and converts it again with 40.5 units of settling error
+at decision 2 for `settling_loss`. The `agree` bench converts the five DC inputs
+of `top_dc` once each on transistors in one run from power-up, with the logic
+co-simulated, and the same five through the model with no noise and no offset.
+
+### Logic layout
+
+The logic is placed and routed by the stock ORFS flow of ihp-sg13g2 (`flow/`,
+`make flow`), and the bench `logic_flow` times the routed netlist with the
+flow's extracted parasitics in OpenSTA, once with the slow and once with the
+fast Liberty alone, with 5 % early and late derates. The figures below come
+from the CI run of commit bc8007e.
+
+| figure | value |
+|---|---|
+| worst setup slack | 48.35 ns (slow Liberty), an output against its 50 ns budget |
+| worst hold slack | 0.125 ns (fast Liberty) |
+| clock gate ahead of `clk_cmp`, enable after the falling clock | 0.20 ns (fast) |
+| cell area | 7,228 um2, 613 cells with 56 flip-flops |
+| power at the typical Liberty, 1 MHz | 5.18 uW |
+| load on `cmp` | 4.39 fF, the port buffer `sg13g2_buf_1` and its wire |
+
+The constraints in `flow/sar_logic.sdc` follow the conversion timing. `cmp` is
+valid 210 ns after the rising clock edge (the 200 ns of the comparator's
+resolution row and 10 ns for the clock gate and the kit inverters). Every other
+output must settle within 50 ns of the clock edge that launched it, into 5 fF.
+`rst_n` is asynchronous and is bounded to 50 ns into its synchroniser, and its
+path to the outputs, which it forces to their reset state, has no clock edge to
+meet. OpenSTA infers no clock gating check on a gate whose output reaches only
+a port, so the bench takes the enable's margins from the arrivals at the gate's
+inputs and counts them in the setup and hold slack. Power uses 0.3 transitions
+a clock on `cmp` and `rst_n` held high, and OpenSTA propagates the activity to
+every other net. No gate-level simulation has set the activity.
+
+The flow's own `lvs` target fails as installed and is not run. A hand run of
+the flow's `make drc` (the kit's minimal KLayout deck) on an earlier routed
+layout gave 15 markers, all of them density and fill rules, which the block
+without fill cannot meet alone. Both Liberty corners use the one SPEF that the
+flow extracts with its nominal rules.
+
 ### Bench times
 
-Each bench was timed once with `signoff sim` on this machine, one ngspice
-thread a run, with the extracted array where the bench holds it. Three benches
-are over their CPU budgets, as the design notes record.
+Each bench was timed once with `signoff sim` on this machine when it was
+written, one ngspice thread a run, with the extracted array where the bench
+holds it. The times of the CI run of commit bc8007e are taken from the first
+and last file of each run folder. Three benches are over their CPU budgets, as
+the design notes record.
 
-| bench | time | budget |
-|---|---|---|
-| top_sine (32 conversions, tt) | 27 min 31 s | 10 min |
-| top_dc (ten conversions from power-up, ss_cold, 20 ns step cap) | 9 min 34 s | 4 min |
-| dac_lin | about 1.5 s a sample | 20 s a sample |
-| top_parasitic | about 3 s | |
-| array_halves | about 3 s | |
-| comp_offset | 10.4 s a sample (ss_cold) | 5 s a sample |
-| comp_noise | 3.4 s | |
-| comp_dynamics (a kit flip-flop on each latch output) | 12 to 20 s | |
-| bootswitch, bootswitch_startup, bootswitch_leak | 7.6 s, 3.3 s, 8.2 s | |
-| bpdrv_settle | 2 to 4 s | |
-| logic_cosim (outside sign-off) | 58 s | |
+| bench | time when written | in the CI run | budget |
+|---|---|---|---|
+| top_sine (32 conversions, tt) | 27 min 31 s | 21 min 31 s | 10 min |
+| top_dc (ten conversions from power-up, 20 ns step cap) | 9 min 34 s (ss_cold) | 7 to 7.7 min a corner | 4 min |
+| agree (five conversions from power-up, then the model's blocks) | 4 min 59 s (tt) | 4.2 to 4.3 min a corner | one conversion an input |
+| model (block simulations and two model records) | 44 s (tt) | 35 to 39 s a corner | |
+| dac_lin | about 1.5 s a sample | | 20 s a sample |
+| top_parasitic, array_halves | about 3 s each | | |
+| comp_offset | 10.4 s a sample (ss_cold) | | 5 s a sample |
+| comp_noise | 3.4 s | | |
+| comp_dynamics | 7 s | | |
+| bootswitch, bootswitch_startup, bootswitch_leak | 7.6 s, 3.3 s, 8.2 s | | |
+| bpdrv_settle | 2 to 4 s | | |
+| logic_tb (testbench and reset test in Icarus) | 16 s | 20 s | |
+| logic_flow (ORFS on two cores, then OpenSTA) | 2 min 9 s | 1 min 50 s | 3 min for the flow |
+| logic_cosim (outside sign-off) | 58 s | | |
 
-The whole `.ci/run` took 32 min 8 s on 8 cores (commit 22a646f), against an aim
-of 30 min. `top_sine` at tt sets it (26 min 42 s in that run), and the DC and
-linearity runs at the other corners run beside it (`top_dc` took about 8.5 min
-a corner). On a slower machine (8 cores at 2 GHz) the run of commit 57da3c7
-took 66 min 38 s and `top_dc` took about 14 min alone at ss_cold, so `top_dc`
-and `top_sine` now carry time-outs of 45 and 100 minutes (design note 29).
+The whole `.ci/run` of commit bc8007e took 33 min 54 s on 8 cores, against an
+aim of 30 min. `top_sine` at tt sets it, and the other benches and the faults'
+reruns (9 min) run beside it. On a slower machine (8 cores at 2 GHz) the run of
+commit 57da3c7 took 66 min 38 s and `top_dc` took about 14 min alone at
+ss_cold, so `top_dc` and `top_sine` carry time-outs of 45 and 100 minutes
+(design note 29), and `agree` one of 45 minutes.
 
 ## Commands
 
 You need the sign-off command `signoff`, ngspice with its XSPICE and Icarus
-co-simulation libraries, xschem, Magic, Icarus Verilog and the IHP SG13G2 PDK under
-`$PDK_ROOT`. Only a `signoff run` that ends in SIGNOFF PASS is signed off. A run
+co-simulation libraries, xschem, Magic, Icarus Verilog, Yosys, OpenROAD with
+OpenSTA, KLayout, OpenROAD-flow-scripts under `$FLOW_HOME` (CI looks in
+`/opt/orfs/flow` when it is not set) and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a `signoff run` that ends in SIGNOFF PASS is signed off. A run
 that ends in SIGNOFF OPEN has failed only on the rows listed in
 `signoff/pending`.
 
 | command | what it does |
 |---|---|
-| `make check` | netlists the cells, draws the array, compiles the logic, runs the logic check and pytest, then `signoff run` on each configuration in `signoff/`, side by side (the test command of CI) |
+| `make check` | netlists the cells, draws the array, compiles the logic, runs the logic testbench and pytest, then `signoff run` on each configuration in `signoff/`, side by side (the test command of CI) |
 | `make layout` | draws one side of the DAC array into `build/layout/dac_array.gds` |
 | `make crossings` | runs each block's shortest bench at the corner crossings, outside CI |
+| `make flow` | places and routes the logic with ORFS into `build/flow`, outside sign-off |
+| `make logic_tb` | runs the logic testbench and the reset test in Icarus |
 | `make demo` | converts a sine on transistors at tt and writes `doc/top_sine_tt.png` with its codes and spectrum |
 
 `make sim BENCH=top_dc CORNER=ss_cold` runs one bench at one corner while you
@@ -176,7 +262,7 @@ alone.
 | vinp, vinn | in | differential input, 0.6 V common mode, 1.6 Vpp full scale |
 | vref | in | 0.8 V reference, supplies the bottom-plate drivers only |
 | clk | in | 1 MHz clock, 20 clocks a conversion |
-| rst_n | in | reset, active low. The first track starts on the third rising clock edge after its release |
+| rst_n | in | reset, active low, forces every output to its reset state at once. The first track starts on the third rising clock edge after its release |
 | code[9:0] | out | offset-binary code, registered in clock 19 |
 | done | out | high for clock 19 of each conversion |
 | raw[11:0] | out | the 12 decisions, raw[11] first, for a later foreground calibration |
@@ -193,15 +279,17 @@ code holds at 0 or 1023.
 Every analog block is simulated as transistors from its xschem schematic, on
 the PDK's corner models. The logic runs in Icarus Verilog inside ngspice
 through d_cosim, and each signal that it sends to the core passes through a
-kit `sg13g2_inv_1` on vddd, so the core sees real edges and loads. The
+kit `sg13g2_inv_1` on vddd, so the core sees real edges and loads. `cmp` drives
+the port buffer that the routed logic puts there, a kit `sg13g2_buf_1`, with
+4.7 fF of wire. The
 whole-converter benches ramp the supplies from 0 V with every node at 0 V at
 the start, feed the inputs through 1 kohm a side and the reference through
 100 ohm with no outside decoupling, and clock the logic through two kit
 inverters. The DAC array of each side is the extraction (C only) of the drawn
 array, so it brings its own wiring. The core adds estimated wire loads only
 for what no drawn block holds, from the kit's `cparasitic` model: 10 fF a top
-plate for the route from the array to the switch and the preamplifier, and
-5 fF on the comparator clock. The netlists leave the junction areas unset, so the
+plate for the route from the array to the switch and the preamplifier, 2 fF
+on `cmp` and 5 fF on the comparator clock. The netlists leave the junction areas unset, so the
 PDK's sg13_lv subcircuits compute them from the width and the finger count.
 
 The comparator noise is an estimate from `.noise`, because ngspice has no
@@ -213,12 +301,13 @@ periodic noise analysis and its devices are silent in transient.
 |---|---|
 | `xschem/` | leaf cells. `dac_array.sch` is typed out by `gen_dac_array.py` from the weights in `rtl/sar_pkg.sv` |
 | `spice/` | `pot_radix_core.spice`, both sides with 42 drivers, the comparator and the estimated wire loads, and the co-simulation wrapper of the logic |
-| `rtl/`, `tb/cosim/` | SAR logic and its weight package, the d_cosim wrapper and an Icarus check |
+| `rtl/`, `tb/` | SAR logic and its weight package, the d_cosim wrapper (`tb/cosim/`), and the logic testbench and reset test (`tb/logic/`) |
+| `flow/` | ORFS configuration, constraints and run script of the logic, and the OpenSTA script of its bench |
 | `layout/` | the array's Magic script, its placement and its picture script |
-| `benches/` | ngspice benches run by `signoff`, with their post-processing scripts, and the crossing runs |
-| `model/` | code-record measurements (SNDR, conversion checks) |
+| `benches/` | ngspice benches and command benches run by `signoff`, with their post-processing scripts, the crossing runs and the datasheet plots |
+| `model/` | the behavioural model (`converter.py`), its block simulations (`blocks.py`), the linearity computation and code-record measurements |
 | `signoff/` | the configuration, the locked limits (a copy, unchanged) and `pending` |
 | `tests/` | pytest tests and, in `faults/`, the planted faults |
-| `doc/` | design notes, design review, plots |
+| `doc/` | datasheet, design notes, design review, crossings table, plots |
 
 Python packages are listed in `requirements.txt` and installed by `.ci/run`.

@@ -95,11 +95,11 @@ notes 28, and was not run again.
 | inl | `dac_lin.inl_lsb` | <= 1 LSB | 0.2458 | 0.2456 | 0.2454 | 0.2562 | 0.2376 |
 | code_reversals | `dac_lin.reversals` | <= 0 | 0 | 0 | 0 | 0 | 0 |
 | driver_settling | `bpdrv_settle.settle_lsb` | <= 0.25 LSB | 0.01204 | 0.02242 | 0.02242 | 0.02428 | 0.01685 |
-| comparator_resolution | `comp_dynamics.resolve_ns` | <= 200 ns | 16.85 | 24.47 | 14.61 | 19.66 | 13.42 |
-| preamp_energy | `comp_dynamics.preamp_pj` | <= 0.3 pJ | 0.2148 | 0.1603 | 0.18 | 0.1406 | 0.2659 |
-| latch_energy | `comp_dynamics.latch_pj` | <= 0.1 pJ | 0.05573 | 0.03762 | 0.05629 | 0.03469 | 0.09773 |
-| comparator_kickback | `comp_dynamics.kick_residual_uv` | <= 156 uV | 0.9 | 2.17 | 36.51 | 1 | 33.63 |
-| comparator_noise | `comp_noise.noise_uv` | <= 500 uV (stretch) | 111.6 | 182.2 | 211.9 | 115.5 | 208.9 |
+| comparator_resolution | `comp_dynamics.resolve_ns` | <= 200 ns | 16.75 | 24.22 | 14.36 | 19.57 | 13.14 |
+| preamp_energy | `comp_dynamics.preamp_pj` | <= 0.3 pJ | 0.2147 | 0.1602 | 0.1801 | 0.1406 | 0.2659 |
+| latch_energy | `comp_dynamics.latch_pj` | <= 0.1 pJ | 0.05553 | 0.03722 | 0.05379 | 0.03453 | 0.09514 |
+| comparator_kickback | `comp_dynamics.kick_residual_uv` | <= 156 uV | 0.94 | 2.13 | 36.62 | 1.02 | 33.62 |
+| comparator_noise | `comp_noise.noise_uv` | <= 500 uV (stretch) | 114.7 | 182.7 | 218.5 | 115.6 | 210.2 |
 | switch_ron | `bootswitch.ron_max_ohm` | <= 300 ohm | 129 | 235.3 | 199.4 | 224.7 | 142.5 |
 | switch_injection | `bootswitch.injection_lsb` | <= 1 LSB | 0.2221 | 0.05165 | 0.2591 | 9.727 (missed) | 0.07462 |
 | switch_droop | `bootswitch.droop_lsb` | <= 0.2 LSB | 0.00192 | 0.008576 | 0.2362 (missed) | 0.004416 | 0.2186 (missed) |
@@ -119,12 +119,15 @@ notes 28, and was not run again.
 | bootswitch | 8 s | 6 s | 7 s | 7 s | 7 s |
 | bootswitch_startup | 2 s | 3 s | 2 s | 2 s | 3 s |
 | bpdrv_settle | 2 s | 3 s | 3 s | 4 s | 3 s |
-| comp_dynamics | 20 s | 15 s | 12 s | 17 s | 16 s |
-| comp_noise | 3 s | 4 s | 1 s | 2 s | 2 s |
+| comp_dynamics | 8 s | 7 s | 6 s | 7 s | 6 s |
+| comp_noise | 2 s | 2 s | 2 s | 2 s | 2 s |
 | dac_lin | 32 s | 26 s | 30 s | 37 s | 29 s |
 
-`comp_dynamics` takes about three times as long as with the cap_cmim stand-ins
-it had before, because each latch output now drives a kit flip-flop.
+The five comparator rows and the `comp_dynamics` and `comp_noise` times come
+from a later run of those two benches alone at every crossing, after the latch
+change of design note 33 (`make crossing-runs CROSSING_RUNS="..."
+CROSSINGS_OUT=build/crossings_comp` with the ten comparator runs, 23 s, two runs
+side by side). They were copied into the table by hand from that run's logs.
 
 ## Misses
 
@@ -160,11 +163,9 @@ crossings), a longer delay of `late` mended nothing, and the two sizings that
 mend the four rows made a pending junction row worse at a sign-off corner. The
 switch is therefore unchanged and the case stays pending.
 
-The latch energy at ff_wcs_hot now meets its row (0.0977 pJ against 0.1 pJ)
-because `comp_dynamics` loads each latch output with the D pin of the kit
-flip-flop `sg13g2_dfrbp_1`, the gate that the converter hangs on `cmp`, and a
-2 fF route estimate, in place of a cap_cmim that grew with the wcs capacitors. The latch itself is
-unchanged.
+The latch energy at ff_wcs_hot meets its row (0.0951 pJ against 0.1 pJ) with
+each latch output loaded as the routed logic loads `cmp`, a kit `sg13g2_buf_1`
+and 6.7 fF of wire, on the lighter latch of design note 33.
 
 Switch stress at ff_wcs_hot is met with 7.7 mV to spare, the thinnest margin
 of the met rows.
