@@ -27,9 +27,13 @@ Vsource_n source_n vss PWL(0 {vcm+0.4} 4.6u {vcm+0.4} 4.602u {vcm+0.3} 5.2u {vcm
 Rsource_p source_p inp 1k
 Rsource_n source_n inn 1k
 
+* pump clock through a kit buffer, rising as each track starts
+Vpump pump_in vss PULSE(0 {vdd} 0 2n 2n 498n 1u)
+Xbuffer_pump clk_pump pump_in vddd vss sg13g2_buf_1
+
 * switches
-Xp inp outp smp smp_b vdda vss bootswitch
-Xn inn outn smp smp_b vdda vss bootswitch
+Xp inp outp smp smp_b clk_pump vdda vss bootswitch
+Xn inn outn smp smp_b clk_pump vdda vss bootswitch
 
 * DAC top plates, wire and comparator input
 XCdac_p outp vss cap_cmim w=1.5u l=1.5u m=1025

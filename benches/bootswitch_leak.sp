@@ -14,9 +14,13 @@ Vtrack_b track_b_in vss PWL(0 0 2u {vdd} 4u {vdd} 4.002u 0 1004u 0 1004.002u {vd
 Vsource_p source_p vss PWL(0 {vcm+0.4} 998u {vcm+0.4} 998.002u {vcm+0.3})
 Vsource_n source_n vss PWL(0 {vcm-0.4} 998u {vcm-0.4} 998.002u {vcm-0.3})
 
+* pump clock through a kit buffer, rising as each track starts
+Vpump pump_in vss PULSE(0 {vdd} 0 2n 2n 498n 1u)
+Xbuffer_pump clk_pump pump_in vddd vss sg13g2_buf_1
+
 * switches
-Xp inp outp smp smp_b vdda vss bootswitch
-Xn inn outn smp smp_b vdda vss bootswitch
+Xp inp outp smp smp_b clk_pump vdda vss bootswitch
+Xn inn outn smp smp_b clk_pump vdda vss bootswitch
 
 * DAC top plates, wire and comparator input
 XCdac_p outp vss cap_cmim w=1.5u l=1.5u m=1025

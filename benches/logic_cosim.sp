@@ -38,7 +38,7 @@ rcompare compare_source cmp 1k
 
 * Logic under test
 xlogic
-+ clk rst_n cmp smp smp_b clk_cmp dnp1 dnp2 dnp3 dnp4
++ clk rst_n cmp smp smp_b clk_pump clk_cmp dnp1 dnp2 dnp3 dnp4
 + dnp5 dnp6 dnp7 dnp8 dnp9 dnp10 dnp11 dnn1 dnn2 dnn3
 + dnn4 dnn5 dnn6 dnn7 dnn8 dnn9 dnn10 dnn11 upp_b2 upp_b3
 + upp_b4 upp_b5 upp_b6 upp_b7 upp_b8 upp_b9 upp_b10 upp_b11 upn_b2 upn_b3
@@ -50,6 +50,7 @@ xlogic
 
 * Core-facing loads
 cload_smp smp vss 20f
+cload_clk_pump clk_pump vss 20f
 cload_smp_b smp_b vss 20f
 cload_clk_cmp clk_cmp vss 20f
 cload_dnp1 dnp1 vss 20f

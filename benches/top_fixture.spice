@@ -18,7 +18,7 @@ vrst rst_source 0 pwl(0 0 3u 0 3.002u {vdd})
 rrst rst_source rst_n 1k
 
 * logic
-xlogic clk rst_n cmp smp smp_b clk_cmp
+xlogic clk rst_n cmp smp smp_b clk_pump clk_cmp
 + dnp1 dnp2 dnp3 dnp4 dnp5 dnp6 dnp7 dnp8 dnp9 dnp10 dnp11
 + dnn1 dnn2 dnn3 dnn4 dnn5 dnn6 dnn7 dnn8 dnn9 dnn10 dnn11
 + upp_b2 upp_b3 upp_b4 upp_b5 upp_b6 upp_b7 upp_b8 upp_b9 upp_b10 upp_b11
@@ -28,7 +28,7 @@ xlogic clk rst_n cmp smp smp_b clk_cmp
 + vddd 0 sar_logic_cosim
 
 * core
-xcore vinp vinn smp smp_b clk_cmp
+xcore vinp vinn smp smp_b clk_pump clk_cmp
 + dnp1 dnp2 dnp3 dnp4 dnp5 dnp6 dnp7 dnp8 dnp9 dnp10 dnp11
 + dnn1 dnn2 dnn3 dnn4 dnn5 dnn6 dnn7 dnn8 dnn9 dnn10 dnn11
 + upp_b2 upp_b3 upp_b4 upp_b5 upp_b6 upp_b7 upp_b8 upp_b9 upp_b10 upp_b11

@@ -148,7 +148,7 @@ def array_line(side, top, drive=None):
 def core_loads(side, top, other):
     """The core's loads on a top plate: switch in hold, preamplifier in reset, route."""
     return [
-        f"xsw{side} vin{side} {top} smp smp_b vdd 0 bootswitch",
+        f"xsw{side} vin{side} {top} smp smp_b clk_pump vdd 0 bootswitch",
         f"vin{side} vin{side} 0 {{vcm}}",
         f"xpre{side} {top} {other} clk_cmp pre{side}p pre{side}n vdd 0 preamp",
         f"xwt{side} {top} 0 cparasitic c={DAC_LIN.top_wire()}",
@@ -170,6 +170,7 @@ def driver_deck(header, netlist):
         "vsmp smp 0 0",
         "vsmpb smp_b 0 {vdd}",
         "vclk clk_cmp 0 0",
+        "vpump clk_pump 0 0",
         "vother other 0 {vcm}",
         "",
         "* high half to 0 at 1 us, low half to vref at 6 us, 2 ns edges behind 1 kohm",
@@ -225,6 +226,10 @@ def switch_deck(header, netlist):
         "xwire_smp smp 0 cparasitic c=10f",
         "xwire_smp_b smp_b 0 cparasitic c=10f",
         "",
+        "* pump clock through a kit buffer, rising as each track starts",
+        "vpump pump_in 0 pulse(0 {vdd} 0 2n 2n 498n 1u)",
+        "xbuffer_pump clk_pump pump_in vddd 0 sg13g2_buf_1",
+        "",
         "* inputs behind 1 kohm",
         f"vsourcep sourcep 0 pwl({source['p']})",
         f"vsourcen sourcen 0 pwl({source['n']})",
@@ -236,8 +241,8 @@ def switch_deck(header, netlist):
         f"itestn topn 0 pulse(0 {TEST_CURRENT:g} 4.1u 2n 2n 5.3u 1)",
         "",
         "* switches, arrays and comparator input",
-        "xswp vinp topp smp smp_b vdd 0 bootswitch",
-        "xswn vinn topn smp smp_b vdd 0 bootswitch",
+        "xswp vinp topp smp smp_b clk_pump vdd 0 bootswitch",
+        "xswn vinn topn smp smp_b clk_pump vdd 0 bootswitch",
         *array_line("p", "topp"),
         *array_line("n", "topn"),
         "xpre topp topn clk_cmp prep pren vdd 0 preamp",

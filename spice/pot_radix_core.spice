@@ -1,6 +1,6 @@
 * POT-RADIX converter core
 
-.subckt pot_radix_core vinp vinn smp smp_b clk_cmp
+.subckt pot_radix_core vinp vinn smp smp_b clk_pump clk_cmp
 + dnp1 dnp2 dnp3 dnp4 dnp5 dnp6 dnp7 dnp8 dnp9 dnp10 dnp11
 + dnn1 dnn2 dnn3 dnn4 dnn5 dnn6 dnn7 dnn8 dnn9 dnn10 dnn11
 + upp_b2 upp_b3 upp_b4 upp_b5 upp_b6 upp_b7 upp_b8 upp_b9 upp_b10 upp_b11
@@ -8,8 +8,8 @@
 + cmp vdda vref vss
 
 * sampling switches
-xswp vinp topp smp smp_b vdda vss bootswitch
-xswn vinn topn smp smp_b vdda vss bootswitch
+xswp vinp topp smp smp_b clk_pump vdda vss bootswitch
+xswn vinn topn smp smp_b clk_pump vdda vss bootswitch
 
 * arrays, termination tied low
 xarrp topp bhp11 bhp10 bhp9 bhp8 bhp7 bhp6 bhp5 bhp4 bhp3 bhp2 bhp1

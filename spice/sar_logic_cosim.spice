@@ -1,7 +1,7 @@
 * SAR logic co-simulation
 
 .subckt sar_logic_cosim
-+ clk rst_n cmp smp smp_b clk_cmp dnp1 dnp2
++ clk rst_n cmp smp smp_b clk_pump clk_cmp dnp1 dnp2
 + dnp3 dnp4 dnp5 dnp6 dnp7 dnp8 dnp9 dnp10
 + dnp11 dnn1 dnn2 dnn3 dnn4 dnn5 dnn6 dnn7
 + dnn8 dnn9 dnn10 dnn11 upp_b2 upp_b3 upp_b4 upp_b5
@@ -154,6 +154,11 @@ xinv_upn_b8 upn_b8 upn_b8_a vddd vss sg13g2_inv_1
 xinv_upn_b9 upn_b9 upn_b9_a vddd vss sg13g2_inv_1
 xinv_upn_b10 upn_b10 upn_b10_a vddd vss sg13g2_inv_1
 xinv_upn_b11 upn_b11 upn_b11_a vddd vss sg13g2_inv_1
+
+* Drive the switches' pump clock from a kit buffer on vddd
+* The pump must run while rst_n holds the logic, so it takes the clock itself and
+* not a signal that the logic gates.
+xbuf_clk_pump clk_pump clk vddd vss sg13g2_buf_1
 
 * Load the comparator output as the routed logic does
 * The flow buffers the cmp port with a kit buf_1 and has routed 2 to 4.7 fF of

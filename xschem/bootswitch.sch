@@ -8,6 +8,7 @@ C {ipin.sym} -400 -300 0 0 {name=p1 lab=vin}
 C {opin.sym} -400 -260 0 0 {name=p2 lab=vout}
 C {ipin.sym} -400 -220 0 0 {name=p3 lab=smp}
 C {ipin.sym} -400 -180 0 0 {name=p4 lab=smp_b}
+C {ipin.sym} -400 -340 0 0 {name=p7 lab=clk}
 C {iopin.sym} -400 -140 0 0 {name=p5 lab=vdda}
 C {iopin.sym} -400 -100 0 0 {name=p6 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=Mswitch l=0.13u w=6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
