@@ -165,3 +165,145 @@ names the run that made each figure.
      - The benches start with every node at 0 V and the supplies ramping.
      - ``bootswitch``, ``bootswitch_startup``, ``bootswitch_leak`` at each corner.
      - passes, no fallback logged at any corner (sim). The rows pending before stay pending.
+   * - R19
+     - At ss devices with bcs passives, -40 C and 1.08 V the first switch's
+       hold kick does not flip the latch on its bootstrap capacitor, the
+       bottom plate empties under the boosted gate and drags the input
+       through the input device: 9.73 LSB of injection and 14.5 mV on the
+       first sample.
+     - serious
+     - The second switch turns its gate off through a clocked stack behind a
+       guard device, in an order that no device ratio decides, and hands the
+       bottom plate over make-before-break.
+     - ``bootswitch`` and ``bootswitch_startup`` at the three corners and the
+       five crossings.
+     - @@R19@@
+   * - R20
+     - In the supply ramp at ss_cold the first switch's PMOS diffusions on
+       vdda sit 0.56 V forward in the top plate's well, and the kicked pgate
+       node carries a diffusion 0.16 V over that well at the hold edge.
+     - serious
+     - No p+ diffusion on vdda or on a node that follows the ramp inside the
+       boosted well, and no capacitive kick on a node that carries a
+       diffusion. The capacitor charges through an NMOS whose gate is pumped.
+     - switch_junctions, switch_startup_junctions and
+       switch_long_track_junctions.
+     - @@R20@@
+   * - R21
+     - The droop is gate-overlap and junction leakage of the main device
+       (63.7 pA out of a held 1.0 V at ff_hot with 6 um), so a longer channel
+       or a T-switch does not help.
+     - moderate
+     - The main device is sized in the window that droop and Ron leave, about
+       4.4 to 4.8 um with the 1 kohm source.
+     - switch_droop and switch_ron.
+     - @@R21@@
+   * - R22
+     - No planted circuit fault moves a model figure: ``driver_long_pmos``
+       leaves the model's SNDR at 60.55 dB.
+     - serious
+     - The fault ``bootcap_on_vss`` labels the bootstrap capacitor's bottom
+       plate vss, which takes the boost away, with ``fails = "spec:sndr"``.
+       ``driver_long_pmos`` stays as a listed miss.
+     - The fault's rerun of ``sndr``.
+     - @@R22@@
+   * - R23
+     - The model reads the sampling offset and droop at three levels, so any
+       curvature between them becomes a kink at 0.
+     - moderate
+     - The switch simulation reads both at nine levels, as for Ron.
+     - ``tests/test_model.py`` feeds a known curved offset and droop, and the
+       ``model`` bench.
+     - @@R23@@
+   * - R24
+     - The model's SNDR uses the nominal array, so one unit too many on w7,
+       which takes the model from 60.5 to 55.5 dB, is never seen.
+     - moderate
+     - ``dac_lin`` also prints the SNDR of the near-Nyquist sine through each
+       sample's measured transfer, held to 56 dB by the ``mismatch_sndr`` row.
+     - ``dac_lin`` at every corner, ``tests/test_linearity.py``.
+     - @@R24@@
+   * - R25
+     - Sign-off seeds a mismatch sample by its number, so sample k holds the
+       same draws at every corner.
+     - minor
+     - The docs say that the 20 samples are 20 draws, each run at the three
+       corners. No row changes.
+     - README and datasheet.
+     - passes (text)
+   * - R26
+     - OpenSTA adds the flip-flop clock pin's unconditional power group on top
+       of its six state-dependent ones, so the logic's 5.18 uW counts the
+       clock twice.
+     - moderate
+     - The README and datasheet state the double count and the 3.4 uW
+       without it. The logic is to be rebuilt lean and its power counted once.
+     - ``logic_flow`` on the rebuilt logic.
+     - open: the text is in, the lean logic is later work (listed in
+       ``signoff/pending``).
+   * - R27
+     - The comparator clock gate is a plain AND with 0.20 ns of margin at the
+       fast corner, its enable and clock from different branches.
+     - moderate
+     - The kit's clock-gating cell ``sg13g2_lgcp_1``, whose check the timer
+       infers.
+     - ``logic_flow`` slack on the rebuilt logic.
+     - open: later work on the logic (listed in ``signoff/pending``).
+   * - R28
+     - Each decision is sampled by two flip-flops, so a ``cmp`` still moving at
+       the falling edge can leave both sides high.
+     - moderate
+     - One flip-flop a decision drives both sides.
+     - The logic testbench checks that every decision moves exactly one side.
+     - open: later work on the logic (listed in ``signoff/pending``).
+   * - R29
+     - With no mismatch the array's DNL is 0.18 LSB at tt, because the
+       termination's units carry 0.371 fF of wiring against about 0.30 fF.
+     - minor
+     - Even the wiring a unit in the array's layout.
+     - ``dac_lin`` with no mismatch draw, a project row of 0.1 LSB.
+     - open: later work on the drawn core (listed in ``signoff/pending``).
+   * - R30
+     - A pump driven from smp_b has no edge while rst_n holds the converter,
+       so the capacitor charges only to about vdda - Vtn before the first
+       track.
+     - serious
+     - The pump runs from the clock, which runs during reset, and
+       ``bootswitch_startup`` drives the cell from the logic itself.
+     - converts_dc and switch_first_sample at every corner and crossing.
+     - @@R30@@
+   * - R31
+     - A pump edge onto a capacitor emptied by a long track or a long reset
+       puts about 2.2 V across the charge device, and a falling pump node can
+       go below vss.
+     - serious
+     - @@R31FIX@@
+     - switch_long_track_stress, switch_startup_stress (with a 1 ms reset at
+       ff_hot) and the junction rows.
+     - @@R31@@
+   * - R32
+     - Once a leaf is drawn, a fault that patches only its schematic no longer
+       reaches the extraction that the benches simulate.
+     - serious
+     - A fault on a drawn leaf patches its layout script and its schematic
+       together.
+     - Every fault's rerun after the leaves are drawn.
+     - open: later work on the drawn core (listed in ``signoff/pending``).
+   * - R33
+     - Calibrating w3 to w7 saturates the decisions below them (1 to 7 units
+       of range against 3.3 units of offset sigma).
+     - serious
+     - Measure w8 to w11 only, reject a measurement whose lower decisions all
+       point one way, convert one sample twice so that the input cancels.
+     - The model's calibration on 20 samples, with a saturating case.
+     - open: later work on the calibration mode (listed in
+       ``signoff/pending``).
+   * - R34
+     - Undithered calibration reads the residue in whole units and keeps a
+       bias of up to 0.09 units.
+     - moderate
+     - A dither of at least half a unit, subtracted digitally, and about 70
+       pairs a weight.
+     - The model's calibration figures and a transistor run at tt.
+     - open: later work on the calibration mode (listed in
+       ``signoff/pending``).

@@ -195,6 +195,16 @@ inputs and counts them in the setup and hold slack. Power uses 0.3 transitions
 a clock on `cmp` and `rst_n` held high, and OpenSTA propagates the activity to
 every other net. No gate-level simulation has set the activity.
 
+The 5.18 uW counts the clock pin of every flip-flop about twice. The typical
+Liberty gives that pin six state-dependent power groups and one without a
+condition, and OpenSTA adds the unconditional group on top of the others. An
+idle `sg13g2_dfrbpq_1` then shows about 55 nW at 1 MHz, where the tables give 21
+to 32 fJ a cycle. Counted once, the logic takes about 3.4 uW, 80 % of it clock, by the design
+review's recount of the same flow run (Design review, R26), which no bench of
+the project repeats.
+The reported row keeps the flow's figure until the logic is rebuilt with gated
+register banks and a power that counts each event once.
+
 The flow's own `lvs` target fails as installed and is not run. A hand run of
 the flow's `make drc` (the kit's minimal KLayout deck) on an earlier routed
 layout gave 15 markers, all of them density and fill rules, which the block

@@ -186,6 +186,10 @@ kit `sg13g2_buf_1`, and the routed logic puts 4.39 fF on `cmp`. The converter
 benches hang that buffer and 4.7 fF of wire on `cmp`, and the comparator benches
 load each latch output the same way. The power assumes 0.3 transitions a clock on
 `cmp` and `rst_n` held high, with the other nets' activity propagated by OpenSTA.
+OpenSTA adds the flip-flops' unconditional clock-pin power group on top of
+their six state-dependent groups, so the 5.18 uW counts the clock pin of every
+flip-flop about twice. Counted once, the logic takes about 3.4 uW, by the
+design review's recount of the same flow run (Design review, R26).
 The flow's own LVS target fails as installed and is not run.
 
 ## Unmet and open items
