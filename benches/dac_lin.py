@@ -12,6 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from model.converter import CONVERSIONS, CYCLES, LEVEL_DBFS, static_sndr_db  # noqa: E402
 from model.linearity import MeasurementError, Side, check_side, linearity, package_weights, parasitic_share  # noqa: E402
 
 CELL = "dac_array"
@@ -357,6 +358,11 @@ def main(mode):
         print(f"units_p = {units}")
         print(f"units_n = {units}")
         print(f"parasitic_pct = {figures['parasitic_pct']:.4f}")
+
+        # sine through this sample's weights alone
+        print(f"model sine through the measured transfer alone: {CONVERSIONS} conversions, {CYCLES} cycles, "
+              f"{LEVEL_DBFS} dBFS, no noise, offset, settling or switch")
+        print(f"sndr_db = {static_sndr_db(p_side, n_side, weights, halves):.3f}")
         return 0
 
     if mode == "parasitic":

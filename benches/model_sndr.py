@@ -11,14 +11,11 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model.blocks import DAC_LIN, describe, measure_parameters  # noqa: E402
-from model.converter import coherent_sine, convert, phi_built, phi_nominal, phi_rounded  # noqa: E402
+from model.converter import (CONVERSIONS, CYCLES, LEVEL_DBFS, RATE, convert, phi_built, phi_nominal,  # noqa: E402
+                             phi_rounded, sine_input)
 from model.linearity import MeasurementError, package_weights  # noqa: E402
 from model.measure import RecordError, coherent_sndr_db  # noqa: E402
 
-CONVERSIONS = 4096
-CYCLES = 2039
-RATE = 50e3
-LEVEL_DBFS = -0.5
 SEED = 2039
 # Decision 2 sees half of decision 1's 81-unit redundancy as settling error.
 SETTLING_ERROR_UNITS = 40.5
@@ -28,8 +25,7 @@ OFFSET = 6e-3
 
 def sine_record(parameters, decision_error=None):
     """Codes of the coherent sine, the same noise draws for every call."""
-    amplitude = parameters.vref * 10 ** (LEVEL_DBFS / 20)
-    volts, slope = coherent_sine(CONVERSIONS, CYCLES, amplitude, RATE)
+    volts, slope = sine_input(parameters.vref)
     return convert(volts, parameters, slope=slope, rng=np.random.default_rng(SEED), decision_error=decision_error)
 
 

@@ -16,13 +16,25 @@ STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.sp
 TAIL_HIGH = 0.1
 TAIL_LOW = 0.01
 
-# switch bench: Ron staircase while tracking, then three holds
+# switch bench: Ron staircase while tracking, then a hold at each level
 STAIRCASE = [-0.4, -0.3, -0.2, -0.1, 0.0, 0.1, 0.2, 0.3, 0.4]
 STAIRCASE_START = 4.5e-6
 STAIRCASE_STEP = 0.6e-6
 TEST_CURRENT = 10e-6
-HOLD_STARTS = [10.5e-6, 30.5e-6, 50.5e-6]
-HELD_VOLTS = [0.8, -0.8, 0.0]
+FIRST_TRACK = 4e-6
+TRACK_TIME = 6.5e-6
+PERIOD = 20e-6
+HELD_VOLTS = [0.8, 0.6, 0.4, 0.2, 0.0, -0.2, -0.4, -0.6, -0.8]
+HOLD_STARTS = [FIRST_TRACK + TRACK_TIME + PERIOD * index for index in range(len(HELD_VOLTS))]
+OFFSET_READ = 0.15e-6
+DISTURB = 0.2e-6
+DROOP_START = 0.45e-6
+SWITCH_STOP = HOLD_STARTS[-1] + DROOP_START + HOLD_TIME + 0.05e-6
+# The droop that this deck reads depends on the step cap and does not settle as
+# it shrinks. Hand runs of the +0.8 V hold at tt gave -0.17, +0.02, +0.15, -0.34,
+# -0.18 and +0.15 LSB for 0.5, 1, 2, 5, 10 and 20 ns, where the offsets agreed
+# within 0.01 LSB. 5 ns is kept from the three-level deck for its run time.
+SWITCH_TMAX = 5e-9
 
 # driver bench: a high half falls at 1 us, a low half rises at 6 us
 FALL_EDGE = 1e-6
@@ -115,16 +127,31 @@ def hold_figures(time, inputs, plates, starts):
     """Sampling offset and droop of each differential hold.
 
     The offset is the held difference just after the switch opens against the
-    input just before, the droop the change over HOLD_TIME from 0.45 us in.
+    input just before, the droop the change over HOLD_TIME from DROOP_START in.
+    A record that ends before the last hold does, or holds a value that is not
+    a number, fails rather than be read at its end.
     """
-    input_difference = inputs[0] - inputs[1]
-    plate_difference = plates[0] - plates[1]
+    time = np.asarray(time, dtype=float)
+    columns = [np.asarray(column, dtype=float) for column in (*inputs, *plates)]
+    if time.ndim != 1 or time.size < 2 or any(column.shape != time.shape for column in columns):
+        raise MeasurementError("the switch record's time and waveforms differ in length")
+    if not all(np.all(np.isfinite(column)) for column in (time, *columns)):
+        raise MeasurementError("the switch record holds a value that is not a number")
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError("the switch record's time runs backwards")
+    needed = (min(starts) - 5e-9, max(starts) + DROOP_START + HOLD_TIME)
+    if time[0] > needed[0] or time[-1] < needed[1]:
+        raise MeasurementError(f"the switch record spans {time[0]:.4g} to {time[-1]:.4g} s, "
+                               f"the holds {needed[0]:.4g} to {needed[1]:.4g} s")
+
+    input_difference = columns[0] - columns[1]
+    plate_difference = columns[2] - columns[3]
     offsets, droops = [], []
     for start in starts:
         sampled = np.interp(start - 5e-9, time, input_difference)
-        held = np.interp(start + 0.15e-6, time, plate_difference)
-        first = np.interp(start + 0.45e-6, time, plate_difference)
-        last = np.interp(start + 0.45e-6 + HOLD_TIME, time, plate_difference)
+        held = np.interp(start + OFFSET_READ, time, plate_difference)
+        first = np.interp(start + DROOP_START, time, plate_difference)
+        last = np.interp(start + DROOP_START + HOLD_TIME, time, plate_difference)
         offsets.append(float(held - sampled))
         droops.append(float(last - first))
     return offsets, droops
@@ -194,16 +221,54 @@ def driver_deck(header, netlist):
     return "\n".join(lines)
 
 
-def switch_deck(header, netlist):
-    """Both switches into their arrays: Ron staircase, then three samples and holds."""
-    # staircase while tracking, full scale held against the other end, then zero
-    points = [(0.0, STAIRCASE[0])]
+def far_end(level):
+    """The opposite full-scale end, which the input moves to while a level is held. Zero moves to the negative end."""
+    return -HELD_VOLTS[0] if level >= 0 else HELD_VOLTS[0]
+
+
+def input_points():
+    """(time, differential input) corners of the source: staircase, then each level held and disturbed."""
+    points = [(0.0, 2 * STAIRCASE[0])]
     for index in range(1, len(STAIRCASE)):
         change = STAIRCASE_START + 0.1e-6 + STAIRCASE_STEP * (index - 1)
-        points += [(change, STAIRCASE[index - 1]), (change + 2e-9, STAIRCASE[index])]
-    points += [(10.7e-6, 0.4), (10.702e-6, -0.4), (30.7e-6, -0.4), (30.702e-6, 0.4), (44.1e-6, 0.4), (44.102e-6, 0.0)]
-    source = {side: " ".join(f"{when:.6g} {{vcm{sign * level:+g}}}" for when, level in points)
-              for side, sign in (("p", 1), ("n", -1))}
+        points += [(change, 2 * STAIRCASE[index - 1]), (change + 2e-9, 2 * STAIRCASE[index])]
+    if 2 * STAIRCASE[-1] != HELD_VOLTS[0]:
+        raise MeasurementError(f"the staircase ends at {2 * STAIRCASE[-1]} V, the first hold is of {HELD_VOLTS[0]} V")
+
+    # move to the far end in each hold, and to the next level as its track starts
+    level = HELD_VOLTS[0]
+    for index, start in enumerate(HOLD_STARTS):
+        points += [(start + DISTURB, level), (start + DISTURB + 2e-9, far_end(level))]
+        if index + 1 < len(HOLD_STARTS):
+            track = start + PERIOD - TRACK_TIME + 0.1e-6
+            points += [(track, far_end(level)), (track + 2e-9, HELD_VOLTS[index + 1])]
+            level = HELD_VOLTS[index + 1]
+    return points
+
+
+def track_points():
+    """smp_b corners: high with the supply ramp, low in each track."""
+    points = [(0.0, "0"), (2e-6, "{vdd}")]
+    for start in HOLD_STARTS:
+        track = start - TRACK_TIME
+        points += [(track, "{vdd}"), (track + 2e-9, "0"), (start, "0"), (start + 2e-9, "{vdd}")]
+    return points
+
+
+def pwl_source(name, node, points, per_line=4):
+    """A PWL source to ground, its corners written a few to a line."""
+    pairs = [f"{when:.6g} {value}" for when, value in points]
+    lines = [f"{name} {node} 0 pwl({' '.join(pairs[:per_line])}"]
+    lines += ["+ " + " ".join(pairs[index:index + per_line]) for index in range(per_line, len(pairs), per_line)]
+    lines[-1] += ")"
+    return lines
+
+
+def switch_deck(header, netlist):
+    """Both switches into their arrays: Ron staircase, then a sample and a disturbed hold at each level."""
+    points = input_points()
+    sources = {side: [(when, f"{{vcm{sign * level / 2:+g}}}") for when, level in points]
+               for side, sign in (("p", 1), ("n", -1))}
     lines = [
         "* sampling switches into their arrays",
         f'.include "{header}"',
@@ -217,10 +282,10 @@ def switch_deck(header, netlist):
         "rref vref_source vref 100",
         "vclk clk_cmp 0 0",
         "",
-        "* track 4-10.5 us, 24-30.5 us and 44-50.5 us through the kit buffers",
-        "vtrack track_in 0 pulse(0 {vdd} 4u 2n 2n 6.498u 20u)",
-        "vtrack_b track_b_in 0 pwl(0 0 2u {vdd} 4u {vdd} 4.002u 0 10.5u 0 10.502u {vdd}",
-        "+ 24u {vdd} 24.002u 0 30.5u 0 30.502u {vdd} 44u {vdd} 44.002u 0 50.5u 0 50.502u {vdd})",
+        f"* track {TRACK_TIME * 1e6:g} us every {PERIOD * 1e6:g} us from {FIRST_TRACK * 1e6:g} us, "
+        "through the kit buffers",
+        f"vtrack track_in 0 pulse(0 {{vdd}} {FIRST_TRACK:g} 2n 2n {TRACK_TIME - 2e-9:.6g} {PERIOD:g})",
+        *pwl_source("vtrack_b", "track_b_in", track_points()),
         "xbuffer smp track_in vddd 0 sg13g2_buf_2",
         "xbuffer_b smp_b track_b_in vddd 0 sg13g2_buf_2",
         "xwire_smp smp 0 cparasitic c=10f",
@@ -231,8 +296,8 @@ def switch_deck(header, netlist):
         "xbuffer_pump clk_pump pump_in vddd 0 sg13g2_buf_1",
         "",
         "* inputs behind 1 kohm",
-        f"vsourcep sourcep 0 pwl({source['p']})",
-        f"vsourcen sourcen 0 pwl({source['n']})",
+        *pwl_source("vsourcep", "sourcep", sources["p"]),
+        *pwl_source("vsourcen", "sourcen", sources["n"]),
         "rsourcep sourcep vinp 1k",
         "rsourcen sourcen vinn 1k",
         "",
@@ -250,8 +315,9 @@ def switch_deck(header, netlist):
         f"xwtn topn 0 cparasitic c={DAC_LIN.top_wire()}",
         "",
         ".option reltol=1e-4",
+        ".save v(vinp) v(vinn) v(topp) v(topn)",
         "* start every node at 0 V, the state before the supplies ramp",
-        ".tran 1n 64.5u 0 5n uic",
+        f".tran 1n {SWITCH_STOP:.6g} 0 {SWITCH_TMAX:g} uic",
         ".control",
         "run",
         "wrdata switch.txt v(vinp) v(vinn) v(topp) v(topn)",

@@ -5,7 +5,9 @@ import math
 
 import numpy as np
 
-from model.linearity import FULL_CODE, MeasurementError, Side, check_side, package_weights, reweight, side_capacitance
+from model.linearity import (FULL_CODE, MeasurementError, Side, check_side, package_weights, reweight,
+                             side_capacitance, step_sizes, transfer)
+from model.measure import coherent_sndr_db
 
 BOLTZMANN = 1.380649e-23
 ALPHA = 1.85
@@ -15,7 +17,14 @@ DECISIONS = 12
 # Each conversion holds for 13 clocks from the switch opening to the last
 # decision, which is the span over which the switch bench measures the droop.
 HOLD_TIME = 13e-6
+HELD_LEVELS = 9
 SOURCE_RESISTANCE = 1e3
+
+# near-Nyquist sine of the model's records
+CONVERSIONS = 4096
+CYCLES = 2039
+RATE = 50e3
+LEVEL_DBFS = -0.5
 
 
 @dataclasses.dataclass
@@ -27,8 +36,9 @@ class Parameters:
     pulled to 0, tau_rise and delay_rise that of a low half pulled to vref,
     both measured on the largest half.
     ron is the switch's on-resistance at each of ron_volts (the input level
-    of one side). droop_volts[k] and injection_volts[k] are the differential
-    hold droop in HOLD_TIME and the sampling offset at the differential input
+    of one side). held_volts holds HELD_LEVELS differential inputs in rising
+    order across full scale, and droop_volts[k] and injection_volts[k] are the
+    differential hold droop in HOLD_TIME and the sampling offset at
     held_volts[k].
     """
 
@@ -124,6 +134,30 @@ def tracking_error(differential, slope, parameters):
     return -(tau_p * slope / 2 + tau_n * slope / 2)
 
 
+def check_holds(parameters):
+    """Raise unless the hold figures hold HELD_LEVELS finite values a level, levels rising across full scale."""
+    tables = {name: np.asarray(getattr(parameters, name), dtype=float)
+              for name in ("held_volts", "injection_volts", "droop_volts")}
+    for name, values in tables.items():
+        if values.shape != (HELD_LEVELS,):
+            raise MeasurementError(f"{name} holds {values.size} values, expected {HELD_LEVELS}")
+        if not np.all(np.isfinite(values)):
+            raise MeasurementError(f"{name} holds a value that is not a number: {values}")
+    levels = tables["held_volts"]
+    if np.any(np.diff(levels) <= 0):
+        raise MeasurementError(f"held levels do not rise: {levels}")
+
+    # a level range short of full scale would leave np.interp holding its end values
+    if levels[0] > -0.999 * parameters.vref or levels[-1] < 0.999 * parameters.vref:
+        raise MeasurementError(f"held levels {levels[0]:+.3f} to {levels[-1]:+.3f} V fall short of +-{parameters.vref} V")
+
+
+def sampled(volts, slope, parameters):
+    """Held differential input before kT/C noise: the input, its tracking error and the sampling offset."""
+    check_holds(parameters)
+    return volts + tracking_error(volts, slope, parameters) + injection(volts, parameters)
+
+
 def injection(differential, parameters):
     """Sampling offset of the switch pair at a held input, interpolated."""
     return np.interp(differential, parameters.held_volts, parameters.injection_volts)
@@ -176,7 +210,7 @@ def convert(volts, parameters, slope=None, rng=None, noise=True, decision_error=
     decision_error = decision_error or {}
 
     # sample
-    held = volts + tracking_error(volts, slope, parameters) + injection(volts, parameters)
+    held = sampled(volts, slope, parameters)
     if noise:
         sides = side_capacitance(parameters.p_side), side_capacitance(parameters.n_side)
         sampled_noise = ktc_noise(2 / (1 / sides[0] + 1 / sides[1]), parameters.kelvin)
@@ -224,3 +258,22 @@ def coherent_sine(conversions, cycles, amplitude, rate):
     phase = 2 * math.pi * cycles * np.arange(conversions) / conversions
     frequency = cycles * rate / conversions
     return amplitude * np.sin(phase), 2 * math.pi * frequency * amplitude * np.cos(phase)
+
+
+def sine_input(full_scale):
+    """The model's near-Nyquist record at LEVEL_DBFS of a full scale, with its slope."""
+    return coherent_sine(CONVERSIONS, CYCLES, full_scale * 10 ** (LEVEL_DBFS / 20), RATE)
+
+
+def static_codes(p_side, n_side, weights=None, halves=None):
+    """Codes of the sine through the static transfer of two measured sides, with no noise, offset or settling."""
+    if weights is None:
+        weights, halves = package_weights()
+    down, up = step_sizes(p_side, n_side, weights, halves)
+    inputs, _ = sine_input(sum(weights))
+    return transfer(inputs, down, up, weights)
+
+
+def static_sndr_db(p_side, n_side, weights=None, halves=None):
+    """SNDR of the sine through the measured sides' weights and quantisation alone."""
+    return coherent_sndr_db(static_codes(p_side, n_side, weights, halves), CONVERSIONS, CYCLES)

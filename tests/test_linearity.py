@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import linearity
+from model import converter, linearity
 from model.linearity import MeasurementError, Side
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -315,3 +315,55 @@ def test_unit_counter_fails_without_the_array():
 
 def test_top_wire_read_from_the_core():
     assert dac_lin.top_wire() == "10f"
+
+
+# SNDR of the model's sine through measured weights
+def sides_with(extra_p=0.0, extra_n=0.0, index=7, unit=3.6e-15):
+    sides = ideal_side(WEIGHTS, unit, 12 * unit), ideal_side(WEIGHTS, unit, 12 * unit)
+    for side, extra in zip(sides, (extra_p, extra_n)):
+        side.high[index] += extra * unit
+    return sides
+
+
+def test_ideal_weights_give_the_quantisation_limit():
+    value = converter.static_sndr_db(*sides_with(), WEIGHTS, halves_of(WEIGHTS))
+    print(f"ideal array: sndr {value:.3f} dB")
+    assert 61.2 < value < 61.6
+
+
+@pytest.mark.parametrize("extra, low, high", [(1.0, 54.5, 56.5), (-1.0, 54.5, 56.5), (0.5, 58.4, 59.8), (2.0, 48.0, 51.5)])
+def test_one_weight_off_costs_its_share(extra, low, high):
+    # one unit on w7 both ways costs about 6 dB, half a unit about 2.3 dB, two units about 11 dB
+    value = converter.static_sndr_db(*sides_with(extra, extra), WEIGHTS, halves_of(WEIGHTS))
+    print(f"w7 {extra:+.1f} unit: sndr {value:.3f} dB")
+    assert low < value < high
+
+
+@pytest.mark.parametrize("extra_p, extra_n", [(1.0, 0.0), (0.0, 1.0)])
+def test_one_side_heavy_in_either_order(extra_p, extra_n):
+    ideal = converter.static_sndr_db(*sides_with(), WEIGHTS, halves_of(WEIGHTS))
+    value = converter.static_sndr_db(*sides_with(extra_p, extra_n), WEIGHTS, halves_of(WEIGHTS))
+    print(f"w7 +1 unit on the {'P' if extra_p else 'N'} side alone: sndr {value:.3f} dB")
+    assert 58.4 < value < 59.8
+    assert value < ideal - 1.5
+
+
+def test_static_codes_are_the_model_without_noise():
+    p_side, n_side = sides_with(0.7, -0.4)
+    codes = converter.static_codes(p_side, n_side, WEIGHTS, halves_of(WEIGHTS))
+    parameters = converter.Parameters(
+        p_side=p_side, n_side=n_side, vref=0.8, kelvin=300.0, tau_fall=1e-9, tau_rise=1e-9, delay_fall=0.0,
+        delay_rise=0.0, settle_time=0.5e-6, ron_volts=(0.2, 1.0), ron=(150.0, 150.0),
+        held_volts=tuple(np.linspace(-0.8, 0.8, 9)), droop_volts=(0.0,) * 9, injection_volts=(0.0,) * 9,
+        comparator_noise=0.0)
+    volts, _ = converter.sine_input(0.8)
+    model = converter.convert(volts, parameters, noise=False, weights=WEIGHTS, halves=halves_of(WEIGHTS))
+    assert np.array_equal(codes, model)
+
+
+@pytest.mark.parametrize("label, side", list(broken_sides())[:4])
+def test_static_sndr_of_a_bad_measurement_fails(label, side):
+    with pytest.raises(MeasurementError):
+        converter.static_sndr_db(side, ideal_side(WEIGHTS, parasitic=5.0), WEIGHTS, halves_of(WEIGHTS))
+    with pytest.raises(MeasurementError):
+        converter.static_sndr_db(ideal_side(WEIGHTS, parasitic=5.0), side, WEIGHTS, halves_of(WEIGHTS))

@@ -15,6 +15,8 @@ WEIGHTS, HALVES = package_weights()
 VREF = 0.8
 LSB = 2 * VREF / 1025
 UNIT = 3.9e-15
+LEVELS = tuple(np.linspace(-0.8, 0.8, 9))
+FLAT = (0.0,) * 9
 
 
 def side(parasitic_units=0.0, scale=1.0, halves=HALVES):
@@ -27,8 +29,7 @@ def ideal(**changes):
     """Parameters of a converter with settled steps, an ideal switch and no noise."""
     parameters = Parameters(p_side=side(), n_side=side(), vref=VREF, kelvin=300.0, tau_fall=5e-9, tau_rise=5e-9,
                             delay_fall=0.0, delay_rise=0.0, settle_time=0.5e-6, ron_volts=(0.2, 1.0), ron=(150.0, 150.0),
-                            held_volts=(-0.8, 0.8), droop_volts=(0.0, 0.0), injection_volts=(0.0, 0.0),
-                            comparator_noise=0.0)
+                            held_volts=LEVELS, droop_volts=FLAT, injection_volts=FLAT, comparator_noise=0.0)
     return dataclasses.replace(parameters, **changes)
 
 
@@ -151,7 +152,7 @@ def test_slow_low_half_driver_loses_codes():
 
 def test_droop_pulls_a_held_input_toward_zero():
     # 4 LSB of droop over the hold at +0.8 V, about half of it by the middle decisions
-    parameters = ideal(droop_volts=(4 * LSB, -4 * LSB))
+    parameters = ideal(droop_volts=tuple(-4 * LSB * level / 0.8 for level in LEVELS))
     codes = convert([0.7, -0.7], parameters, noise=False)
     assert 957 <= codes[0] <= 959 and 65 <= codes[1] <= 67
 
@@ -207,3 +208,177 @@ def test_worse_on_resistance_of_either_side_is_kept():
     assert blocks.worse_side([300.0, 50.0], [100.0, 200.0]) == [300.0, 200.0]
     with pytest.raises(MeasurementError):
         blocks.worse_side([100.0], [100.0, 200.0])
+
+
+# offset and droop between the nine held levels
+
+def curved_offset(volts):
+    """A sampling offset with slope and curvature at 0: 0.5 + 1.0 x - 2.0 x^2 LSB, x = v / 0.8."""
+    x = np.asarray(volts) / 0.8
+    return (0.5 + 1.0 * x - 2.0 * x ** 2) * LSB
+
+
+def curved_droop(volts):
+    """A droop in 13 us that is odd and bends: -1.5 x - 0.8 x^3 LSB."""
+    x = np.asarray(volts) / 0.8
+    return (-1.5 * x - 0.8 * x ** 3) * LSB
+
+
+def between_levels():
+    """Inputs across full scale, most of them off the nine levels."""
+    return np.linspace(-0.8, 0.8, 321)
+
+
+def test_sampled_value_follows_a_curved_offset():
+    print("curved offset at nine levels")
+    parameters = ideal(injection_volts=tuple(curved_offset(LEVELS)))
+    volts = between_levels()
+    error = (converter.sampled(volts, np.zeros_like(volts), parameters) - volts - curved_offset(volts)) / LSB
+    print(f"largest departure from the curve {np.abs(error).max():.4f} LSB")
+    assert np.abs(error).max() < 0.05
+
+    # the same tolerance fails a three-level table, with its kink at 0, and a curve twice as strong
+    three = np.interp(volts, [-0.8, 0.0, 0.8], curved_offset([-0.8, 0.0, 0.8]))
+    assert np.abs(three - curved_offset(volts)).max() / LSB > 0.4
+    doubled = ideal(injection_volts=tuple(2 * curved_offset(LEVELS)))
+    assert np.abs(converter.sampled(volts, 0.0, doubled) - volts - curved_offset(volts)).max() / LSB > 1.0
+
+
+def test_slopes_either_side_of_zero_are_the_chords():
+    # Between the levels at -0.2, 0 and +0.2 V the chords of 0.5 + x - 2 x^2 have
+    # slopes of 1.5 and 0.5 LSB a unit of x (x = v / 0.8), a kink of 1.0 about
+    # the curve's slope of 1.0. Levels at -0.8, 0 and +0.8 V give 3.0 and -1.5.
+    parameters = ideal(injection_volts=tuple(curved_offset(LEVELS)))
+    step = 0.1
+
+    def slope(low, high):
+        return (converter.injection(high, parameters) - converter.injection(low, parameters)) / LSB / ((high - low) / 0.8)
+
+    left, right = slope(-step, 0.0), slope(0.0, step)
+    print(f"slope left of 0 {left:.3f}, right {right:.3f} LSB a unit of x")
+    assert left == pytest.approx(1.5, abs=0.02)
+    assert right == pytest.approx(0.5, abs=0.02)
+
+
+def test_droop_follows_a_curved_droop_in_time():
+    print("curved droop at nine levels")
+    parameters = ideal(droop_volts=tuple(curved_droop(LEVELS)))
+    volts = between_levels()
+    for share in (1.0, 0.5):
+        error = (converter.droop(volts, share * converter.HOLD_TIME, parameters) - share * curved_droop(volts)) / LSB
+        print(f"{share:.1f} of the hold: largest departure {np.abs(error).max():.4f} LSB")
+        assert np.abs(error).max() < 0.05
+    halved = ideal(droop_volts=tuple(curved_droop(LEVELS) / 2))
+    assert np.abs(converter.droop(volts, converter.HOLD_TIME, halved) - curved_droop(volts)).max() / LSB > 1.0
+    three = np.interp(volts, [-0.8, 0.0, 0.8], curved_droop([-0.8, 0.0, 0.8]))
+    assert np.abs(three - curved_droop(volts)).max() / LSB > 0.2
+
+
+def test_codes_follow_the_curved_offset():
+    volts = between_levels() * 0.99
+    codes = convert(volts, ideal(injection_volts=tuple(curved_offset(LEVELS))), noise=False)
+    shifted = volts + curved_offset(volts)
+    expected = ideal_code(shifted, VREF)
+
+    # a point within 0.05 LSB of a code edge may go either way
+    position = shifted / LSB + 1025 / 2
+    near_edge = np.abs(position - np.round(position)) < 0.05
+    wrong = np.count_nonzero((codes != expected) & ~near_edge)
+    print(f"{wrong} codes off the curve, {np.count_nonzero(near_edge)} inputs near an edge")
+    assert wrong == 0
+    assert np.count_nonzero(codes != ideal_code(volts, VREF)) > 100
+
+
+def garbled_holds():
+    curve = tuple(curved_offset(LEVELS))
+    yield "three levels", dict(held_volts=(-0.8, 0.0, 0.8), injection_volts=curve[::4], droop_volts=(0.0,) * 3)
+    yield "eight levels", dict(held_volts=LEVELS[:8], injection_volts=curve[:8], droop_volts=FLAT[:8])
+    yield "ten levels", dict(held_volts=LEVELS + (0.9,), injection_volts=curve + (0.0,), droop_volts=FLAT + (0.0,))
+    yield "offset missing", dict(injection_volts=curve[:8])
+    yield "droop missing", dict(droop_volts=FLAT[:8])
+    yield "nan offset", dict(injection_volts=curve[:4] + (math.nan,) + curve[5:])
+    yield "nan droop", dict(droop_volts=FLAT[:2] + (math.nan,) + FLAT[3:])
+    yield "nan level", dict(held_volts=LEVELS[:6] + (math.nan,) + LEVELS[7:])
+    yield "levels falling", dict(held_volts=LEVELS[::-1])
+    yield "level twice", dict(held_volts=LEVELS[:4] + (LEVELS[3],) + LEVELS[5:])
+    yield "short of full scale", dict(held_volts=tuple(np.linspace(-0.6, 0.6, 9)))
+
+
+@pytest.mark.parametrize("label, changes", list(garbled_holds()), ids=[label for label, _ in garbled_holds()])
+def test_garbled_hold_figures_fail(label, changes):
+    with pytest.raises(MeasurementError):
+        convert([0.1, -0.3], ideal(**changes), noise=False)
+
+
+# switch deck and its reading
+
+def test_switch_source_holds_each_level_then_moves_to_the_far_end():
+    points = blocks.input_points()
+    times, levels = np.array([when for when, _ in points]), np.array([level for _, level in points])
+    assert len(blocks.HOLD_STARTS) == converter.HELD_LEVELS == len(blocks.STAIRCASE)
+    assert sorted(blocks.HELD_VOLTS) == pytest.approx(LEVELS)
+    for index, (start, level) in enumerate(zip(blocks.HOLD_STARTS, blocks.HELD_VOLTS)):
+        far = np.interp(start + 1e-6, times, levels)
+        print(f"hold at {start * 1e6:.1f} us: {level:+.1f} V, then {far:+.1f} V")
+        assert np.interp(start - 5e-9, times, levels) == pytest.approx(level)
+        if index:
+            assert np.interp(start - blocks.TRACK_TIME + 0.5e-6, times, levels) == pytest.approx(level)
+        assert np.interp(start + blocks.OFFSET_READ, times, levels) == pytest.approx(level)
+        assert abs(far - level) >= 0.8 and abs(far) == pytest.approx(0.8)
+    assert blocks.SWITCH_STOP >= blocks.HOLD_STARTS[-1] + blocks.DROOP_START + converter.HOLD_TIME
+
+
+def test_switch_deck_saves_its_four_waveforms_with_a_time_step_cap():
+    deck = blocks.switch_deck("header.spice", "cells.spice")
+    tran = [line for line in deck.splitlines() if line.startswith(".tran")]
+    assert tran == [f".tran 1n {blocks.SWITCH_STOP:.6g} 0 {blocks.SWITCH_TMAX:g} uic"]
+    assert ".save v(vinp) v(vinn) v(topp) v(topn)" in deck.splitlines()
+    assert deck.count("+ ") > 10 and "pwl(" in deck
+
+
+def hold_record(offsets, droops, starts):
+    """Waveforms of holds at the given starts with known offsets and droops, levels from blocks.HELD_VOLTS."""
+    time = np.arange(0.0, starts[-1] + 14e-6, 5e-9)
+    held = np.zeros_like(time)
+    source = np.zeros_like(time)
+    for start, level, offset, droop in zip(starts, blocks.HELD_VOLTS, offsets, droops):
+        track = (time >= start - 6.5e-6) & (time < start)
+        hold = (time >= start) & (time < start + 13.5e-6)
+        source[track] = level
+        held[track] = level
+        source[hold] = -np.sign(level + 1e-9) * 0.8
+        elapsed = np.clip(time[hold] - start - blocks.DROOP_START, 0, None)
+        held[hold] = level + offset + droop * elapsed / converter.HOLD_TIME
+    return time, (0.6 + source / 2, 0.6 - source / 2), (0.6 + held / 2, 0.6 - held / 2)
+
+
+def test_hold_figures_at_nine_levels_known_answer():
+    offsets = curved_offset(blocks.HELD_VOLTS)
+    droops = curved_droop(blocks.HELD_VOLTS)
+    time, inputs, plates = hold_record(offsets, droops, blocks.HOLD_STARTS)
+    measured_offsets, measured_droops = blocks.hold_figures(time, inputs, plates, blocks.HOLD_STARTS)
+    assert np.array(measured_offsets) / LSB == pytest.approx(offsets / LSB, abs=1e-3)
+    assert np.array(measured_droops) / LSB == pytest.approx(droops / LSB, abs=1e-3)
+
+
+def test_short_or_garbled_switch_record_fails():
+    time, inputs, plates = hold_record(np.zeros(9), np.zeros(9), blocks.HOLD_STARTS)
+    short = time < blocks.HOLD_STARTS[-1] + 10e-6
+    with pytest.raises(MeasurementError, match="spans"):
+        blocks.hold_figures(time[short], [column[short] for column in inputs], [column[short] for column in plates],
+                            blocks.HOLD_STARTS)
+    broken = plates[0].copy()
+    broken[len(broken) // 2] = math.nan
+    with pytest.raises(MeasurementError, match="not a number"):
+        blocks.hold_figures(time, inputs, (broken, plates[1]), blocks.HOLD_STARTS)
+    with pytest.raises(MeasurementError, match="length"):
+        blocks.hold_figures(time, inputs, (plates[0][:-3], plates[1]), blocks.HOLD_STARTS)
+
+
+@pytest.mark.parametrize("first, last", [(3.0, -4.0), (-4.0, 3.0)])
+def test_described_droop_is_the_worst_level(first, last):
+    droops = np.zeros(9)
+    droops[0], droops[-1] = first * LSB, last * LSB
+    lines = blocks.describe(ideal(droop_volts=tuple(droops)), WEIGHTS)
+    assert "droop_max_lsb = 4.0000" in lines
+    assert len([line for line in lines if line.startswith("held inputs")][0].split(":")[1].split()) == 9
