@@ -47,7 +47,8 @@ Ccomparator_n outn vss 5f
 Itest_p outp vss PULSE(0 10u 4.1u 2n 2n 5.3u 1)
 Itest_n outn vss PULSE(0 10u 4.1u 2n 2n 5.3u 1)
 
-.option method=gear reltol=1e-4
+* abstol at 1e-11 A, at the default the run at tt stops at a clock edge with "timestep too small"
+.option method=gear reltol=1e-4 abstol=1e-11
 * start every node at 0 V, the state before the supplies ramp
 .tran 1n 64u 0 5n uic
 
@@ -114,8 +115,8 @@ let energy_pj = supply_energy*1e12
 print ron_max_ohm injection_lsb droop_lsb energy_pj
 
 * keep track and hold from 3 us, after the supply ramp
-* The ramp forward-biases the capacitor's well for a moment. bootswitch_startup judges
-* power-up, so the stress and junction figures here leave the ramp out.
+* bootswitch_startup judges power-up, so the stress and junction figures here
+* leave the supply ramp out.
 let window_first = length(time) - mean(time ge 3u)*length(time)
 let window_last = length(time) - 1
 set window_first = "$&window_first"

@@ -6,13 +6,14 @@ Vdda vdda 0 PWL(0 0 2u {vdd})
 Vddd vddd 0 PWL(0 0 2u {vdd})
 Vss vss 0 0
 
-* track 4-1004 us
-Vtrack track_in vss PWL(0 0 4u 0 4.002u {vdd} 1004u {vdd} 1004.002u 0)
-Vtrack_b track_b_in vss PWL(0 0 2u {vdd} 4u {vdd} 4.002u 0 1004u 0 1004.002u {vdd})
+* track 4-1003.5 us, opening on a falling clock edge
+Vtrack track_in vss PWL(0 0 4u 0 4.002u {vdd} 1003.5u {vdd} 1003.502u 0)
+Vtrack_b track_b_in vss PWL(0 0 2u {vdd} 4u {vdd} 4.002u 0 1003.5u 0 1003.502u {vdd})
 
-* full scale, stepping 0.1 V inwards 6 us before the switch opens
-Vsource_p source_p vss PWL(0 {vcm+0.4} 998u {vcm+0.4} 998.002u {vcm+0.3})
-Vsource_n source_n vss PWL(0 {vcm-0.4} 998u {vcm-0.4} 998.002u {vcm-0.3})
+* Step full scale 0.1 V inwards 6 us before the switch opens, and back 0.2 us
+* after, so a switch that stays closed shows the step as error.
+Vsource_p source_p vss PWL(0 {vcm+0.4} 997.5u {vcm+0.4} 997.502u {vcm+0.3} 1003.7u {vcm+0.3} 1003.702u {vcm+0.4})
+Vsource_n source_n vss PWL(0 {vcm-0.4} 997.5u {vcm-0.4} 997.502u {vcm-0.3} 1003.7u {vcm-0.3} 1003.702u {vcm-0.4})
 
 * pump clock through a kit buffer, rising as each track starts
 Vpump pump_in vss PULSE(0 {vdd} 0 2n 2n 498n 1u)
@@ -53,17 +54,17 @@ meas tran late_gate_p find v(xp.gate) at=997u
 meas tran late_in_p find v(inp) at=997u
 let boost_start_v = early_gate_p - early_in_p
 let boost_end_v = late_gate_p - late_in_p
-meas tran long_in_p find v(inp) at=1004.3u
-meas tran long_in_n find v(inn) at=1004.3u
-meas tran long_out_p find v(outp) at=1004.3u
-meas tran long_out_n find v(outn) at=1004.3u
+meas tran long_in_p find v(inp) at=1003.45u
+meas tran long_in_n find v(inn) at=1003.45u
+meas tran long_out_p find v(outp) at=1004u
+meas tran long_out_n find v(outn) at=1004u
 let long_track_error_mv = abs((long_out_p - long_out_n) - (long_in_p - long_in_n))*1e3
 
 print boost_start_v boost_end_v long_track_error_mv
 
 * keep the track and the hold after it, from 3 us, after the supply ramp
-* The ramp forward-biases the capacitor's well for a moment. bootswitch_startup judges
-* power-up, so the stress and junction figures here leave the ramp out.
+* bootswitch_startup judges power-up, so the stress and junction figures here
+* leave the supply ramp out.
 let window_first = length(time) - mean(time ge 3u)*length(time)
 let window_last = length(time) - 1
 set window_first = "$&window_first"
