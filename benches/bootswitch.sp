@@ -47,14 +47,15 @@ Ccomparator_n outn vss 5f
 Itest_p outp vss PULSE(0 10u 4.1u 2n 2n 5.3u 1)
 Itest_n outn vss PULSE(0 10u 4.1u 2n 2n 5.3u 1)
 
-.option method=gear reltol=1e-4
+* abstol at 1e-11 A, at the default the run at tt stops at a clock edge with "timestep too small"
+.option method=gear reltol=1e-4 abstol=1e-11
 * start every node at 0 V, the state before the supplies ramp
 .tran 1n 64u 0 5n uic
 
 .control
-save v(inp) v(inn) v(outp) v(outn) v(smp) v(smp_b) v(vdda) v(vss) vdda#branch
-save v(xp.gate) v(xp.bottom) v(xp.top) v(xp.pgate) v(xp.mid) v(xp.late)
-save v(xn.gate) v(xn.bottom) v(xn.top) v(xn.pgate) v(xn.mid) v(xn.late)
+save v(inp) v(inn) v(outp) v(outn) v(smp) v(smp_b) v(clk_pump) v(vdda) v(vss) vdda#branch
+save v(xp.gate) v(xp.bottom) v(xp.top) v(xp.ctl) v(xp.pump) v(xp.pump_b) v(xp.drive) v(xp.drive_mid) v(xp.drive_b) v(xp.smp_late) v(xp.clk_b) v(xp.clk_bb)
+save v(xn.gate) v(xn.bottom) v(xn.top) v(xn.ctl) v(xn.pump) v(xn.pump_b) v(xn.drive) v(xn.drive_mid) v(xn.drive_b) v(xn.smp_late) v(xn.clk_b) v(xn.clk_bb)
 run
 
 * find Ron on the staircase, both sides
@@ -114,15 +115,15 @@ let energy_pj = supply_energy*1e12
 print ron_max_ohm injection_lsb droop_lsb energy_pj
 
 * keep track and hold from 3 us, after the supply ramp
-* The ramp forward-biases the capacitor's well for a moment. bootswitch_startup judges
-* power-up, so the stress and junction figures here leave the ramp out.
+* bootswitch_startup judges power-up, so the stress and junction figures here
+* leave the supply ramp out.
 let window_first = length(time) - mean(time ge 3u)*length(time)
 let window_last = length(time) - 1
 set window_first = "$&window_first"
 set window_last = "$&window_last"
 set ramp_plot = $curplot
 setplot new
-foreach node inp inn outp outn smp smp_b vdda vss xp.gate xp.bottom xp.top xp.pgate xp.mid xp.late xn.gate xn.bottom xn.top xn.pgate xn.mid xn.late
+foreach node inp inn outp outn smp smp_b clk_pump vdda vss xp.gate xp.bottom xp.top xp.ctl xp.pump xp.pump_b xp.drive xp.drive_mid xp.drive_b xp.smp_late xp.clk_b xp.clk_bb xn.gate xn.bottom xn.top xn.ctl xn.pump xn.pump_b xn.drive xn.drive_mid xn.drive_b xn.smp_late xn.clk_b xn.clk_bb
   let {$node} = {$ramp_plot}.{$node}[$window_first,$window_last]
 end
 

@@ -6,13 +6,14 @@ Vdda vdda 0 PWL(0 0 2u {vdd})
 Vddd vddd 0 PWL(0 0 2u {vdd})
 Vss vss 0 0
 
-* track 4-1004 us
-Vtrack track_in vss PWL(0 0 4u 0 4.002u {vdd} 1004u {vdd} 1004.002u 0)
-Vtrack_b track_b_in vss PWL(0 0 2u {vdd} 4u {vdd} 4.002u 0 1004u 0 1004.002u {vdd})
+* track 4-1003.5 us, opening on a falling clock edge
+Vtrack track_in vss PWL(0 0 4u 0 4.002u {vdd} 1003.5u {vdd} 1003.502u 0)
+Vtrack_b track_b_in vss PWL(0 0 2u {vdd} 4u {vdd} 4.002u 0 1003.5u 0 1003.502u {vdd})
 
-* full scale, stepping 0.1 V inwards 6 us before the switch opens
-Vsource_p source_p vss PWL(0 {vcm+0.4} 998u {vcm+0.4} 998.002u {vcm+0.3})
-Vsource_n source_n vss PWL(0 {vcm-0.4} 998u {vcm-0.4} 998.002u {vcm-0.3})
+* Step full scale 0.1 V inwards 6 us before the switch opens, and back 0.2 us
+* after, so a switch that stays closed shows the step as error.
+Vsource_p source_p vss PWL(0 {vcm+0.4} 997.5u {vcm+0.4} 997.502u {vcm+0.3} 1003.7u {vcm+0.3} 1003.702u {vcm+0.4})
+Vsource_n source_n vss PWL(0 {vcm-0.4} 997.5u {vcm-0.4} 997.502u {vcm-0.3} 1003.7u {vcm-0.3} 1003.702u {vcm-0.4})
 
 * pump clock through a kit buffer, rising as each track starts
 Vpump pump_in vss PULSE(0 {vdd} 0 2n 2n 498n 1u)
@@ -41,9 +42,9 @@ Rsource_n source_n inn 1k
 .tran 10n 1006u 0 100n uic
 
 .control
-save v(inp) v(inn) v(outp) v(outn) v(smp) v(smp_b) v(vdda) v(vss)
-save v(xp.gate) v(xp.bottom) v(xp.top) v(xp.pgate) v(xp.mid) v(xp.late)
-save v(xn.gate) v(xn.bottom) v(xn.top) v(xn.pgate) v(xn.mid) v(xn.late)
+save v(inp) v(inn) v(outp) v(outn) v(smp) v(smp_b) v(clk_pump) v(vdda) v(vss)
+save v(xp.gate) v(xp.bottom) v(xp.top) v(xp.ctl) v(xp.pump) v(xp.pump_b) v(xp.drive) v(xp.drive_mid) v(xp.drive_b) v(xp.smp_late) v(xp.clk_b) v(xp.clk_bb)
+save v(xn.gate) v(xn.bottom) v(xn.top) v(xn.ctl) v(xn.pump) v(xn.pump_b) v(xn.drive) v(xn.drive_mid) v(xn.drive_b) v(xn.smp_late) v(xn.clk_b) v(xn.clk_bb)
 run
 
 * read the boost at both ends of the track and the sample after it
@@ -53,24 +54,24 @@ meas tran late_gate_p find v(xp.gate) at=997u
 meas tran late_in_p find v(inp) at=997u
 let boost_start_v = early_gate_p - early_in_p
 let boost_end_v = late_gate_p - late_in_p
-meas tran long_in_p find v(inp) at=1004.3u
-meas tran long_in_n find v(inn) at=1004.3u
-meas tran long_out_p find v(outp) at=1004.3u
-meas tran long_out_n find v(outn) at=1004.3u
+meas tran long_in_p find v(inp) at=1003.45u
+meas tran long_in_n find v(inn) at=1003.45u
+meas tran long_out_p find v(outp) at=1004u
+meas tran long_out_n find v(outn) at=1004u
 let long_track_error_mv = abs((long_out_p - long_out_n) - (long_in_p - long_in_n))*1e3
 
 print boost_start_v boost_end_v long_track_error_mv
 
 * keep the track and the hold after it, from 3 us, after the supply ramp
-* The ramp forward-biases the capacitor's well for a moment. bootswitch_startup judges
-* power-up, so the stress and junction figures here leave the ramp out.
+* bootswitch_startup judges power-up, so the stress and junction figures here
+* leave the supply ramp out.
 let window_first = length(time) - mean(time ge 3u)*length(time)
 let window_last = length(time) - 1
 set window_first = "$&window_first"
 set window_last = "$&window_last"
 set ramp_plot = $curplot
 setplot new
-foreach node inp inn outp outn smp smp_b vdda vss xp.gate xp.bottom xp.top xp.pgate xp.mid xp.late xn.gate xn.bottom xn.top xn.pgate xn.mid xn.late
+foreach node inp inn outp outn smp smp_b clk_pump vdda vss xp.gate xp.bottom xp.top xp.ctl xp.pump xp.pump_b xp.drive xp.drive_mid xp.drive_b xp.smp_late xp.clk_b xp.clk_bb xn.gate xn.bottom xn.top xn.ctl xn.pump xn.pump_b xn.drive xn.drive_mid xn.drive_b xn.smp_late xn.clk_b xn.clk_bb
   let {$node} = {$ramp_plot}.{$node}[$window_first,$window_last]
 end
 

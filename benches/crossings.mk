@@ -3,7 +3,7 @@
 CROSSINGS_CONFIG := benches/crossings.toml
 CROSSINGS_OUT ?= $(BUILD)/crossings
 CROSSINGS := slow_cold_high slow_hot_low fast_hot_low ss_bcs_cold ff_wcs_hot
-CROSSING_BENCHES := bootswitch bootswitch_startup bpdrv_settle comp_dynamics comp_noise dac_lin
+CROSSING_BENCHES := bootswitch bootswitch_startup bootswitch_leak bpdrv_settle comp_dynamics comp_noise dac_lin
 
 # mismatch samples of the benches that take them
 CROSSING_SAMPLES_dac_lin := 20

@@ -50,7 +50,8 @@ kept out of `signoff/`, so CI never runs them.
 | bench | block | crossings |
 |---|---|---|
 | `bootswitch` | sampling switch | all five |
-| `bootswitch_startup` | sampling switch, first sample after power-up | all five |
+| `bootswitch_startup` | sampling switch, first sample after power-up and after 1 ms of reset | all five |
+| `bootswitch_leak` | sampling switch, sample after 1 ms of track | all five |
 | `bpdrv_settle` | bottom-plate driver with the extracted array | all five |
 | `comp_dynamics` | preamplifier and latch | all five |
 | `comp_noise` | preamplifier and latch, estimate from `.noise` | all five |
@@ -59,8 +60,6 @@ kept out of `signoff/`, so CI never runs them.
 
 Not run at the crossings:
 
-- `bootswitch_leak` (the 1 ms track) is not run, so the long-track rows
-  have no crossing figure.
 - `comp_offset` (30 mismatch samples), `top_parasitic` and `top_sine` are not
   run.
 - `top_dc` runs at fast_hot_low alone.
@@ -89,6 +88,14 @@ copied here unchanged. The whole target took 8 min 40 s, two runs side by side.
 `top_dc` ran with its step capped at 50 ns, before the 20 ns cap of design
 notes 28, and was not run again.
 
+The switch rows and the switch times come from the second switch (design note
+37) and replace those of the first. Each is one run of `signoff sim
+benches/crossings.toml BENCH --corner CROSSING --out build/x_SHORT_CROSSING`
+for `bootswitch`, `bootswitch_startup` and `bootswitch_leak` at each crossing,
+four runs side by side, with the logs gathered under the names that
+`benches/crossings_table.py` reads and the rows copied from its table
+unchanged. `make crossings` was not run for them.
+
 | row | figure | limit | slow_cold_high | slow_hot_low | fast_hot_low | ss_bcs_cold | ff_wcs_hot |
 |---|---|---|---|---|---|---|---|
 | dnl | `dac_lin.dnl_lsb` | <= 0.6 LSB | 0.3955 | 0.3955 | 0.3955 | 0.4127 | 0.3822 |
@@ -100,15 +107,18 @@ notes 28, and was not run again.
 | latch_energy | `comp_dynamics.latch_pj` | <= 0.1 pJ | 0.05553 | 0.03722 | 0.05379 | 0.03453 | 0.09514 |
 | comparator_kickback | `comp_dynamics.kick_residual_uv` | <= 156 uV | 0.94 | 2.13 | 36.62 | 1.02 | 33.62 |
 | comparator_noise | `comp_noise.noise_uv` | <= 500 uV (stretch) | 114.7 | 182.7 | 218.5 | 115.6 | 210.2 |
-| switch_ron | `bootswitch.ron_max_ohm` | <= 300 ohm | 129 | 235.3 | 199.4 | 224.7 | 142.5 |
-| switch_injection | `bootswitch.injection_lsb` | <= 1 LSB | 0.2221 | 0.05165 | 0.2591 | 9.727 (missed) | 0.07462 |
-| switch_droop | `bootswitch.droop_lsb` | <= 0.2 LSB | 0.00192 | 0.008576 | 0.2362 (missed) | 0.004416 | 0.2186 (missed) |
-| switch_energy | `bootswitch.energy_pj` | <= 2 pJ | 0.2092 | 0.123 | 0.2331 | 0.1155 | 0.4092 |
-| switch_stress | `bootswitch.stress_margin_v` | >= 0 V | 0.01367 | 0.03004 | 0.02532 | -0.3707 (missed) | 0.007686 |
-| switch_junctions | `bootswitch.junction_margin_v` | >= 0 V | -0.1481 (missed) | -0.1582 (missed) | -0.1334 (missed) | -0.09825 (missed) | -0.161 (missed) |
-| switch_first_sample | `bootswitch_startup.first_sample_error_mv` | <= 0.78 mV | 0.4063 | 0.0327 | 0.3757 | 14.46 (missed) | 0.101 |
-| switch_startup_stress | `bootswitch_startup.stress_margin_v` | >= 0 V | 0.03363 | 0.04007 | 0.04399 | -0.3614 (missed) | 0.0382 |
-| switch_startup_junctions | `bootswitch_startup.junction_margin_v` | >= 0 V | -0.5687 (missed) | -0.4726 (missed) | -0.3571 (missed) | -0.5568 (missed) | -0.3801 (missed) |
+| switch_ron | `bootswitch.ron_max_ohm` | <= 300 ohm | 157.8 | 283.1 | 239.4 | 265.4 | 1154 (missed) |
+| switch_injection | `bootswitch.injection_lsb` | <= 1 LSB | 0.4794 | 0.4498 | 0.4669 | 0.6278 | 0.3881 |
+| switch_droop | `bootswitch.droop_lsb` | <= 0.2 LSB | 0.002112 | 0.006336 | 0.1876 | 0.004736 | 0.2438 (missed) |
+| switch_energy | `bootswitch.energy_pj` | <= 2 pJ | 0.6143 | 0.3995 | 0.8382 | 0.398 | 1.281 |
+| switch_stress | `bootswitch.stress_margin_v` | >= 0 V | -0.1564 (missed) | -0.109 (missed) | -0.1516 (missed) | -0.1035 (missed) | -0.5032 (missed) |
+| switch_junctions | `bootswitch.junction_margin_v` | >= 0 V | -0.1614 (missed) | -0.1199 (missed) | -0.177 (missed) | -0.1474 (missed) | -0.6806 (missed) |
+| switch_first_sample | `bootswitch_startup.first_sample_error_mv` | <= 0.78 mV | 0.8384 (missed) | 1.493 (missed) | 0.7494 | 202.2 (missed) | 0.5885 |
+| switch_startup_stress | `bootswitch_startup.stress_margin_v` | >= 0 V | -0.2279 (missed) | -0.2414 (missed) | -0.2511 (missed) | -0.2029 (missed) | -0.2854 (missed) |
+| switch_startup_junctions | `bootswitch_startup.junction_margin_v` | >= 0 V | -0.5341 (missed) | -0.4276 (missed) | -0.2977 (missed) | -0.5278 (missed) | -0.3138 (missed) |
+| switch_long_track | `bootswitch_leak.long_track_error_mv` | <= 1.56 mV | 0.5158 | 0.4617 | 0.5233 | 0.6739 | 0.6141 |
+| switch_long_track_stress | `bootswitch_leak.stress_margin_v` | >= 0 V | -0.08652 (missed) | -0.06984 (missed) | -0.05597 (missed) | -0.1057 (missed) | -0.5056 (missed) |
+| switch_long_track_junctions | `bootswitch_leak.junction_margin_v` | >= 0 V | -0.1603 (missed) | -0.1181 (missed) | -0.2293 (missed) | -0.143 (missed) | -0.6824 (missed) |
 | converts_dc | `top_dc.bad_conversions` | <= 0 | not run | not run | 0 | not run | not run |
 | gain_error | `top_dc.gain_error_pct` | -2 to 2 % | not run | not run | 1.463 | not run | not run |
 | analog_power | `top_dc.power_uw` | <= 5 uW (row at tt only) | not run | not run | 0.3903 | not run | not run |
@@ -116,8 +126,9 @@ notes 28, and was not run again.
 | bench | slow_cold_high | slow_hot_low | fast_hot_low | ss_bcs_cold | ff_wcs_hot |
 |---|---|---|---|---|---|
 | top_dc | not run | not run | 521 s | not run | not run |
-| bootswitch | 8 s | 6 s | 7 s | 7 s | 7 s |
-| bootswitch_startup | 2 s | 3 s | 2 s | 2 s | 3 s |
+| bootswitch | 16 s | 15 s | 14 s | 14 s | 15 s |
+| bootswitch_startup | 641 s | 608 s | 574 s | 642 s | 604 s |
+| bootswitch_leak | 130 s | 121 s | 121 s | 121 s | 134 s |
 | bpdrv_settle | 2 s | 3 s | 3 s | 4 s | 3 s |
 | comp_dynamics | 8 s | 7 s | 6 s | 7 s | 6 s |
 | comp_noise | 2 s | 2 s | 2 s | 2 s | 2 s |
@@ -132,40 +143,30 @@ side by side). They were copied into the table by hand from that run's logs.
 ## Misses
 
 The array's linearity, the driver, the comparator and the converter's gain
-error meet their rows at every crossing run. The misses are listed below.
-Each figure is from the run above.
+error meet their rows at every crossing run. Every switch row that misses at a
+crossing is listed below, from the second switch's runs.
 
-| row | crossing | figure | limit | known or new |
+| row | crossings | figure | limit | note |
 |---|---|---|---|---|
-| switch_droop | fast_hot_low | 0.236 LSB | <= 0.2 LSB | known, the pending droop row |
-| switch_droop | ff_wcs_hot | 0.219 LSB | <= 0.2 LSB | known, the pending droop row |
-| switch_junctions | all five | -0.098 to -0.161 V | >= 0 V | known, the pending junction row |
-| switch_startup_junctions | all five | -0.357 to -0.569 V | >= 0 V | known, the pending start-up junction row |
-| switch_injection | ss_bcs_cold | 9.73 LSB | <= 1 LSB | known, three attempts, pending |
-| switch_stress | ss_bcs_cold | -0.371 V | >= 0 V | known, three attempts, pending |
-| switch_first_sample | ss_bcs_cold | 14.46 mV | <= 0.78 mV | known, three attempts, pending |
-| switch_startup_stress | ss_bcs_cold | -0.361 V | >= 0 V | known, three attempts, pending |
+| switch_ron | ff_wcs_hot | 1154 ohm | <= 300 ohm | new, see below |
+| switch_droop | ff_wcs_hot | 0.244 LSB | <= 0.2 LSB | new, see below |
+| switch_stress | all five | -0.103 to -0.503 V | >= 0 V | pending at the sign-off corners too |
+| switch_junctions | all five | -0.120 to -0.681 V | >= 0 V | pending at the sign-off corners too |
+| switch_first_sample | slow_cold_high, slow_hot_low, ss_bcs_cold | 0.838 mV, 1.49 mV, 202 mV | <= 0.78 mV | pending at the sign-off corners too |
+| switch_startup_stress | all five | -0.203 to -0.285 V | >= 0 V | pending at the sign-off corners too |
+| switch_startup_junctions | all five | -0.298 to -0.534 V | >= 0 V | pending at the sign-off corners too |
+| switch_long_track_stress | all five | -0.056 to -0.506 V | >= 0 V | pending at the sign-off corners too |
+| switch_long_track_junctions | all five | -0.118 to -0.682 V | >= 0 V | pending at the sign-off corners too |
 
-The four switch misses at ss_bcs_cold come from the latch on the bootstrap
-capacitor, not from the delay of `late`. In the `bootswitch` deck of both
-ss_cold and ss_bcs_cold, with its waveforms written out, `late` reaches half
-of vdda about 8 ns after smp falls. At ss_cold the smp_b kick lifts pgate to
-1.70 V and the latch settles with gate and pgate near 1.6 V, so the gate has
-come down from 2.04 V when `late` fires. At ss_bcs_cold, with Ckick 18 %
-smaller (bcs against wcs capacitors),
-pgate reaches 1.62 V and falls back to 1.08 V within 2 ns, and the gate stays
-boosted at 2.03 V. Mkick, a PMOS with its gate on smp_b, conducts from pgate to
-the bottom plate once the kick lifts pgate a threshold above vdda, so at an
-input of 1.0 V the latch cannot hold pgate near the top plate. Then Mdischarge
-empties `mid` under the boosted gate (Mguard's Vds 1.55 V), and the held sample
-falls from 1.000 to 0.986 V. Of three attempts (Design notes, Corner
-crossings), a longer delay of `late` mended nothing, and the two sizings that
-mend the four rows made a pending junction row worse at a sign-off corner. The
-switch is therefore unchanged and the case stays pending.
+At ss_bcs_cold the switch does not open at the first sample after the supply
+ramp, as at ss_cold (design note 37), and the sample after the long reset is
+good (1.04 mV). At slow_hot_low the bottom plate is still at 0.45 V just
+before the first track, so the capacitor holds only 0.62 V, and the first
+sample misses by 1.49 mV. At ff_wcs_hot the `bootswitch` deck reads Ron at
+1154 ohm and droop at 0.244 LSB, so the switch does not turn fully on or off
+at one of its edges there; its waveforms have not been examined. These cases
+are not mended and stand in `signoff/pending`.
 
 The latch energy at ff_wcs_hot meets its row (0.0951 pJ against 0.1 pJ) with
 each latch output loaded as the routed logic loads `cmp`, a kit `sg13g2_buf_1`
 and 6.7 fF of wire, on the lighter latch of design note 33.
-
-Switch stress at ff_wcs_hot is met with 7.7 mV to spare, the thinnest margin
-of the met rows.

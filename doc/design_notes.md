@@ -504,3 +504,149 @@ latch output with the buffer and 6.7 fF (the logic's wire and the core's
 route). After the reset change of note 32 the flow routed only 2.1 fF of wire
 to the buffer (`cmp_load_ff` = 4.39 fF), and the benches keep the larger
 figure.
+
+## Second sampling switch
+
+The second switch keeps the main device, the bootstrap capacitor and the
+domain that rides on it, and changes how the capacitor is charged and how the
+domain is switched. Cboot (24 x 24 um) is charged in hold by an NMOS,
+Mcharge, from vdda. Its gate is lifted to about 1.7 vdda by a cross-coupled
+pump (Mprecharge, Mprecharge_b, Cpump, Cpump_b) that runs from `clk` whenever
+smp is low, reset included, so the pump node never falls below vdda less a
+threshold. Inside the domain Mtop and Mclamp put the gate on the top plate in
+track and on the bottom plate in hold. Their common gate `ctl` is kept on the
+other plate by Mctl_top and Mctl_bottom, and a step from smp_b through Cstep
+moves it by about 0.85 vddd at both edges, so each keeper helps the step
+instead of resisting it. Minit (gate smp) takes the bottom plate off vss at
+track start, before the gate is up, and a slow Mbottom empties it in hold.
+Every PMOS sits either in the top plate's well with no diffusion on vdda, or
+in a vdda well among the pump drivers.
+
+The guarded pull-down of the gate that the review proposed was worked through
+first and not built. A guard with its gate on vdda conducts only once its
+source is a threshold below vdda, so while the gate is boosted it sees vin
+plus a threshold, 1.5 V at vin 1.0 V and ss_cold against the 1.18 V limit.
+The gate therefore has to come down to the bottom plate inside the domain
+before anything outside may touch it, and a signal from the vdda domain can
+reach the domain only through a capacitor.
+
+### 34. Attempt 1: a step on the gate and a clocked pull-down of ctl
+
+The first schematic stepped the gate down from smp through a 3.5 x 3.5 um
+cap_cmim at the hold edge, pulled ctl to the bottom plate at track start
+through a clocked stack behind two guards (gates on the top plate and on
+vdda), and drove the pump from starved drivers (L 4 um) so that the top plate
+would follow a slow pump edge. At tt Ron read 61.8 kohm and injection 241 LSB
+(`signoff sim signoff/pot_radix.toml bootswitch --corner tt`, schematic of
+that attempt). At an input of 1.0 V neither edge turned the domain over. At
+track start the stack lost to Mctl_top, whose gate was still at vss, and at
+the hold edge Mtop restored the stepped gate before Mctl_top could lift ctl.
+The pump edge took only 10 ns to reach 0.9 V and rose while the top plate was
+still at vin + vdda, so Mcharge emptied the top plate into vdda.
+
+Fix: step ctl instead of the gate, and drop the stack.
+
+### 35. Attempt 2: a step on ctl, weak keepers and starved pump drivers
+
+With Cstep at 2.5 x 2.5 um from smp_b onto ctl and keepers of W 0.15 um and
+L 0.5 to 1 um, both edges turned over at an input of 0.2 V and not at 1.0 V.
+The step was 0.6 vddd, short of the 0.8 V that takes ctl within a threshold of
+the top plate when the boost is 1.18 V. At 4.5 x 4.5 um both edges turned at
+every input: Ron 182 ohm, injection 0.53 LSB, droop 0.0055 LSB, energy
+1.34 pJ (tt, same command, schematic of that attempt). The starved drivers
+left their outputs floating at each clock edge, and the gate coupling of the
+pump pair pulled drive to -0.31 V and drive_b to -0.26 V. Slower falls of
+clk_b and drive_b raised the energy to 2.41 pJ and lifted drive_b to 1.74 V,
+above vdda.
+
+Fix: strong pump drivers, with the order of the pump edges set by logic.
+
+### 36. Attempt 3: strong pump drivers with interlocks
+
+The pump driver became a NOR of clk, smp, drive_b and the bottom plate, so the
+pump waited for the bottom plate to fall, and energy fell to 0.39 pJ at tt.
+The internal nodes of its series PMOS float at vdda at track start, and the
+rising inputs lift them above their well: up to 0.41 V over vdda after
+reordering. The bottom plate dipped to -0.15 V at track start where Mbottom
+let go before Minit took it. With Minit at 1 um and Mbottom at L 2 um, tt read
+stress -0.29 V and junctions -0.36 V. A two-input NOR of smp_late and a delayed
+clock then fired the pump at the hold edge itself, while the top plate was at
+vin + vdda, so Mcharge emptied it again. The bottom plate followed the top
+plate down in 2.5 ns and left ctl 0.36 V above the top plate.
+
+Fix: move the pump to the other clock phase.
+
+### 37. Attempt 4: the pump on the high clock phase
+
+This is the schematic now. The pump rises while the clock is high, so the
+first pump edge of a hold comes 0.5 us after the hold edge, once the bottom
+plate is at vss, and the last one ends in the middle of clock 19. drive_b is
+the clock delayed by three inverters, the last strong enough to hold drive_b
+against pump_b through Cpump_b. A first version delayed the clock with an
+inverter of L 1 um, whose gate capacitance coupled the clock edge into its
+own output (0.43 V below vss), so plain inverters set the delay. The main
+device went from 4.6 to 4.4 um because droop read 0.208 LSB at ff_hot at
+4.6 um (`signoff sim signoff/pot_radix.toml bootswitch --corner ff_hot`,
+schematic of attempt 3). `benches/bootswitch.sp` now runs with abstol at
+1e-11 A, because at the default the run at tt stopped at a clock edge with
+"timestep too small".
+
+The figures below come from `signoff sim signoff/pot_radix.toml BENCH
+--corner C` for each bench and corner, on this schematic.
+
+| figure | tt | ss_cold | ff_hot | limit |
+|---|---|---|---|---|
+| `bootswitch.ron_max_ohm` | 192.0 | 262.1 | 177.8 | <= 300 ohm |
+| `bootswitch.injection_lsb` | 0.504 | 0.479 | 0.492 | <= 1 LSB |
+| `bootswitch.droop_lsb` | 0.0040 | 0.0035 | 0.198 | <= 0.2 LSB |
+| `bootswitch.energy_pj` | 0.526 | 0.397 | 1.274 | <= 2 pJ |
+| `bootswitch.stress_margin_v` | -0.157 | -0.106 | -0.175 | >= 0 V |
+| `bootswitch.junction_margin_v` | -0.160 | -0.155 | -0.150 | >= 0 V |
+| `bootswitch_startup.first_sample_error_mv` | 0.918 | 202 | 0.735 | <= 0.78 mV |
+| `bootswitch_startup.stress_margin_v` | -0.239 | -0.217 | -0.237 | >= 0 V |
+| `bootswitch_startup.junction_margin_v` | -0.416 | -0.530 | -0.305 | >= 0 V |
+| `bootswitch_leak.long_track_error_mv` | 0.504 | 0.549 | 0.770 | <= 1.56 mV |
+| `bootswitch_leak.stress_margin_v` | -0.105 | -0.106 | 0.006 | >= 0 V |
+| `bootswitch_leak.junction_margin_v` | -0.375 | -0.224 | -0.570 | >= 0 V |
+
+Droop, Ron, injection, energy and the long-track error are met at all three
+corners, and droop is met for the first time. The capacitor is full before the
+first track (`boot_charge_v` 1.08 to 1.32 V, vdda at each corner), and after
+the 1 ms reset the sample is good at every corner (`long_reset_error_mv`
+0.74 to 0.92 mV). The first-sample row misses at tt because the sampling
+offset of the pair, about 0.5 LSB, is larger than its 0.78 mV limit. The
+first switch's offset was 0.064 LSB. The cause of the larger offset has not
+been found.
+
+At ss_cold the switch does not open at the first sample after the 100 ns
+supply ramp: the held difference follows the input step that comes 0.2 us
+after the hold edge (202 mV of error), while the sample after the long reset
+is good. The start-up and long-track decks first read each sample at the same
+instant as the input and held the input constant, so a switch that stayed
+closed read as no error (0.0001 mV at ss_cold). Both decks now step the input
+0.1 V 0.2 us after the hold edge and read the input before the edge and the
+held value after the step. The long-track deck also opens the switch on a
+falling clock edge now, as the logic does. The cause of the failed first
+opening has not been found. `top_dc` at ss_cold, whose supplies ramp in 2 us,
+converts its first sample correctly.
+
+The stress and junction rows are missed at every corner. In the waveforms of
+the `bootswitch` deck at tt, written out with a `wrdata` line added for this
+note, the worst items are the gate and the bottom plate dipping 0.16 V below
+vss at track start, while neither Mbottom nor Minit holds the bottom plate, Mtop's
+Vgs of 1.46 V while ctl lags the rising bottom plate, and ctl 0.13 V above the
+top plate at the hold edge. The start-up and long-track decks were not broken
+down by device. These rows stay missed after four recorded attempts on the
+second design.
+
+`bootswitch_startup` takes about 11 minutes a corner, because the logic and
+the pump run through 1 ms of reset, and `bootswitch_leak` about 2.5 minutes,
+because the pump drivers switch at every clock edge of the 1 ms track.
+`signoff sim signoff/pot_radix.toml top_dc --corner ss_cold` on this switch
+printed `bad_conversions = 0`, `gain_error_pct = 1.24` and `power_uw =
+0.374` (498 s).
+
+At the five crossings (Corner crossings, Misses) Ron and droop also miss at
+ff_wcs_hot (1154 ohm and 0.244 LSB), the first sample misses at
+slow_cold_high, slow_hot_low and ss_bcs_cold, and stress and junctions miss
+everywhere. The long-track error, injection and energy are met at all five.
