@@ -54,8 +54,8 @@ Itest_n outn vss PULSE(0 10u 4.1u 2n 2n 5.3u 1)
 
 .control
 save v(inp) v(inn) v(outp) v(outn) v(smp) v(smp_b) v(clk_pump) v(vdda) v(vss) vdda#branch
-save v(xp.gate) v(xp.bottom) v(xp.top) v(xp.ctl) v(xp.pump) v(xp.pump_b) v(xp.drive) v(xp.drive_mid) v(xp.drive_b) v(xp.smp_late) v(xp.clk_b) v(xp.clk_bb)
-save v(xn.gate) v(xn.bottom) v(xn.top) v(xn.ctl) v(xn.pump) v(xn.pump_b) v(xn.drive) v(xn.drive_mid) v(xn.drive_b) v(xn.smp_late) v(xn.clk_b) v(xn.clk_bb)
+save v(xp.gate) v(xp.bottom) v(xp.top) v(xp.ctl) v(xp.pump) v(xp.pump_b) v(xp.drive) v(xp.drive_mid) v(xp.drive_b) v(xp.smp_late) v(xp.clk_b) v(xp.clk_bb) v(xp.hold_slow) v(xp.slow_tail) v(xp.track_late) v(xp.hold_late)
+save v(xn.gate) v(xn.bottom) v(xn.top) v(xn.ctl) v(xn.pump) v(xn.pump_b) v(xn.drive) v(xn.drive_mid) v(xn.drive_b) v(xn.smp_late) v(xn.clk_b) v(xn.clk_bb) v(xn.hold_slow) v(xn.slow_tail) v(xn.track_late) v(xn.hold_late)
 run
 
 * find Ron on the staircase, both sides
@@ -123,7 +123,7 @@ set window_first = "$&window_first"
 set window_last = "$&window_last"
 set ramp_plot = $curplot
 setplot new
-foreach node inp inn outp outn smp smp_b clk_pump vdda vss xp.gate xp.bottom xp.top xp.ctl xp.pump xp.pump_b xp.drive xp.drive_mid xp.drive_b xp.smp_late xp.clk_b xp.clk_bb xn.gate xn.bottom xn.top xn.ctl xn.pump xn.pump_b xn.drive xn.drive_mid xn.drive_b xn.smp_late xn.clk_b xn.clk_bb
+foreach node inp inn outp outn smp smp_b clk_pump vdda vss xp.gate xp.bottom xp.top xp.ctl xp.pump xp.pump_b xp.drive xp.drive_mid xp.drive_b xp.smp_late xp.clk_b xp.clk_bb xp.hold_slow xp.slow_tail xp.track_late xp.hold_late xn.gate xn.bottom xn.top xn.ctl xn.pump xn.pump_b xn.drive xn.drive_mid xn.drive_b xn.smp_late xn.clk_b xn.clk_bb xn.hold_slow xn.slow_tail xn.track_late xn.hold_late
   let {$node} = {$ramp_plot}.{$node}[$window_first,$window_last]
 end
 

@@ -62,8 +62,8 @@ Xwire_smp_b smp_b vss cparasitic c=10f
 
 .control
 save v(inp) v(inn) v(outp) v(outn) v(smp) v(smp_b) v(clk_pump) v(vdda) v(vss)
-save v(xp.gate) v(xp.bottom) v(xp.top) v(xp.ctl) v(xp.pump) v(xp.pump_b) v(xp.drive) v(xp.drive_mid) v(xp.drive_b) v(xp.smp_late) v(xp.clk_b) v(xp.clk_bb) 
-save v(xn.gate) v(xn.bottom) v(xn.top) v(xn.ctl) v(xn.pump) v(xn.pump_b) v(xn.drive) v(xn.drive_mid) v(xn.drive_b) v(xn.smp_late) v(xn.clk_b) v(xn.clk_bb) 
+save v(xp.gate) v(xp.bottom) v(xp.top) v(xp.ctl) v(xp.pump) v(xp.pump_b) v(xp.drive) v(xp.drive_mid) v(xp.drive_b) v(xp.smp_late) v(xp.clk_b) v(xp.clk_bb) v(xp.hold_slow) v(xp.slow_tail) v(xp.track_late) v(xp.hold_late) 
+save v(xn.gate) v(xn.bottom) v(xn.top) v(xn.ctl) v(xn.pump) v(xn.pump_b) v(xn.drive) v(xn.drive_mid) v(xn.drive_b) v(xn.smp_late) v(xn.clk_b) v(xn.clk_bb) v(xn.hold_slow) v(xn.slow_tail) v(xn.track_late) v(xn.hold_late) 
 run
 
 * read the capacitor charge before the first track and the first sample

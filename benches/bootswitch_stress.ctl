@@ -25,6 +25,10 @@ foreach side p n
   let kc = v(x{$side}.clk_bb)
   let sl = v(x{$side}.smp_late)
   let db = v(x{$side}.drive_b)
+  let hs = v(x{$side}.hold_slow)
+  let st = v(x{$side}.slow_tail)
+  let tl = v(x{$side}.track_late)
+  let hl = v(x{$side}.hold_late)
   let sp = v(smp)
   let sn = v(smp_b)
   let k = v(clk_pump)
@@ -40,8 +44,8 @@ foreach side p n
   let vds_max_v = max(vds_max_v, span(vi, b))
   let vgs_max_v = max(vgs_max_v, span(sp, b))
   let vgd_max_v = max(vgd_max_v, span(sp, vi))
-  let vgs_max_v = max(vgs_max_v, span(sn, ss))
-  let vgd_max_v = max(vgd_max_v, span(sn, b))
+  let vgs_max_v = max(vgs_max_v, span(hl, ss))
+  let vgd_max_v = max(vgd_max_v, span(hl, b))
   let vds_max_v = max(vds_max_v, span(b, ss))
 
   * Mtop, Mclamp, Mctl_top, Mctl_bottom (d g s)
@@ -99,15 +103,36 @@ foreach side p n
     let vgd_max_v = max(vgd_max_v, span({$node}, dr))
   end
 
+  * Mslow_p, Mslow_n, Mstarve (d g s)
+  let vgd_max_v = max(vgd_max_v, span(sl, hs))
+  let vds_max_v = max(vds_max_v, span(hs, dd))
+  let vgs_max_v = max(vgs_max_v, span(sl, st))
+  let vds_max_v = max(vds_max_v, span(hs, st))
+  let vgs_max_v = max(vgs_max_v, span(dd, ss))
+  let vgd_max_v = max(vgd_max_v, span(dd, st))
+  let vds_max_v = max(vds_max_v, span(st, ss))
+
+  * Mtrack_late_p, Mtrack_late_n, Mhold_late_p, Mhold_late_n (d g s)
+  let vgs_max_v = max(vgs_max_v, span(hs, dd))
+  let vgs_max_v = max(vgs_max_v, span(hs, ss))
+  let vgd_max_v = max(vgd_max_v, span(hs, tl))
+  let vds_max_v = max(vds_max_v, span(tl, dd))
+  let vds_max_v = max(vds_max_v, span(tl, ss))
+  let vgs_max_v = max(vgs_max_v, span(tl, dd))
+  let vgs_max_v = max(vgs_max_v, span(tl, ss))
+  let vgd_max_v = max(vgd_max_v, span(tl, hl))
+  let vds_max_v = max(vds_max_v, span(hl, dd))
+  let vds_max_v = max(vds_max_v, span(hl, ss))
+
   * n+ diffusions over the substrate
-  foreach node vi vo b g c t pu pb dr kb kc db sl dd
+  foreach node vi vo b g c t pu pb dr kb kc db sl dd hs st tl hl
     let junction_forward_v = max(junction_forward_v, above(ss, {$node}))
   end
 
   * p+ diffusions over their wells: top plate well, then vdda wells
   let junction_forward_v = max(junction_forward_v, above(g, t))
   let junction_forward_v = max(junction_forward_v, above(c, t))
-  foreach node dm dr kb kc db sl
+  foreach node dm dr kb kc db sl hs tl hl
     let junction_forward_v = max(junction_forward_v, above({$node}, dd))
   end
 

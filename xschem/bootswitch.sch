@@ -29,12 +29,12 @@ C {lab_pin.sym} 780 0 0 0 {name=l10 lab=smp}
 C {lab_pin.sym} 820 30 0 0 {name=l11 lab=bottom}
 C {lab_pin.sym} 820 0 0 0 {name=l12 lab=vss}
 T {takes the bottom plate off vss at track start, before the gate is up} 760 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=Mbottom l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=Mbottom l=6u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l13 lab=bottom}
-C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=smp_b}
+C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=hold_late}
 C {lab_pin.sym} 1220 30 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 1220 0 0 0 {name=l16 lab=vss}
-T {slow, so ctl follows the falling top plate through Mctl_top} 1160 -70 0 0 0.2 0.2 {}
+T {L 6 um, so the plates fall slowly enough in hold for Mctl_top to bring ctl down with them; on hold_late, so it lets go only after Minit holds the plate} 1160 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=Mtop l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=l17 lab=top}
 C {lab_pin.sym} -20 300 0 0 {name=l18 lab=ctl}
@@ -58,7 +58,7 @@ C {lab_pin.sym} 1220 270 0 0 {name=l29 lab=ctl}
 C {lab_pin.sym} 1180 300 0 0 {name=l30 lab=gate}
 C {lab_pin.sym} 1220 330 0 0 {name=l31 lab=bottom}
 C {lab_pin.sym} 1220 300 0 0 {name=l32 lab=vss}
-T {keeps ctl on the bottom plate while tracking, and lifts it with the plates} 1160 230 0 0 0.2 0.2 {}
+T {keeps ctl on the bottom plate while tracking, weak so that the step at the hold edge wins over it} 1160 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=Mcharge l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l33 lab=vdda}
 C {lab_pin.sym} -20 600 0 0 {name=l34 lab=pump}
@@ -153,10 +153,10 @@ C {sg13g2_pr/cap_cmim.sym} 0 1800 0 0 {name=Cboot model=cap_cmim w=24u l=24u m=1
 C {lab_pin.sym} 0 1770 0 0 {name=l93 lab=top}
 C {lab_pin.sym} 0 1830 0 0 {name=l94 lab=bottom}
 T {about 30 times the gate node, so the boost stays within 2 % of vdda} -40 1730 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 1800 0 0 {name=Cstep model=cap_cmim w=4.5u l=4.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 1800 0 0 {name=Cstep model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
 C {lab_pin.sym} 400 1770 0 0 {name=l95 lab=ctl}
-C {lab_pin.sym} 400 1830 0 0 {name=l96 lab=smp_b}
-T {steps ctl by about 0.85 vddd, short of the top plate} 360 1730 0 0 0.2 0.2 {}
+C {lab_pin.sym} 400 1830 0 0 {name=l96 lab=hold_late}
+T {with Cfollow steps ctl by about 0.75 vdda, enough to turn Mclamp on at vin 1.0 and ss_cold, short of the boost} 360 1730 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 1800 0 0 {name=Cpump model=cap_cmim w=2u l=2u m=1 spiceprefix=X}
 C {lab_pin.sym} 800 1770 0 0 {name=l97 lab=pump}
 C {lab_pin.sym} 800 1830 0 0 {name=l98 lab=drive}
@@ -165,3 +165,53 @@ C {sg13g2_pr/cap_cmim.sym} 1200 1800 0 0 {name=Cpump_b model=cap_cmim w=2u l=2u 
 C {lab_pin.sym} 1200 1770 0 0 {name=l99 lab=pump_b}
 C {lab_pin.sym} 1200 1830 0 0 {name=l100 lab=drive_b}
 T {lifts pump_b by about 0.7 vdda, so Mprecharge passes vdda} 1160 1730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2100 0 0 {name=Mslow_p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2070 0 0 {name=l101 lab=vdda}
+C {lab_pin.sym} -20 2100 0 0 {name=l102 lab=smp_late}
+C {lab_pin.sym} 20 2130 0 0 {name=l103 lab=hold_slow}
+C {lab_pin.sym} 20 2100 0 0 {name=l104 lab=vdda}
+T {first stage of the track-start delay, fast at the hold edge} -40 2030 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2100 0 0 {name=Mslow_n l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 2070 0 0 {name=l105 lab=hold_slow}
+C {lab_pin.sym} 380 2100 0 0 {name=l106 lab=smp_late}
+C {lab_pin.sym} 420 2130 0 0 {name=l107 lab=slow_tail}
+C {lab_pin.sym} 420 2100 0 0 {name=l108 lab=vss}
+T {first stage of the track-start delay} 360 2030 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 2100 0 0 {name=Mstarve l=4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 2070 0 0 {name=l109 lab=slow_tail}
+C {lab_pin.sym} 780 2100 0 0 {name=l110 lab=vdda}
+C {lab_pin.sym} 820 2130 0 0 {name=l111 lab=vss}
+C {lab_pin.sym} 820 2100 0 0 {name=l112 lab=vss}
+T {starves the fall of hold_slow, so hold_late falls 0.7 ns after smp rises at tt (0.3 ns at the hold edge)} 760 2030 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2100 0 0 {name=Mtrack_late_p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 2070 0 0 {name=l113 lab=vdda}
+C {lab_pin.sym} 1180 2100 0 0 {name=l114 lab=hold_slow}
+C {lab_pin.sym} 1220 2130 0 0 {name=l115 lab=track_late}
+C {lab_pin.sym} 1220 2100 0 0 {name=l116 lab=vdda}
+T {squares the slow edge, and holds track_late against the kick through Ccomp} 1160 2030 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2400 0 0 {name=Mtrack_late_n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2370 0 0 {name=l117 lab=track_late}
+C {lab_pin.sym} -20 2400 0 0 {name=l118 lab=hold_slow}
+C {lab_pin.sym} 20 2430 0 0 {name=l119 lab=vss}
+C {lab_pin.sym} 20 2400 0 0 {name=l120 lab=vss}
+T {squares the slow edge, and holds track_late against the kick through Ccomp} -40 2330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 2400 0 0 {name=Mhold_late_p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 2370 0 0 {name=l121 lab=vdda}
+C {lab_pin.sym} 380 2400 0 0 {name=l122 lab=track_late}
+C {lab_pin.sym} 420 2430 0 0 {name=l123 lab=hold_late}
+C {lab_pin.sym} 420 2400 0 0 {name=l124 lab=vdda}
+T {2 um, holds hold_late near vdda while the plates and ctl rise before the step} 360 2330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 2400 0 0 {name=Mhold_late_n l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 2370 0 0 {name=l125 lab=hold_late}
+C {lab_pin.sym} 780 2400 0 0 {name=l126 lab=track_late}
+C {lab_pin.sym} 820 2430 0 0 {name=l127 lab=vss}
+C {lab_pin.sym} 820 2400 0 0 {name=l128 lab=vss}
+T {drives Cstep and Mbottom, so the step at track start is sharp} 760 2330 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 2700 0 0 {name=Cfollow model=cap_cmim w=3.3u l=3.3u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 2670 0 0 {name=l129 lab=ctl}
+C {lab_pin.sym} 0 2730 0 0 {name=l130 lab=bottom}
+T {carries ctl with the plates when the input jumps as the switch closes, so Mtop stays within vdd + 0.1 V} -40 2630 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 2700 0 0 {name=Ccomp model=cap_cmim w=3.8u l=3.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 400 2670 0 0 {name=l131 lab=bottom}
+C {lab_pin.sym} 400 2730 0 0 {name=l132 lab=track_late}
+T {cancels the step that reaches the bottom plate through Cstep and Cfollow, which lifted the gate at the hold edge} 360 2630 0 0 0.2 0.2 {}

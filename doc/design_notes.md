@@ -578,18 +578,18 @@ Fix: move the pump to the other clock phase.
 
 ### 37. Attempt 4: the pump on the high clock phase
 
-This is the schematic now. The pump rises while the clock is high, so the
-first pump edge of a hold comes 0.5 us after the hold edge, once the bottom
-plate is at vss, and the last one ends in the middle of clock 19. drive_b is
-the clock delayed by three inverters, the last strong enough to hold drive_b
-against pump_b through Cpump_b. A first version delayed the clock with an
-inverter of L 1 um, whose gate capacitance coupled the clock edge into its
-own output (0.43 V below vss), so plain inverters set the delay. The main
-device went from 4.6 to 4.4 um because droop read 0.208 LSB at ff_hot at
-4.6 um (`signoff sim signoff/pot_radix.toml bootswitch --corner ff_hot`,
-schematic of attempt 3). `benches/bootswitch.sp` now runs with abstol at
-1e-11 A, because at the default the run at tt stopped at a clock edge with
-"timestep too small".
+This was the schematic until attempt 5. The pump rises while the clock is
+high, so the first pump edge of a hold comes 0.5 us after the hold edge, once
+the bottom plate is at vss, and the last one ends in the middle of clock 19.
+drive_b is the clock delayed by three inverters, the last strong enough to
+hold drive_b against pump_b through Cpump_b. A first version delayed the clock
+with an inverter of L 1 um, whose gate capacitance coupled the clock edge into
+its own output (0.43 V below vss), so plain inverters set the delay. The main
+device went from 4.6 to 4.4 um because droop read 0.208 LSB at ff_hot at 4.6
+um (`signoff sim signoff/pot_radix.toml bootswitch --corner ff_hot`, schematic
+of attempt 3). `benches/bootswitch.sp` now runs with abstol at 1e-11 A,
+because at the default the run at tt stopped at a clock edge with "timestep
+too small".
 
 The figures below come from `signoff sim signoff/pot_radix.toml BENCH
 --corner C` for each bench and corner, on this schematic.
@@ -650,3 +650,110 @@ At the five crossings (Corner crossings, Misses) Ron and droop also miss at
 ff_wcs_hot (1154 ohm and 0.244 LSB), the first sample misses at
 slow_cold_high, slow_hot_low and ss_bcs_cold, and stress and junctions miss
 everywhere. The long-track error, injection and energy are met at all five.
+
+### 38. Attempt 5: the bottom plate handed over before the step
+
+The waveforms of attempt 4 at tt were broken down device by device. The run
+was ngspice on the deck that `signoff sim signoff/pot_radix.toml bootswitch
+--corner tt` writes, with a `wrdata` line for every node of the cell, and
+each terminal pair and junction of every device was checked against the
+limits of `benches/bootswitch_stress.ctl`. The exploratory runs quoted below
+are the same deck with the cell's netlist edited as stated. Three causes were
+found:
+
+1. At track start Cstep stepped ctl down while Mctl_top still held ctl on the
+   top plate, so the step pulled the top plate down with it. Mbottom let go of
+   the bottom plate at the same edge and Minit had not yet taken it, so the
+   bottom plate followed to 0.15 V below vss and took the gate with it.
+2. After the step ctl sat near vss. The plates then rose by vin, and rose
+   again when the switch closed and the charge held on the DAC lifted the
+   input (0.2 to 0.8 V in the full-scale swap of the deck). The weak
+   Mctl_bottom let ctl lag, and Mtop saw 1.46 V.
+3. In hold Mbottom took the plates from vin to vss in about 2 ns, faster than
+   Mctl_top could bring ctl down with them, so ctl stood 0.13 V above the top
+   plate. The step itself stayed below the boost.
+
+The fix hands the bottom plate over make-before-break and moves ctl with the
+plates:
+
+- A delay inside the cell (Mslow_p, Mslow_n and the starving Mstarve, then
+  two inverters) makes hold_late from smp_late. hold_late falls 0.7 ns after
+  smp rises and rises 0.3 ns after smp falls (tt). Mbottom and Cstep are
+  driven from hold_late, so Minit joins the bottom plate to vin before
+  Mbottom lets go and before ctl is stepped.
+- Cfollow (3.3 x 3.3 um) couples ctl to the bottom plate, so ctl follows the
+  jump of the input as the switch closes. A stronger Mctl_bottom (W 0.5 um, L
+  0.13 um) was tried first. It held ctl on the bottom plate against the step
+  at the hold edge, and the switch did not open (droop 17 LSB at tt).
+- Cstep is 6 x 6 um, a step of about 0.75 vdda with Cfollow. At 5.5 um the
+  switch did not open at ss_cold, because the step reached only 0.67 V at vin
+  1.0 V and Mctl_bottom pulled ctl back. At 6.5 and 7 um the cell came out of
+  the supply ramp at ff_hot with the gate on the top plate (Ron 2210 ohm).
+- Ccomp (3.8 x 3.8 um) from track_late onto the bottom plate cancels the step
+  that reaches the plate through Cstep and Cfollow. Without it the gate rose
+  0.27 V at the hold edge (Mswitch Vgs 1.39 V at tt).
+- Mbottom went from L 2 to L 6 um. The plates now fall in hold slowly enough
+  for Mctl_top, and the forward bias of ctl at the hold edge is gone at tt.
+- Mhold_late_p (2 um) and Mtrack_late_p (1 um) hold their outputs near vdda
+  while the plates and ctl rise before the step and kick them through Cstep
+  and Ccomp.
+
+The figures below come from `signoff sim signoff/pot_radix.toml BENCH
+--corner C` for each bench and corner, on this schematic. The time is the
+wall time of the run on this machine with three or four runs at once.
+
+| figure | tt | ss_cold | ff_hot | limit |
+|---|---|---|---|---|
+| `bootswitch.ron_max_ohm` | 193.2 | 266.1 | 179.1 | <= 300 ohm |
+| `bootswitch.injection_lsb` | 0.483 | 0.666 | 0.477 | <= 1 LSB |
+| `bootswitch.droop_lsb` | 0.0039 | 0.0024 | 0.212 | <= 0.2 LSB |
+| `bootswitch.energy_pj` | 0.777 | 0.587 | 2.478 | <= 2 pJ |
+| `bootswitch.stress_margin_v` | 0.004 | -0.018 | -0.013 | >= 0 V |
+| `bootswitch.junction_margin_v` | -0.097 | -0.119 | -0.113 | >= 0 V |
+| `bootswitch_startup.boot_charge_v` | 1.199 | 1.079 | 1.315 | |
+| `bootswitch_startup.first_sample_error_mv` | 0.757 | 1.042 | 0.724 | <= 0.78 mV |
+| `bootswitch_startup.long_reset_error_mv` | 0.769 | 1.063 | 0.731 | |
+| `bootswitch_startup.stress_margin_v` | -0.094 | -0.123 | -0.029 | >= 0 V |
+| `bootswitch_startup.junction_margin_v` | -0.421 | -0.531 | -0.316 | >= 0 V |
+| `bootswitch_leak.boost_start_v` | 1.173 | 1.056 | 1.280 | |
+| `bootswitch_leak.boost_end_v` | 1.040 | 1.042 | 0.647 | |
+| `bootswitch_leak.long_track_error_mv` | 0.374 | 0.667 | 1.156 | <= 1.56 mV |
+| `bootswitch_leak.stress_margin_v` | 0.004 | -0.019 | 0.014 | >= 0 V |
+| `bootswitch_leak.junction_margin_v` | -0.097 | -0.117 | -0.201 | >= 0 V |
+| run time, `bootswitch` | 17 s | 18 s | 18 s | |
+| run time, `bootswitch_startup` | 649 s | 664 s | 620 s | |
+| run time, `bootswitch_leak` | 142 s | 147 s | 166 s | |
+
+At tt every row of the first switch is now met except the junctions, and
+switch_stress and switch_long_track_stress are met. The switch opens at the
+first sample after the supply ramp at ss_cold, where attempt 4 read 202 mV,
+but the error of 1.04 mV is over the limit. The analog devices (Mswitch, Min,
+Minit, Mbottom, Mtop, Mclamp, Mctl_top, Mctl_bottom, Mcharge and the pump
+pair) are within the stress limit at all three corners in the `bootswitch`
+deck. The rows still missed, with their causes as far as they were found:
+
+- The junction rows at every corner, and the stress rows at ss_cold and
+  ff_hot, are set by CMOS nodes of the vdda domain that overshoot their rails
+  by 0.05 to 0.12 V as their inputs switch. drive, drive_b, drive_mid, clk_b
+  and clk_bb did so in attempt 4 as well. track_late and hold_late also take
+  a kick through Ccomp and Cstep while the plates rise before the step
+  (0.11 V over vdda at ff_hot). At ss_cold and ff_hot the overshoot puts the
+  Vds of Mhold_late_n, Mtrack_late_n and Mdrive_n1 13 to 18 mV over the
+  limit. At ff_hot the gate also stands 0.07 V above the top plate at the
+  hold edge.
+- Energy (2.48 pJ) and droop (0.212 LSB) at ff_hot. With the delay and Ccomp
+  taken out and Mbottom and Cstep back on smp_b, the same deck read 1.33 pJ
+  and 0.197 LSB, so both come from the new parts. Cstep and Ccomp are now
+  charged from vdda instead of the logic's buffer, which accounts for about
+  0.25 pJ of the rise (by hand, at the kit's 1.5 fF/um2). The rest, and the rise in droop, were not
+  traced.
+- The start-up stress and junction rows. The start-up deck was not broken
+  down by device in this attempt.
+- The first sample at ss_cold (1.04 mV). Its cause was not traced.
+
+`bootswitch_startup` still takes about 11 minutes. At tt the same deck with
+TMAX at 50 ns, 250 ns and 1 us took 666, 648 and 666 s, and the figures
+agreed to 0.003 mV in the errors and 0.4 mV in the margins, because the time is spent at the 2000 clock edges of the reset and
+not between them. These three runs were on an intermediate schematic of this
+attempt. The deck keeps TMAX at 50 ns. Ending the long reset early would stop
+the deck from judging the 1 ms reset, so it was not done.
