@@ -88,9 +88,9 @@ copied here unchanged. The whole target took 8 min 40 s, two runs side by side.
 `top_dc` ran with its step capped at 50 ns, before the 20 ns cap of design
 notes 28, and was not run again.
 
-The switch rows and the switch times come from the second switch (design note
-37) and replace those of the first. Each is one run of `signoff sim
-benches/crossings.toml BENCH --corner CROSSING --out build/x_SHORT_CROSSING`
+The switch rows and the switch times come from the second switch as changed
+in design note 38. Each is one run of `signoff sim
+benches/crossings.toml BENCH --corner CROSSING --out build/x5_SHORT_CROSSING`
 for `bootswitch`, `bootswitch_startup` and `bootswitch_leak` at each crossing,
 four runs side by side, with the logs gathered under the names that
 `benches/crossings_table.py` reads and the rows copied from its table
@@ -107,18 +107,18 @@ unchanged. `make crossings` was not run for them.
 | latch_energy | `comp_dynamics.latch_pj` | <= 0.1 pJ | 0.05553 | 0.03722 | 0.05379 | 0.03453 | 0.09514 |
 | comparator_kickback | `comp_dynamics.kick_residual_uv` | <= 156 uV | 0.94 | 2.13 | 36.62 | 1.02 | 33.62 |
 | comparator_noise | `comp_noise.noise_uv` | <= 500 uV (stretch) | 114.7 | 182.7 | 218.5 | 115.6 | 210.2 |
-| switch_ron | `bootswitch.ron_max_ohm` | <= 300 ohm | 157.8 | 283.1 | 239.4 | 265.4 | 1154 (missed) |
-| switch_injection | `bootswitch.injection_lsb` | <= 1 LSB | 0.4794 | 0.4498 | 0.4669 | 0.6278 | 0.3881 |
-| switch_droop | `bootswitch.droop_lsb` | <= 0.2 LSB | 0.002112 | 0.006336 | 0.1876 | 0.004736 | 0.2438 (missed) |
-| switch_energy | `bootswitch.energy_pj` | <= 2 pJ | 0.6143 | 0.3995 | 0.8382 | 0.398 | 1.281 |
-| switch_stress | `bootswitch.stress_margin_v` | >= 0 V | -0.1564 (missed) | -0.109 (missed) | -0.1516 (missed) | -0.1035 (missed) | -0.5032 (missed) |
-| switch_junctions | `bootswitch.junction_margin_v` | >= 0 V | -0.1614 (missed) | -0.1199 (missed) | -0.177 (missed) | -0.1474 (missed) | -0.6806 (missed) |
-| switch_first_sample | `bootswitch_startup.first_sample_error_mv` | <= 0.78 mV | 0.8384 (missed) | 1.493 (missed) | 0.7494 | 202.2 (missed) | 0.5885 |
-| switch_startup_stress | `bootswitch_startup.stress_margin_v` | >= 0 V | -0.2279 (missed) | -0.2414 (missed) | -0.2511 (missed) | -0.2029 (missed) | -0.2854 (missed) |
-| switch_startup_junctions | `bootswitch_startup.junction_margin_v` | >= 0 V | -0.5341 (missed) | -0.4276 (missed) | -0.2977 (missed) | -0.5278 (missed) | -0.3138 (missed) |
-| switch_long_track | `bootswitch_leak.long_track_error_mv` | <= 1.56 mV | 0.5158 | 0.4617 | 0.5233 | 0.6739 | 0.6141 |
-| switch_long_track_stress | `bootswitch_leak.stress_margin_v` | >= 0 V | -0.08652 (missed) | -0.06984 (missed) | -0.05597 (missed) | -0.1057 (missed) | -0.5056 (missed) |
-| switch_long_track_junctions | `bootswitch_leak.junction_margin_v` | >= 0 V | -0.1603 (missed) | -0.1181 (missed) | -0.2293 (missed) | -0.143 (missed) | -0.6824 (missed) |
+| switch_ron | `bootswitch.ron_max_ohm` | <= 300 ohm | 159.2 | 288.1 | 241.4 | 269.9 | 2199 (missed) |
+| switch_injection | `bootswitch.injection_lsb` | <= 1 LSB | 0.4725 | 0.4526 | 0.4335 | 0.4258 | 0.3537 |
+| switch_droop | `bootswitch.droop_lsb` | <= 0.2 LSB | 0.001344 | 0.006912 | 0.1967 | 6.673 (missed) | 0.4828 (missed) |
+| switch_energy | `bootswitch.energy_pj` | <= 2 pJ | 0.8583 | 0.571 | 1.447 | -0.08536 | 2.512 (missed) |
+| switch_stress | `bootswitch.stress_margin_v` | >= 0 V | -0.01232 (missed) | -0.02612 (missed) | -0.006953 (missed) | -0.2426 (missed) | -0.02508 (missed) |
+| switch_junctions | `bootswitch.junction_margin_v` | >= 0 V | -0.1229 (missed) | -0.1017 (missed) | -0.08514 (missed) | -0.4146 (missed) | -0.1251 (missed) |
+| switch_first_sample | `bootswitch_startup.first_sample_error_mv` | <= 0.78 mV | 0.7298 | 0.7049 | 0.659 | 200.9 (missed) | 0.553 |
+| switch_startup_stress | `bootswitch_startup.stress_margin_v` | >= 0 V | -0.1428 (missed) | -0.09879 (missed) | -0.06404 (missed) | -0.2466 (missed) | -0.04103 (missed) |
+| switch_startup_junctions | `bootswitch_startup.junction_margin_v` | >= 0 V | -0.5359 (missed) | -0.4314 (missed) | -0.3098 (missed) | -0.5285 (missed) | -0.326 (missed) |
+| switch_long_track | `bootswitch_leak.long_track_error_mv` | <= 1.56 mV | 0.5044 | 0.4093 | 0.6001 | 198.5 (missed) | 2.011 (missed) |
+| switch_long_track_stress | `bootswitch_leak.stress_margin_v` | >= 0 V | 0.003858 | -0.02669 (missed) | -0.00769 (missed) | -0.0105 (missed) | -0.01157 (missed) |
+| switch_long_track_junctions | `bootswitch_leak.junction_margin_v` | >= 0 V | -0.1137 (missed) | -0.09977 (missed) | -0.1526 (missed) | -0.114 (missed) | -0.6327 (missed) |
 | converts_dc | `top_dc.bad_conversions` | <= 0 | not run | not run | 0 | not run | not run |
 | gain_error | `top_dc.gain_error_pct` | -2 to 2 % | not run | not run | 1.463 | not run | not run |
 | analog_power | `top_dc.power_uw` | <= 5 uW (row at tt only) | not run | not run | 0.3903 | not run | not run |
@@ -126,9 +126,9 @@ unchanged. `make crossings` was not run for them.
 | bench | slow_cold_high | slow_hot_low | fast_hot_low | ss_bcs_cold | ff_wcs_hot |
 |---|---|---|---|---|---|
 | top_dc | not run | not run | 521 s | not run | not run |
-| bootswitch | 16 s | 15 s | 14 s | 14 s | 15 s |
-| bootswitch_startup | 641 s | 608 s | 574 s | 642 s | 604 s |
-| bootswitch_leak | 130 s | 121 s | 121 s | 121 s | 134 s |
+| bootswitch | 18 s | 18 s | 18 s | 18 s | 19 s |
+| bootswitch_startup | 724 s | 653 s | 618 s | 716 s | 663 s |
+| bootswitch_leak | 152 s | 148 s | 147 s | 149 s | 196 s |
 | bpdrv_settle | 2 s | 3 s | 3 s | 4 s | 3 s |
 | comp_dynamics | 8 s | 7 s | 6 s | 7 s | 6 s |
 | comp_noise | 2 s | 2 s | 2 s | 2 s | 2 s |
@@ -148,24 +148,25 @@ crossing is listed below, from the second switch's runs.
 
 | row | crossings | figure | limit | note |
 |---|---|---|---|---|
-| switch_ron | ff_wcs_hot | 1154 ohm | <= 300 ohm | new, see below |
-| switch_droop | ff_wcs_hot | 0.244 LSB | <= 0.2 LSB | new, see below |
-| switch_stress | all five | -0.103 to -0.503 V | >= 0 V | pending at the sign-off corners too |
-| switch_junctions | all five | -0.120 to -0.681 V | >= 0 V | pending at the sign-off corners too |
-| switch_first_sample | slow_cold_high, slow_hot_low, ss_bcs_cold | 0.838 mV, 1.49 mV, 202 mV | <= 0.78 mV | pending at the sign-off corners too |
-| switch_startup_stress | all five | -0.203 to -0.285 V | >= 0 V | pending at the sign-off corners too |
-| switch_startup_junctions | all five | -0.298 to -0.534 V | >= 0 V | pending at the sign-off corners too |
-| switch_long_track_stress | all five | -0.056 to -0.506 V | >= 0 V | pending at the sign-off corners too |
-| switch_long_track_junctions | all five | -0.118 to -0.682 V | >= 0 V | pending at the sign-off corners too |
+| switch_ron | ff_wcs_hot | 2199 ohm | <= 300 ohm | see below |
+| switch_droop | ss_bcs_cold, ff_wcs_hot | 6.67 LSB, 0.483 LSB | <= 0.2 LSB | missed at ff_hot too |
+| switch_energy | ff_wcs_hot | 2.51 pJ | <= 2 pJ | missed at ff_hot too |
+| switch_stress | all five | -0.007 to -0.243 V | >= 0 V | missed at ss_cold and ff_hot too |
+| switch_junctions | all five | -0.085 to -0.415 V | >= 0 V | missed at the sign-off corners too |
+| switch_first_sample | ss_bcs_cold | 200.9 mV | <= 0.78 mV | missed at ss_cold too |
+| switch_startup_stress | all five | -0.041 to -0.247 V | >= 0 V | missed at the sign-off corners too |
+| switch_startup_junctions | all five | -0.310 to -0.536 V | >= 0 V | missed at the sign-off corners too |
+| switch_long_track | ss_bcs_cold, ff_wcs_hot | 198.5 mV, 2.01 mV | <= 1.56 mV | see below |
+| switch_long_track_stress | slow_hot_low, fast_hot_low, ss_bcs_cold, ff_wcs_hot | -0.008 to -0.027 V | >= 0 V | missed at ss_cold too |
+| switch_long_track_junctions | all five | -0.100 to -0.633 V | >= 0 V | missed at the sign-off corners too |
 
-At ss_bcs_cold the switch does not open at the first sample after the supply
-ramp, as at ss_cold (design note 37), and the sample after the long reset is
-good (1.04 mV). At slow_hot_low the bottom plate is still at 0.45 V just
-before the first track, so the capacitor holds only 0.62 V, and the first
-sample misses by 1.49 mV. At ff_wcs_hot the `bootswitch` deck reads Ron at
-1154 ohm and droop at 0.244 LSB, so the switch does not turn fully on or off
-at one of its edges there; its waveforms have not been examined. These cases
-are not mended and stand in `signoff/pending`.
+At ss_bcs_cold the step on ctl is too small for the hold edge, so the switch
+does not open (droop 6.67 LSB, and the first sample and the long track follow
+the input step). At ff_wcs_hot the gate stays on the top plate in hold (Ron
+2199 ohm, a boost of 0.54 V at the start of the long track). Design note 38
+gives the window of Cstep that these two crossings leave, and the overshoot of
+the vdda domain's logic nodes that sets the stress and junction rows. These
+cases are not mended.
 
 The latch energy at ff_wcs_hot meets its row (0.0951 pJ against 0.1 pJ) with
 each latch output loaded as the routed logic loads `cmp`, a kit `sg13g2_buf_1`

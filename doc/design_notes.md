@@ -515,10 +515,12 @@ pump (Mprecharge, Mprecharge_b, Cpump, Cpump_b) that runs from `clk` whenever
 smp is low, reset included, so the pump node never falls below vdda less a
 threshold. Inside the domain Mtop and Mclamp put the gate on the top plate in
 track and on the bottom plate in hold. Their common gate `ctl` is kept on the
-other plate by Mctl_top and Mctl_bottom, and a step from smp_b through Cstep
-moves it by about 0.85 vddd at both edges, so each keeper helps the step
-instead of resisting it. Minit (gate smp) takes the bottom plate off vss at
-track start, before the gate is up, and a slow Mbottom empties it in hold.
+other plate by Mctl_top and Mctl_bottom, and a step through Cstep moves it
+at both edges, so each keeper helps the step instead of resisting it. Minit
+(gate smp) takes the bottom plate off vss at track start, before the gate is
+up, and a slow Mbottom empties it in hold. Since attempt 5 the step and
+Mbottom are driven from hold_late, a copy of smp_b whose fall is delayed
+inside the cell, and Cfollow couples ctl to the bottom plate.
 Every PMOS sits either in the top plate's well with no diffusion on vdda, or
 in a vdda well among the pump drivers.
 
@@ -747,8 +749,13 @@ deck. The rows still missed, with their causes as far as they were found:
   charged from vdda instead of the logic's buffer, which accounts for about
   0.25 pJ of the rise (by hand, at the kit's 1.5 fF/um2). The rest, and the rise in droop, were not
   traced.
-- The start-up stress and junction rows. The start-up deck was not broken
-  down by device in this attempt.
+- The start-up stress and junction rows. The start-up deck at tt, cut to
+  its first 30 us and written out with `wrdata` (it then read the same two
+  margins as the full run), puts the worst junction in the supply ramp:
+  hold_late rises with vdda and lifts ctl through Cstep to 0.42 V above the
+  top plate at 61 ns, before the pump has charged the capacitor. The worst
+  stress item is the Vds of Mdrive_p2 at the first track start (3.5 us),
+  where drive_mid floats 0.19 V over vdda inside the pump's NOR.
 - The first sample at ss_cold (1.04 mV). Its cause was not traced.
 
 `bootswitch_startup` still takes about 11 minutes. At tt the same deck with
@@ -757,3 +764,33 @@ agreed to 0.003 mV in the errors and 0.4 mV in the margins, because the time is 
 not between them. These three runs were on an intermediate schematic of this
 attempt. The deck keeps TMAX at 50 ns. Ending the long reset early would stop
 the deck from judging the 1 ms reset, so it was not done.
+
+At the five crossings (`signoff sim benches/crossings.toml BENCH --corner X`,
+same schematic) the figures are:
+
+| figure | slow_cold_high | slow_hot_low | fast_hot_low | ss_bcs_cold | ff_wcs_hot |
+|---|---|---|---|---|---|
+| `bootswitch.ron_max_ohm` | 159.2 | 288.1 | 241.4 | 269.9 | 2199 |
+| `bootswitch.injection_lsb` | 0.473 | 0.453 | 0.434 | 0.426 | 0.354 |
+| `bootswitch.droop_lsb` | 0.0013 | 0.0069 | 0.197 | 6.67 | 0.483 |
+| `bootswitch.energy_pj` | 0.858 | 0.571 | 1.447 | -0.085 | 2.512 |
+| `bootswitch.stress_margin_v` | -0.012 | -0.026 | -0.007 | -0.243 | -0.025 |
+| `bootswitch.junction_margin_v` | -0.123 | -0.102 | -0.085 | -0.415 | -0.125 |
+| `bootswitch_startup.first_sample_error_mv` | 0.730 | 0.705 | 0.659 | 200.9 | 0.553 |
+| `bootswitch_startup.long_reset_error_mv` | 0.742 | 0.715 | 0.666 | 0.677 | 0.556 |
+| `bootswitch_startup.stress_margin_v` | -0.143 | -0.099 | -0.064 | -0.247 | -0.041 |
+| `bootswitch_startup.junction_margin_v` | -0.536 | -0.431 | -0.310 | -0.528 | -0.326 |
+| `bootswitch_leak.long_track_error_mv` | 0.504 | 0.409 | 0.600 | 198.5 | 2.011 |
+| `bootswitch_leak.stress_margin_v` | 0.004 | -0.027 | -0.008 | -0.010 | -0.012 |
+| `bootswitch_leak.junction_margin_v` | -0.114 | -0.100 | -0.153 | -0.114 | -0.633 |
+
+Cstep has too narrow a window for the crossings. At ss_bcs_cold the switch
+does not open at the hold edge (droop 6.67 LSB, and the first sample and the
+long track follow the input step), as at ss_cold with Cstep at 5.5 um. At
+ff_wcs_hot the gate stays on the top plate in hold (Ron 2199 ohm, the boost
+only 0.54 V at the start of the long track), as at ff_hot with Cstep at 6.5
+um. Neither crossing was broken down by device. A step that is large at the
+hold edge and small at track start, or a start of ctl on the top plate that
+the supply ramp cannot upset, is needed before the crossings can be met. Ron,
+injection and droop are otherwise met at the crossings, and the first sample
+is met at slow_cold_high and slow_hot_low, where attempt 4 missed it.
