@@ -689,13 +689,14 @@ plates:
   at the hold edge, and the switch did not open (droop 17 LSB at tt).
 - Cstep is 6 x 6 um, a step of about 0.75 vdda with Cfollow. At 5.5 um the
   switch did not open at ss_cold, because the step reached only 0.67 V at vin
-  1.0 V and Mctl_bottom pulled ctl back. At 6.5 and 7 um the cell came out of
-  the supply ramp at ff_hot with the gate on the top plate (Ron 2210 ohm).
+  1.0 V and Mctl_bottom pulled ctl back. At 7 um the cell came out of the
+  supply ramp at ff_hot with the gate on the top plate (Ron 2210 ohm), and
+  6.5 um read the same Ron (its waveforms were not examined).
 - Ccomp (3.8 x 3.8 um) from track_late onto the bottom plate cancels the step
   that reaches the plate through Cstep and Cfollow. Without it the gate rose
   0.27 V at the hold edge (Mswitch Vgs 1.39 V at tt).
-- Mbottom went from L 2 to L 6 um. The plates now fall in hold slowly enough
-  for Mctl_top, and the forward bias of ctl at the hold edge is gone at tt.
+- Mbottom went from L 2 to L 6 um, so the plates fall more slowly in hold and
+  Mctl_top keeps ctl within 0.04 V of the top plate (0.13 V before, tt).
 - Mhold_late_p (2 um) and Mtrack_late_p (1 um) hold their outputs near vdda
   while the plates and ctl rise before the step and kick them through Cstep
   and Ccomp.
@@ -726,13 +727,14 @@ wall time of the run on this machine with three or four runs at once.
 | run time, `bootswitch_startup` | 649 s | 664 s | 620 s | |
 | run time, `bootswitch_leak` | 142 s | 147 s | 166 s | |
 
-At tt every row of the first switch is now met except the junctions, and
-switch_stress and switch_long_track_stress are met. The switch opens at the
+At tt every row of the `bootswitch` and `bootswitch_leak` decks is now met
+except the junctions, and so is the first sample (0.757 mV), but
+switch_startup_stress is not (-0.094 V). The switch opens at the
 first sample after the supply ramp at ss_cold, where attempt 4 read 202 mV,
 but the error of 1.04 mV is over the limit. The analog devices (Mswitch, Min,
-Minit, Mbottom, Mtop, Mclamp, Mctl_top, Mctl_bottom, Mcharge and the pump
-pair) are within the stress limit at all three corners in the `bootswitch`
-deck. The rows still missed, with their causes as far as they were found:
+Minit, Mtop, Mclamp, Mctl_top, Mctl_bottom, Mcharge and the pump pair) are
+within the stress limit at all three corners in the `bootswitch` deck. Mbottom
+is not at ss_cold, because its gate is hold_late. The rows still missed, with their causes as far as they were found:
 
 - The junction rows at every corner, and the stress rows at ss_cold and
   ff_hot, are set by CMOS nodes of the vdda domain that overshoot their rails
@@ -740,15 +742,16 @@ deck. The rows still missed, with their causes as far as they were found:
   and clk_bb did so in attempt 4 as well. track_late and hold_late also take
   a kick through Ccomp and Cstep while the plates rise before the step
   (0.11 V over vdda at ff_hot). At ss_cold and ff_hot the overshoot puts the
-  Vds of Mhold_late_n, Mtrack_late_n and Mdrive_n1 13 to 18 mV over the
-  limit. At ff_hot the gate also stands 0.07 V above the top plate at the
-  hold edge.
+  Vds of Mhold_late_n, Mtrack_late_n and Mdrive_n1 and the Vgs of Mbottom
+  up to 18 mV over the limit. Inside the domain the gate still stands 0.05
+  to 0.07 V above the top plate at the hold edge at all three corners, and
+  ctl 0.04 V.
 - Energy (2.48 pJ) and droop (0.212 LSB) at ff_hot. With the delay and Ccomp
   taken out and Mbottom and Cstep back on smp_b, the same deck read 1.33 pJ
   and 0.197 LSB, so both come from the new parts. Cstep and Ccomp are now
   charged from vdda instead of the logic's buffer, which accounts for about
-  0.25 pJ of the rise (by hand, at the kit's 1.5 fF/um2). The rest, and the rise in droop, were not
-  traced.
+  0.25 pJ of the rise (by hand, at the kit's 1.5 fF/um2). The rest, and the
+  rise in droop, were not traced.
 - The start-up stress and junction rows. The start-up deck at tt, cut to
   its first 30 us and written out with `wrdata` (it then read the same two
   margins as the full run), puts the worst junction in the supply ramp:
