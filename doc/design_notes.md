@@ -504,3 +504,358 @@ latch output with the buffer and 6.7 fF (the logic's wire and the core's
 route). After the reset change of note 32 the flow routed only 2.1 fF of wire
 to the buffer (`cmp_load_ff` = 4.39 fF), and the benches keep the larger
 figure.
+
+## Second sampling switch
+
+The second switch keeps the main device, the bootstrap capacitor and the
+domain that rides on it, and changes how the capacitor is charged and how the
+domain is switched. Cboot (24 x 24 um) is charged in hold by an NMOS,
+Mcharge, from vdda. Its gate is lifted to about 1.7 vdda by a cross-coupled
+pump (Mprecharge, Mprecharge_b, Cpump, Cpump_b) that runs from `clk` whenever
+smp is low, reset included, so the pump node never falls below vdda less a
+threshold. Inside the domain Mtop and Mclamp put the gate on the top plate in
+track and on the bottom plate in hold. Their common gate `ctl` is kept on the
+other plate by Mctl_top and Mctl_bottom, and a step through Cstep moves it
+at both edges, so each keeper helps the step instead of resisting it. Minit
+(gate smp) takes the bottom plate off vss at track start, before the gate is
+up, and a slow Mbottom empties it in hold. Since attempt 5 the step and
+Mbottom are driven from hold_late, a copy of smp_b whose fall is delayed
+inside the cell, and Cfollow couples ctl to the bottom plate.
+Every PMOS sits either in the top plate's well with no diffusion on vdda, or
+in a vdda well among the pump drivers.
+
+The guarded pull-down of the gate that the review proposed was worked through
+first and not built. A guard with its gate on vdda conducts only once its
+source is a threshold below vdda, so while the gate is boosted it sees vin
+plus a threshold, 1.5 V at vin 1.0 V and ss_cold against the 1.18 V limit.
+The gate therefore has to come down to the bottom plate inside the domain
+before anything outside may touch it, and a signal from the vdda domain can
+reach the domain only through a capacitor.
+
+### 34. Attempt 1: a step on the gate and a clocked pull-down of ctl
+
+The first schematic stepped the gate down from smp through a 3.5 x 3.5 um
+cap_cmim at the hold edge, pulled ctl to the bottom plate at track start
+through a clocked stack behind two guards (gates on the top plate and on
+vdda), and drove the pump from starved drivers (L 4 um) so that the top plate
+would follow a slow pump edge. At tt Ron read 61.8 kohm and injection 241 LSB
+(`signoff sim signoff/pot_radix.toml bootswitch --corner tt`, schematic of
+that attempt). At an input of 1.0 V neither edge turned the domain over. At
+track start the stack lost to Mctl_top, whose gate was still at vss, and at
+the hold edge Mtop restored the stepped gate before Mctl_top could lift ctl.
+The pump edge took only 10 ns to reach 0.9 V and rose while the top plate was
+still at vin + vdda, so Mcharge emptied the top plate into vdda.
+
+Fix: step ctl instead of the gate, and drop the stack.
+
+### 35. Attempt 2: a step on ctl, weak keepers and starved pump drivers
+
+With Cstep at 2.5 x 2.5 um from smp_b onto ctl and keepers of W 0.15 um and
+L 0.5 to 1 um, both edges turned over at an input of 0.2 V and not at 1.0 V.
+The step was 0.6 vddd, short of the 0.8 V that takes ctl within a threshold of
+the top plate when the boost is 1.18 V. At 4.5 x 4.5 um both edges turned at
+every input: Ron 182 ohm, injection 0.53 LSB, droop 0.0055 LSB, energy
+1.34 pJ (tt, same command, schematic of that attempt). The starved drivers
+left their outputs floating at each clock edge, and the gate coupling of the
+pump pair pulled drive to -0.31 V and drive_b to -0.26 V. Slower falls of
+clk_b and drive_b raised the energy to 2.41 pJ and lifted drive_b to 1.74 V,
+above vdda.
+
+Fix: strong pump drivers, with the order of the pump edges set by logic.
+
+### 36. Attempt 3: strong pump drivers with interlocks
+
+The pump driver became a NOR of clk, smp, drive_b and the bottom plate, so the
+pump waited for the bottom plate to fall, and energy fell to 0.39 pJ at tt.
+The internal nodes of its series PMOS float at vdda at track start, and the
+rising inputs lift them above their well: up to 0.41 V over vdda after
+reordering. The bottom plate dipped to -0.15 V at track start where Mbottom
+let go before Minit took it. With Minit at 1 um and Mbottom at L 2 um, tt read
+stress -0.29 V and junctions -0.36 V. A two-input NOR of smp_late and a delayed
+clock then fired the pump at the hold edge itself, while the top plate was at
+vin + vdda, so Mcharge emptied it again. The bottom plate followed the top
+plate down in 2.5 ns and left ctl 0.36 V above the top plate.
+
+Fix: move the pump to the other clock phase.
+
+### 37. Attempt 4: the pump on the high clock phase
+
+This was the schematic until attempt 5. The pump rises while the clock is
+high, so the first pump edge of a hold comes 0.5 us after the hold edge, once
+the bottom plate is at vss, and the last one ends in the middle of clock 19.
+drive_b is the clock delayed by three inverters, the last strong enough to
+hold drive_b against pump_b through Cpump_b. A first version delayed the clock
+with an inverter of L 1 um, whose gate capacitance coupled the clock edge into
+its own output (0.43 V below vss), so plain inverters set the delay. The main
+device went from 4.6 to 4.4 um because droop read 0.208 LSB at ff_hot at 4.6
+um (`signoff sim signoff/pot_radix.toml bootswitch --corner ff_hot`, schematic
+of attempt 3). `benches/bootswitch.sp` now runs with abstol at 1e-11 A,
+because at the default the run at tt stopped at a clock edge with "timestep
+too small".
+
+The figures below come from `signoff sim signoff/pot_radix.toml BENCH
+--corner C` for each bench and corner, on this schematic.
+
+| figure | tt | ss_cold | ff_hot | limit |
+|---|---|---|---|---|
+| `bootswitch.ron_max_ohm` | 192.0 | 262.1 | 177.8 | <= 300 ohm |
+| `bootswitch.injection_lsb` | 0.504 | 0.479 | 0.492 | <= 1 LSB |
+| `bootswitch.droop_lsb` | 0.0040 | 0.0035 | 0.198 | <= 0.2 LSB |
+| `bootswitch.energy_pj` | 0.526 | 0.397 | 1.274 | <= 2 pJ |
+| `bootswitch.stress_margin_v` | -0.157 | -0.106 | -0.175 | >= 0 V |
+| `bootswitch.junction_margin_v` | -0.160 | -0.155 | -0.150 | >= 0 V |
+| `bootswitch_startup.first_sample_error_mv` | 0.918 | 202 | 0.735 | <= 0.78 mV |
+| `bootswitch_startup.stress_margin_v` | -0.239 | -0.217 | -0.237 | >= 0 V |
+| `bootswitch_startup.junction_margin_v` | -0.416 | -0.530 | -0.305 | >= 0 V |
+| `bootswitch_leak.long_track_error_mv` | 0.504 | 0.549 | 0.770 | <= 1.56 mV |
+| `bootswitch_leak.stress_margin_v` | -0.105 | -0.106 | 0.006 | >= 0 V |
+| `bootswitch_leak.junction_margin_v` | -0.375 | -0.224 | -0.570 | >= 0 V |
+
+Droop, Ron, injection, energy and the long-track error are met at all three
+corners, and droop is met for the first time. The capacitor is full before the
+first track (`boot_charge_v` 1.08 to 1.32 V, vdda at each corner), and after
+the 1 ms reset the sample is good at every corner (`long_reset_error_mv`
+0.74 to 0.92 mV). The first-sample row misses at tt because the sampling
+offset of the pair, about 0.5 LSB, is larger than its 0.78 mV limit. The
+first switch's offset was 0.064 LSB. The cause of the larger offset has not
+been found.
+
+At ss_cold the switch does not open at the first sample after the 100 ns
+supply ramp: the held difference follows the input step that comes 0.2 us
+after the hold edge (202 mV of error), while the sample after the long reset
+is good. The start-up and long-track decks first read each sample at the same
+instant as the input and held the input constant, so a switch that stayed
+closed read as no error (0.0001 mV at ss_cold). Both decks now step the input
+0.1 V 0.2 us after the hold edge and read the input before the edge and the
+held value after the step. The long-track deck also opens the switch on a
+falling clock edge now, as the logic does. The cause of the failed first
+opening has not been found. `top_dc` at ss_cold, whose supplies ramp in 2 us,
+converts its first sample correctly.
+
+The stress and junction rows are missed at every corner. In the waveforms of
+the `bootswitch` deck at tt, written out with a `wrdata` line added for this
+note, the worst items are the gate and the bottom plate dipping 0.16 V below
+vss at track start, while neither Mbottom nor Minit holds the bottom plate, Mtop's
+Vgs of 1.46 V while ctl lags the rising bottom plate, and ctl 0.13 V above the
+top plate at the hold edge. The start-up and long-track decks were not broken
+down by device. These rows stay missed after four recorded attempts on the
+second design.
+
+`bootswitch_startup` takes about 11 minutes a corner, because the logic and
+the pump run through 1 ms of reset, and `bootswitch_leak` about 2.5 minutes,
+because the pump drivers switch at every clock edge of the 1 ms track.
+`signoff sim signoff/pot_radix.toml top_dc --corner ss_cold` on this switch
+printed `bad_conversions = 0`, `gain_error_pct = 1.24` and `power_uw =
+0.374` (498 s).
+
+At the five crossings (Corner crossings, Misses) Ron and droop also miss at
+ff_wcs_hot (1154 ohm and 0.244 LSB), the first sample misses at
+slow_cold_high, slow_hot_low and ss_bcs_cold, and stress and junctions miss
+everywhere. The long-track error, injection and energy are met at all five.
+
+### 38. Attempt 5: the bottom plate handed over before the step
+
+The waveforms of attempt 4 at tt were broken down device by device. The run
+was ngspice on the deck that `signoff sim signoff/pot_radix.toml bootswitch
+--corner tt` writes, with a `wrdata` line for every node of the cell, and
+each terminal pair and junction of every device was checked against the
+limits of `benches/bootswitch_stress.ctl`. The exploratory runs quoted below
+are the same deck with the cell's netlist edited as stated. Three causes were
+found:
+
+1. At track start Cstep stepped ctl down while Mctl_top still held ctl on the
+   top plate, so the step pulled the top plate down with it. Mbottom let go of
+   the bottom plate at the same edge and Minit had not yet taken it, so the
+   bottom plate followed to 0.15 V below vss and took the gate with it.
+2. After the step ctl sat near vss. The plates then rose by vin, and rose
+   again when the switch closed and the charge held on the DAC lifted the
+   input (0.2 to 0.8 V in the full-scale swap of the deck). The weak
+   Mctl_bottom let ctl lag, and Mtop saw 1.46 V.
+3. In hold Mbottom took the plates from vin to vss in about 2 ns, faster than
+   Mctl_top could bring ctl down with them, so ctl stood 0.13 V above the top
+   plate. The step itself stayed below the boost.
+
+The fix hands the bottom plate over make-before-break and moves ctl with the
+plates:
+
+- A delay inside the cell (Mslow_p, Mslow_n and the starving Mstarve, then
+  two inverters) makes hold_late from smp_late. hold_late falls 0.7 ns after
+  smp rises and rises 0.3 ns after smp falls (tt). Mbottom and Cstep are
+  driven from hold_late, so Minit joins the bottom plate to vin before
+  Mbottom lets go and before ctl is stepped.
+- Cfollow (3.3 x 3.3 um) couples ctl to the bottom plate, so ctl follows the
+  jump of the input as the switch closes. A stronger Mctl_bottom (W 0.5 um, L
+  0.13 um) was tried first. It held ctl on the bottom plate against the step
+  at the hold edge, and the switch did not open (droop 17 LSB at tt).
+- Cstep is 6 x 6 um, a step of about 0.75 vdda with Cfollow. At 5.5 um the
+  switch did not open at ss_cold, because the step reached only 0.67 V at vin
+  1.0 V and Mctl_bottom pulled ctl back. At 7 um the cell came out of the
+  supply ramp at ff_hot with the gate on the top plate (Ron 2210 ohm), and
+  6.5 um read the same Ron (its waveforms were not examined).
+- Ccomp (3.8 x 3.8 um) from track_late onto the bottom plate cancels the step
+  that reaches the plate through Cstep and Cfollow. Without it the gate rose
+  0.27 V at the hold edge (Mswitch Vgs 1.39 V at tt).
+- Mbottom went from L 2 to L 6 um, so the plates fall more slowly in hold and
+  Mctl_top keeps ctl within 0.04 V of the top plate (0.13 V before, tt).
+- Mhold_late_p (2 um) and Mtrack_late_p (1 um) hold their outputs near vdda
+  while the plates and ctl rise before the step and kick them through Cstep
+  and Ccomp.
+
+The figures below come from `signoff sim signoff/pot_radix.toml BENCH
+--corner C` for each bench and corner, on this schematic. The time is the
+wall time of the run on this machine with three or four runs at once.
+
+| figure | tt | ss_cold | ff_hot | limit |
+|---|---|---|---|---|
+| `bootswitch.ron_max_ohm` | 193.2 | 266.1 | 179.1 | <= 300 ohm |
+| `bootswitch.injection_lsb` | 0.483 | 0.666 | 0.477 | <= 1 LSB |
+| `bootswitch.droop_lsb` | 0.0039 | 0.0024 | 0.212 | <= 0.2 LSB |
+| `bootswitch.energy_pj` | 0.777 | 0.587 | 2.478 | <= 2 pJ |
+| `bootswitch.stress_margin_v` | 0.004 | -0.018 | -0.013 | >= 0 V |
+| `bootswitch.junction_margin_v` | -0.097 | -0.119 | -0.113 | >= 0 V |
+| `bootswitch_startup.boot_charge_v` | 1.199 | 1.079 | 1.315 | |
+| `bootswitch_startup.first_sample_error_mv` | 0.757 | 1.042 | 0.724 | <= 0.78 mV |
+| `bootswitch_startup.long_reset_error_mv` | 0.769 | 1.063 | 0.731 | |
+| `bootswitch_startup.stress_margin_v` | -0.094 | -0.123 | -0.029 | >= 0 V |
+| `bootswitch_startup.junction_margin_v` | -0.421 | -0.531 | -0.316 | >= 0 V |
+| `bootswitch_leak.boost_start_v` | 1.173 | 1.056 | 1.280 | |
+| `bootswitch_leak.boost_end_v` | 1.040 | 1.042 | 0.647 | |
+| `bootswitch_leak.long_track_error_mv` | 0.374 | 0.667 | 1.156 | <= 1.56 mV |
+| `bootswitch_leak.stress_margin_v` | 0.004 | -0.019 | 0.014 | >= 0 V |
+| `bootswitch_leak.junction_margin_v` | -0.097 | -0.117 | -0.201 | >= 0 V |
+| run time, `bootswitch` | 17 s | 18 s | 18 s | |
+| run time, `bootswitch_startup` | 649 s | 664 s | 620 s | |
+| run time, `bootswitch_leak` | 142 s | 147 s | 166 s | |
+
+At tt every row of the `bootswitch` and `bootswitch_leak` decks is now met
+except the junctions, and so is the first sample (0.757 mV), but
+switch_startup_stress is not (-0.094 V). The switch opens at the
+first sample after the supply ramp at ss_cold, where attempt 4 read 202 mV,
+but the error of 1.04 mV is over the limit. The analog devices (Mswitch, Min,
+Minit, Mtop, Mclamp, Mctl_top, Mctl_bottom, Mcharge and the pump pair) are
+within the stress limit at all three corners in the `bootswitch` deck. Mbottom
+is not at ss_cold, because its gate is hold_late. The rows still missed, with their causes as far as they were found:
+
+- The junction rows at every corner, and the stress rows at ss_cold and
+  ff_hot, are set by CMOS nodes of the vdda domain that overshoot their rails
+  by 0.05 to 0.12 V as their inputs switch. drive, drive_b, drive_mid, clk_b
+  and clk_bb did so in attempt 4 as well. track_late and hold_late also take
+  a kick through Ccomp and Cstep while the plates rise before the step
+  (0.11 V over vdda at ff_hot). At ss_cold and ff_hot the overshoot puts the
+  Vds of Mhold_late_n, Mtrack_late_n and Mdrive_n1 and the Vgs of Mbottom
+  up to 18 mV over the limit. Inside the domain the gate still stands 0.05
+  to 0.07 V above the top plate at the hold edge at all three corners, and
+  ctl 0.04 V.
+- Energy (2.48 pJ) and droop (0.212 LSB) at ff_hot. With the delay and Ccomp
+  taken out and Mbottom and Cstep back on smp_b, the same deck read 1.33 pJ
+  and 0.197 LSB, so both come from the new parts. Cstep and Ccomp are now
+  charged from vdda instead of the logic's buffer, which accounts for about
+  0.25 pJ of the rise (by hand, at the kit's 1.5 fF/um2). The rest, and the
+  rise in droop, were not traced.
+- The start-up stress and junction rows. The start-up deck at tt, cut to
+  its first 30 us and written out with `wrdata` (it then read the same two
+  margins as the full run), puts the worst junction in the supply ramp:
+  hold_late rises with vdda and lifts ctl through Cstep to 0.42 V above the
+  top plate at 61 ns, before the pump has charged the capacitor. The worst
+  stress item is the Vds of Mdrive_p2 at the first track start (3.5 us),
+  where drive_mid floats 0.19 V over vdda inside the pump's NOR.
+- The first sample at ss_cold (1.04 mV). Its cause was not traced.
+
+`bootswitch_startup` still takes about 11 minutes. At tt the same deck with
+TMAX at 50 ns, 250 ns and 1 us took 666, 648 and 666 s, and the figures
+agreed to 0.003 mV in the errors and 0.4 mV in the margins, because the time is spent at the 2000 clock edges of the reset and
+not between them. These three runs were on an intermediate schematic of this
+attempt. The deck keeps TMAX at 50 ns. Ending the long reset early would stop
+the deck from judging the 1 ms reset, so it was not done.
+
+At the five crossings (`signoff sim benches/crossings.toml BENCH --corner X`,
+same schematic) the figures are:
+
+| figure | slow_cold_high | slow_hot_low | fast_hot_low | ss_bcs_cold | ff_wcs_hot |
+|---|---|---|---|---|---|
+| `bootswitch.ron_max_ohm` | 159.2 | 288.1 | 241.4 | 269.9 | 2199 |
+| `bootswitch.injection_lsb` | 0.473 | 0.453 | 0.434 | 0.426 | 0.354 |
+| `bootswitch.droop_lsb` | 0.0013 | 0.0069 | 0.197 | 6.67 | 0.483 |
+| `bootswitch.energy_pj` | 0.858 | 0.571 | 1.447 | -0.085 | 2.512 |
+| `bootswitch.stress_margin_v` | -0.012 | -0.026 | -0.007 | -0.243 | -0.025 |
+| `bootswitch.junction_margin_v` | -0.123 | -0.102 | -0.085 | -0.415 | -0.125 |
+| `bootswitch_startup.first_sample_error_mv` | 0.730 | 0.705 | 0.659 | 200.9 | 0.553 |
+| `bootswitch_startup.long_reset_error_mv` | 0.742 | 0.715 | 0.666 | 0.677 | 0.556 |
+| `bootswitch_startup.stress_margin_v` | -0.143 | -0.099 | -0.064 | -0.247 | -0.041 |
+| `bootswitch_startup.junction_margin_v` | -0.536 | -0.431 | -0.310 | -0.528 | -0.326 |
+| `bootswitch_leak.long_track_error_mv` | 0.504 | 0.409 | 0.600 | 198.5 | 2.011 |
+| `bootswitch_leak.stress_margin_v` | 0.004 | -0.027 | -0.008 | -0.010 | -0.012 |
+| `bootswitch_leak.junction_margin_v` | -0.114 | -0.100 | -0.153 | -0.114 | -0.633 |
+
+Cstep has too narrow a window for the crossings. At ss_bcs_cold the switch
+does not open at the hold edge (droop 6.67 LSB, and the first sample and the
+long track follow the input step), as at ss_cold with Cstep at 5.5 um. At
+ff_wcs_hot the gate stays on the top plate in hold (Ron 2199 ohm, the boost
+only 0.54 V at the start of the long track), as at ff_hot with Cstep at 6.5
+um. Neither crossing was broken down by device. A step that is large at the
+hold edge and small at track start, or a start of ctl on the top plate that
+the supply ramp cannot upset, is needed before the crossings can be met. Ron,
+injection and droop are otherwise met at the crossings, and the first sample
+is met at slow_cold_high and slow_hot_low, where attempt 4 missed it.
+
+### 39. The second switch is not kept
+
+Attempt 5 meets Ron, injection and the long-track error at the three corners
+and meets the first sample at tt and ff_hot, but it misses two rows that the
+first switch meets, switch_energy (2.478 pJ at ff_hot against 2 pJ; the first
+switch reads 0.394 pJ) and switch_stress (-0.018 V at ss_cold and -0.013 V at
+ff_hot; the first switch reads +0.010 V and +0.036 V), and it does not open at
+ss_bcs_cold. The `model` bench on it stopped at ff_hot before its figures
+(`signoff sim signoff/pot_radix.toml model --corner ff_hot` in the tree of
+attempt 5), because its driver deck holds the switch with a still clock and no
+supply ramp, and the latch in the bootstrap domain then settles with the gate
+on the top plate, so the switch stays closed and the top plate does not move
+(7.5e-10 V after the driver's edge). A met row may not become missed, so the
+converter keeps the first switch, with its clock pin unused, and the rows that
+it misses stay in `signoff/pending`. The schematic of attempt 5 and its three
+decks stay in the history of the main branch (commit 3cbd3b7) for the next
+attempt, which needs a step on ctl that is large at the hold edge and small at
+track start, a power-up state of ctl that the supply ramp cannot upset, and
+drivers on vdda whose nodes stay within their rails.
+
+### 40. The first switch, driven as the logic drives it, opens late
+
+The start-up deck now takes smp, smp_b and the pump clock from the logic
+wrapper itself, and it steps the input 0.1 V inwards 0.2 us after the hold
+edge, so a switch that is still closed shows the step as error. On the first
+switch the first sample after power-up reads 1.889 mV of error at tt and
+1.469 mV at ss_cold against 0.78 mV, and the start-up stress -0.196 V at tt and
+-0.383 V at ss_cold (`signoff sim signoff/pot_radix.toml bootswitch_startup
+--corner C`, schematic). The rows had been met on a deck that drove the switch
+from two kit `sg13g2_buf_2` cells with separate sources and read the sample
+with the input held constant.
+
+A waveform dump of the same deck at tt, cut to 11 us, shows the cause. The
+wrapper's `sg13g2_inv_1` gives smp_b a slower edge than the buffer did, so the
+hold kick lifts pgate only to 1.21 V while the top plate sits at 2.14 V, and
+Mfollow pulls it back to 1.00 V within 3 ns. The latch on the bootstrap
+capacitor does not flip, the gate stays boosted until `late` rises 8 ns later,
+and Mdischarge then empties mid under the boosted gate, which drags both inputs
+down by about 30 mV through the still closed switches. Both plates hold about
+18 mV low, and the two sides differ by 1.9 mV at full scale. This is the race
+of R19 in the design review, now at the sign-off corners. The converter's
+benches pass on it because every conversion takes the same error. The
+`bootswitch` and `bootswitch_leak` decks still drive the switch from
+`sg13g2_buf_2` cells, so their figures are those of a sharper edge than the
+logic gives. Not mended: the second switch that was to replace this one is not
+kept (note 39).
+
+## Model, continued
+
+### 41. The droop read by the model's switch deck depends on the step cap
+
+The model's switch deck holds each top plate on its extracted array. With two
+of its nine holds run by hand at tt on the header and netlist that sign-off
+wrote, the droop at +0.8 V read -0.17, +0.02, +0.15, -0.34, -0.18 and +0.15 LSB
+with the step capped at 0.5, 1, 2, 5, 10 and 20 ns, while the sampling offsets
+agreed within 0.01 LSB. A tighter reltol at 5 ns and a still pump clock changed
+nothing. The cause is not found. It is taken, with note 31, as an integration
+error of ngspice on the 1025 separate unit instances. The deck keeps its 5 ns
+cap rather than a cap chosen by its answer, and a comment in
+`model/blocks.py` says so. The switch_droop row is judged on `bootswitch`,
+whose array is one `cap_cmim` instance.
