@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan was reviewed against the requirements before any design work, and
-each finding below comes with a failing case worked through the plan. The plan
+The plan was reviewed against the requirements before any design work, the
+finished converter was reviewed once more, and so was the plan for the work
+beyond the specification. Each finding below comes with its failing case. The plan
 was fixed where the table says so, and no requirement was eased. The last
 column says whether the covering test or run passes in the current tree, and
 names the run that made each figure.
@@ -177,7 +178,12 @@ names the run that made each figure.
        bottom plate over make-before-break.
      - ``bootswitch`` and ``bootswitch_startup`` at the three corners and the
        five crossings.
-     - @@R19@@
+     - fails: the first switch is kept, and driven by the logic's own
+       ``sg13g2_inv_1`` its hold kick does not flip the latch at tt and ss_cold
+       either (``bootswitch_startup``, first sample 1.889 mV at tt, design
+       note 40). The second switch turns off without the race but misses
+       other rows and is not kept (design notes 34 to 39). Listed in
+       ``signoff/pending``.
    * - R20
      - In the supply ramp at ss_cold the first switch's PMOS diffusions on
        vdda sit 0.56 V forward in the top plate's well, and the kicked pgate
@@ -188,7 +194,9 @@ names the run that made each figure.
        diffusion. The capacitor charges through an NMOS whose gate is pumped.
      - switch_junctions, switch_startup_junctions and
        switch_long_track_junctions.
-     - @@R20@@
+     - fails: the first switch is kept, and the junction rows are missed
+       (pending). The second switch has no p+ diffusion on vdda in the boosted
+       well but still misses them through its drivers' nodes (note 38).
    * - R21
      - The droop is gate-overlap and junction leakage of the main device
        (63.7 pA out of a held 1.0 V at ff_hot with 6 um), so a longer channel
@@ -197,7 +205,9 @@ names the run that made each figure.
      - The main device is sized in the window that droop and Ron leave, about
        4.4 to 4.8 um with the 1 kohm source.
      - switch_droop and switch_ron.
-     - @@R21@@
+     - fails: the first switch's 6 um device reads 0.249 LSB of droop at
+       ff_hot (pending). The second switch's 4.4 um device read 0.198 LSB in
+       attempt 4 (design note 37), but that switch is not kept.
    * - R22
      - No planted circuit fault moves a model figure: ``driver_long_pmos``
        leaves the model's SNDR at 60.55 dB.
@@ -214,7 +224,9 @@ names the run that made each figure.
      - The switch simulation reads both at nine levels, as for Ron.
      - ``tests/test_model.py`` feeds a known curved offset and droop, and the
        ``model`` bench.
-     - @@R23@@
+     - passes: ``test_sampled_value_follows_a_curved_offset`` and the
+       other nine-level tests in ``tests/test_model.py``, and the ``model``
+       bench reads nine levels at every corner (@@CIRUN@@).
    * - R24
      - The model's SNDR uses the nominal array, so one unit too many on w7,
        which takes the model from 60.5 to 55.5 dB, is never seen.
@@ -222,7 +234,8 @@ names the run that made each figure.
      - ``dac_lin`` also prints the SNDR of the near-Nyquist sine through each
        sample's measured transfer, held to 56 dB by the ``mismatch_sndr`` row.
      - ``dac_lin`` at every corner, ``tests/test_linearity.py``.
-     - @@R24@@
+     - passes: the ``mismatch_sndr`` row, @@MSNDR@@ (model on the extracted
+       array's weights, no noise, @@CIRUN@@).
    * - R25
      - Sign-off seeds a mismatch sample by its number, so sample k holds the
        same draws at every corner.
@@ -271,16 +284,22 @@ names the run that made each figure.
      - The pump runs from the clock, which runs during reset, and
        ``bootswitch_startup`` drives the cell from the logic itself.
      - converts_dc and switch_first_sample at every corner and crossing.
-     - @@R30@@
+     - open: the cell and the core carry the pump clock, which runs from
+       the logic wrapper's kit buffer during reset, but the pumped second
+       switch is not kept (design note 39), so the first switch still charges
+       its capacitor in hold through an unpumped PMOS.
    * - R31
      - A pump edge onto a capacitor emptied by a long track or a long reset
        puts about 2.2 V across the charge device, and a falling pump node can
        go below vss.
      - serious
-     - @@R31FIX@@
+     - A cross-coupled pump whose low level is held at vdda, and a
+       1 ms reset case in ``bootswitch_startup``.
      - switch_long_track_stress, switch_startup_stress (with a 1 ms reset at
        ff_hot) and the junction rows.
-     - @@R31@@
+     - open: the long-reset case runs at every corner in
+       ``bootswitch_startup``, but the pumped switch is not kept. The first
+       switch misses the long-track and start-up stress rows (pending).
    * - R32
      - Once a leaf is drawn, a fault that patches only its schematic no longer
        reaches the extraction that the benches simulate.

@@ -88,6 +88,32 @@ run.
 | switch_long_track_stress | >= 0 V | -0.17 V | ff_hot | schematic | missed |
 | switch_long_track_junctions | >= 0 V | -0.53 V | ff_hot | schematic | missed |
 
+### Sampling switch
+
+The converter samples through the first bootstrapped switch. In track a PMOS
+latch on its 384 fF bootstrap capacitor holds the 6 um main device's gate at
+the input plus the stored charge. At the hold edge a kick from smp_b flips that
+latch, and a slow copy of smp_b (`late`) then empties the capacitor's bottom
+plate and the gate. The cell has a `clk` pin for a pump, which this switch
+leaves unconnected.
+
+`bootswitch_startup` drives both switches from the logic wrapper itself, from
+the supply ramp through the first sample and then through 1 ms of reset, and
+reads every sample after a 0.1 V input step that comes 0.2 us after the hold
+edge, so a switch that has not opened shows the step as error. Driven this
+way the first switch opens late at tt and ss_cold, because the wrapper's kit
+inverter gives smp_b a slower edge than the latch needs (design note 40). The
+`bootswitch` and `bootswitch_leak` decks drive smp and smp_b from kit
+`sg13g2_buf_2` cells, so their figures belong to a sharper edge than the logic
+gives.
+
+A second switch, with an NMOS charge device whose gate is pumped from `clk` and
+a gate that is turned over inside the bootstrap domain, was taken through five
+attempts (design notes 34 to 39). It met Ron, injection and the long-track
+error, and droop in one attempt, but it missed switch_energy and switch_stress,
+which the first switch meets, and it did not open at ss devices with bcs
+passives in the cold, so it is not in the converter.
+
 The plot below shows the codes of the `top_sine` run at tt of that run
 (extracted array). `make demo` makes it anew.
 
@@ -156,7 +182,7 @@ corner (`model/blocks.py`), through the corner's models and netlists:
 |---|---|
 | half capacitances, termination and top-plate parasitic of each side | both extracted arrays by AC, top plates loaded as in the core |
 | settling delay and tail time constant of a high half falling and a low half rising | the largest halves stepped through their drivers, tail fitted between 10 % and 1 % |
-| on-resistance over the input range, sampling offset and droop in 13 us | both switches into their arrays, a staircase while tracking and three holds |
+| on-resistance, sampling offset and droop in 13 us, each at nine levels over the input range | both switches into their arrays, a staircase while tracking, then nine samples, each held while the input moves to the far end of the range |
 | comparator noise | the `comp_noise` deck, an estimate from `.noise` |
 
 The `model` bench converts a coherent sine of 4096 conversions (2039 cycles,
@@ -165,6 +191,17 @@ The `model` bench converts a coherent sine of 4096 conversions (2039 cycles,
 at decision 2 for `settling_loss`. The `agree` bench converts the five DC inputs
 of `top_dc` once each on transistors in one run from power-up, with the logic
 co-simulated, and the same five through the model with no noise and no offset.
+
+The droop that the model's switch deck reads moves by up to 0.35 LSB with the
+step cap of the transient, and the sampling offsets do not (design notes 31 and
+41). The deck keeps a 5 ns cap, and the switch_droop row is judged on the
+`bootswitch` deck, whose array is a single `cap_cmim` instance.
+
+`dac_lin` also converts the model's sine through each mismatch sample's
+measured static transfer, with its quantisation and weights only (no noise,
+offset, settling or switch), and prints its SNDR for the `mismatch_sndr` row.
+The 20 mismatch samples are 20 draws, each run at the three corners, because
+sign-off seeds a sample by its number.
 
 ### Logic layout
 
@@ -291,8 +328,10 @@ the PDK's corner models. The logic runs in Icarus Verilog inside ngspice
 through d_cosim, and each signal that it sends to the core passes through a
 kit `sg13g2_inv_1` on vddd, so the core sees real edges and loads. `cmp` drives
 the port buffer that the routed logic puts there, a kit `sg13g2_buf_1`, with
-4.7 fF of wire. The
-whole-converter benches ramp the supplies from 0 V with every node at 0 V at
+4.7 fF of wire. The switches' `clk` pin takes the clock through a kit
+`sg13g2_buf_1` in the wrapper, because a pump on that pin must run while rst_n
+holds the logic. The first switch, which the converter uses, leaves the pin
+unconnected inside. The whole-converter benches ramp the supplies from 0 V with every node at 0 V at
 the start, feed the inputs through 1 kohm a side and the reference through
 100 ohm with no outside decoupling, and clock the logic through two kit
 inverters. The DAC array of each side is the extraction (C only) of the drawn

@@ -23,6 +23,9 @@ its schematic and that the DAC array of each side is the C-only extraction of it
 drawn layout. "Model" means the Python behavioural model on block parameters that
 the same bench simulates at that corner. Sign-off's own table labels every
 ngspice run "schematic", because the blocks other than the array are schematics.
+The linearity rows take 20 mismatch samples. They are 20 draws, each run at
+the three corners, because sign-off seeds a sample by its number, so sample k
+holds the same unit errors at every corner.
 
 Every figure in the tables below comes from one `.ci/run` in a clean clone of
 commit bc8007e (33 min 54 s on 8 cores), which ran `signoff run
