@@ -50,7 +50,8 @@ kept out of `signoff/`, so CI never runs them.
 | bench | block | crossings |
 |---|---|---|
 | `bootswitch` | sampling switch | all five |
-| `bootswitch_startup` | sampling switch, first sample after power-up | all five |
+| `bootswitch_startup` | sampling switch driven by the logic, first sample after power-up and 1 ms of reset | all five |
+| `bootswitch_leak` | sampling switch, sample after 1 ms of track | all five |
 | `bpdrv_settle` | bottom-plate driver with the extracted array | all five |
 | `comp_dynamics` | preamplifier and latch | all five |
 | `comp_noise` | preamplifier and latch, estimate from `.noise` | all five |
@@ -59,8 +60,6 @@ kept out of `signoff/`, so CI never runs them.
 
 Not run at the crossings:
 
-- `bootswitch_leak` (the 1 ms track) is not run, so the long-track rows
-  have no crossing figure.
 - `comp_offset` (30 mismatch samples), `top_parasitic` and `top_sine` are not
   run.
 - `top_dc` runs at fast_hot_low alone.
@@ -100,15 +99,18 @@ notes 28, and was not run again.
 | latch_energy | `comp_dynamics.latch_pj` | <= 0.1 pJ | 0.05553 | 0.03722 | 0.05379 | 0.03453 | 0.09514 |
 | comparator_kickback | `comp_dynamics.kick_residual_uv` | <= 156 uV | 0.94 | 2.13 | 36.62 | 1.02 | 33.62 |
 | comparator_noise | `comp_noise.noise_uv` | <= 500 uV (stretch) | 114.7 | 182.7 | 218.5 | 115.6 | 210.2 |
-| switch_ron | `bootswitch.ron_max_ohm` | <= 300 ohm | 129 | 235.3 | 199.4 | 224.7 | 142.5 |
-| switch_injection | `bootswitch.injection_lsb` | <= 1 LSB | 0.2221 | 0.05165 | 0.2591 | 9.727 (missed) | 0.07462 |
-| switch_droop | `bootswitch.droop_lsb` | <= 0.2 LSB | 0.00192 | 0.008576 | 0.2362 (missed) | 0.004416 | 0.2186 (missed) |
-| switch_energy | `bootswitch.energy_pj` | <= 2 pJ | 0.2092 | 0.123 | 0.2331 | 0.1155 | 0.4092 |
-| switch_stress | `bootswitch.stress_margin_v` | >= 0 V | 0.01367 | 0.03004 | 0.02532 | -0.3707 (missed) | 0.007686 |
-| switch_junctions | `bootswitch.junction_margin_v` | >= 0 V | -0.1481 (missed) | -0.1582 (missed) | -0.1334 (missed) | -0.09825 (missed) | -0.161 (missed) |
-| switch_first_sample | `bootswitch_startup.first_sample_error_mv` | <= 0.78 mV | 0.4063 | 0.0327 | 0.3757 | 14.46 (missed) | 0.101 |
-| switch_startup_stress | `bootswitch_startup.stress_margin_v` | >= 0 V | 0.03363 | 0.04007 | 0.04399 | -0.3614 (missed) | 0.0382 |
-| switch_startup_junctions | `bootswitch_startup.junction_margin_v` | >= 0 V | -0.5687 (missed) | -0.4726 (missed) | -0.3571 (missed) | -0.5568 (missed) | -0.3801 (missed) |
+| switch_ron | `bootswitch.ron_max_ohm` | <= 300 ohm | 129 | 235.3 | 199.5 | 224.7 | 142.5 |
+| switch_injection | `bootswitch.injection_lsb` | <= 1 LSB | 0.2202 | 0.05312 | 0.2596 | 9.732 (missed) | 0.07386 |
+| switch_droop | `bootswitch.droop_lsb` | <= 0.2 LSB | 0.00032 | 0.005248 | 0.2355 (missed) | 0.00448 | 0.218 (missed) |
+| switch_energy | `bootswitch.energy_pj` | <= 2 pJ | 0.2088 | 0.1228 | 0.2335 | 0.1156 | 0.4093 |
+| switch_stress | `bootswitch.stress_margin_v` | >= 0 V | 0.01332 | 0.03049 | 0.0257 | -0.37 (missed) | 0.007816 |
+| switch_junctions | `bootswitch.junction_margin_v` | >= 0 V | -0.1483 (missed) | -0.1578 (missed) | -0.1327 (missed) | -0.09824 (missed) | -0.1611 (missed) |
+| switch_first_sample | `bootswitch_startup.first_sample_error_mv` | <= 0.78 mV | 1.642 (missed) | 19.45 (missed) | 0.7596 | 1.423 (missed) | 0.3052 |
+| switch_startup_stress | `bootswitch_startup.stress_margin_v` | >= 0 V | -0.1892 (missed) | -0.2989 (missed) | -0.04262 (missed) | -0.3805 (missed) | -0.04275 (missed) |
+| switch_startup_junctions | `bootswitch_startup.junction_margin_v` | >= 0 V | -0.5739 (missed) | -0.4738 (missed) | -0.3576 (missed) | -0.562 (missed) | -0.3805 (missed) |
+| switch_long_track | `bootswitch_leak.long_track_error_mv` | <= 1.56 mV | 0.3598 | 0.2103 | 86.19 (missed) | 0.2573 | 0.4067 |
+| switch_long_track_stress | `bootswitch_leak.stress_margin_v` | >= 0 V | 0.03299 | 0.003216 | -0.4718 (missed) | 0.03989 | -0.1852 (missed) |
+| switch_long_track_junctions | `bootswitch_leak.junction_margin_v` | >= 0 V | -0.1694 (missed) | -0.1561 (missed) | -0.5312 (missed) | -0.1551 (missed) | -0.539 (missed) |
 | converts_dc | `top_dc.bad_conversions` | <= 0 | not run | not run | 0 | not run | not run |
 | gain_error | `top_dc.gain_error_pct` | -2 to 2 % | not run | not run | 1.463 | not run | not run |
 | analog_power | `top_dc.power_uw` | <= 5 uW (row at tt only) | not run | not run | 0.3903 | not run | not run |
@@ -116,12 +118,21 @@ notes 28, and was not run again.
 | bench | slow_cold_high | slow_hot_low | fast_hot_low | ss_bcs_cold | ff_wcs_hot |
 |---|---|---|---|---|---|
 | top_dc | not run | not run | 521 s | not run | not run |
-| bootswitch | 8 s | 6 s | 7 s | 7 s | 7 s |
-| bootswitch_startup | 2 s | 3 s | 2 s | 2 s | 3 s |
+| bootswitch | 17 s | 14 s | 11 s | 14 s | 14 s |
+| bootswitch_startup | 448 s | 399 s | 412 s | 531 s | 539 s |
+| bootswitch_leak | 67 s | 78 s | 99 s | 107 s | 99 s |
 | bpdrv_settle | 2 s | 3 s | 3 s | 4 s | 3 s |
 | comp_dynamics | 8 s | 7 s | 6 s | 7 s | 6 s |
 | comp_noise | 2 s | 2 s | 2 s | 2 s | 2 s |
 | dac_lin | 32 s | 26 s | 30 s | 37 s | 29 s |
+
+The twelve switch rows and the three switch bench times come from a later run
+of the three switch benches alone at every crossing, on the first switch with
+the start-up deck driven by the logic and the long-track deck opening on a
+falling clock edge (`make build/crossings/BENCH.CROSSING.log` for each of the
+fifteen runs, three side by side, at the tree of commit cf22e3d). They were
+written by `benches/crossings_table.py` from those fifteen logs and copied into
+the table by hand.
 
 The five comparator rows and the `comp_dynamics` and `comp_noise` times come
 from a later run of those two benches alone at every crossing, after the latch
@@ -137,14 +148,16 @@ Each figure is from the run above.
 
 | row | crossing | figure | limit | known or new |
 |---|---|---|---|---|
-| switch_droop | fast_hot_low | 0.236 LSB | <= 0.2 LSB | known, the pending droop row |
-| switch_droop | ff_wcs_hot | 0.219 LSB | <= 0.2 LSB | known, the pending droop row |
+| switch_droop | fast_hot_low, ff_wcs_hot | 0.236, 0.218 LSB | <= 0.2 LSB | known, the pending droop row |
 | switch_junctions | all five | -0.098 to -0.161 V | >= 0 V | known, the pending junction row |
-| switch_startup_junctions | all five | -0.357 to -0.569 V | >= 0 V | known, the pending start-up junction row |
-| switch_injection | ss_bcs_cold | 9.73 LSB | <= 1 LSB | known, three attempts, pending |
-| switch_stress | ss_bcs_cold | -0.371 V | >= 0 V | known, three attempts, pending |
-| switch_first_sample | ss_bcs_cold | 14.46 mV | <= 0.78 mV | known, three attempts, pending |
-| switch_startup_stress | ss_bcs_cold | -0.361 V | >= 0 V | known, three attempts, pending |
+| switch_startup_junctions | all five | -0.358 to -0.574 V | >= 0 V | known, the pending start-up junction row |
+| switch_injection | ss_bcs_cold | 9.73 LSB | <= 1 LSB | known, pending |
+| switch_stress | ss_bcs_cold | -0.370 V | >= 0 V | known, pending |
+| switch_first_sample | slow_cold_high, slow_hot_low, ss_bcs_cold | 1.64, 19.45, 1.42 mV | <= 0.78 mV | the switch opens late when the logic drives it (design note 40), pending |
+| switch_startup_stress | all five | -0.043 to -0.381 V | >= 0 V | the same late opening, pending |
+| switch_long_track | fast_hot_low | 86.2 mV | <= 1.56 mV | new, the gate sits 0.06 V over the 1.0 V input at the end of the track (`boost_end_v`), so the boost has leaked away, pending |
+| switch_long_track_stress | fast_hot_low, ff_wcs_hot | -0.472, -0.185 V | >= 0 V | known at ff_hot, pending |
+| switch_long_track_junctions | all five | -0.155 to -0.539 V | >= 0 V | known, pending |
 
 The four switch misses at ss_bcs_cold come from the latch on the bootstrap
 capacitor, not from the delay of `late`. In the `bootswitch` deck of both
