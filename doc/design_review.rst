@@ -216,7 +216,10 @@ names the run that made each figure.
        plate vss, which takes the boost away, with ``fails = "spec:sndr"``.
        ``driver_long_pmos`` stays as a listed miss.
      - The fault's rerun of ``sndr``.
-     - @@R22@@
+     - passes: ``bootcap_on_vss`` on the first switch takes the model's
+       SNDR to 24.1 dB at tt and 44.8 dB at worst elsewhere in the fault's
+       rerun, CI run of commit cf22e3d. ``driver_long_pmos`` is still not
+       caught (60.54 dB, pending).
    * - R23
      - The model reads the sampling offset and droop at three levels, so any
        curvature between them becomes a kink at 0.
@@ -226,7 +229,7 @@ names the run that made each figure.
        ``model`` bench.
      - passes: ``test_sampled_value_follows_a_curved_offset`` and the
        other nine-level tests in ``tests/test_model.py``, and the ``model``
-       bench reads nine levels at every corner (@@CIRUN@@).
+       bench reads nine levels at every corner (CI run of commit cf22e3d).
    * - R24
      - The model's SNDR uses the nominal array, so one unit too many on w7,
        which takes the model from 60.5 to 55.5 dB, is never seen.
@@ -234,8 +237,9 @@ names the run that made each figure.
      - ``dac_lin`` also prints the SNDR of the near-Nyquist sine through each
        sample's measured transfer, held to 56 dB by the ``mismatch_sndr`` row.
      - ``dac_lin`` at every corner, ``tests/test_linearity.py``.
-     - passes: the ``mismatch_sndr`` row, @@MSNDR@@ (model on the extracted
-       array's weights, no noise, @@CIRUN@@).
+     - passes: the ``mismatch_sndr`` row, 61.28 dB worst at tt (judged there alone in that run), 61.03 dB at ss_cold and
+       61.08 dB at ff_hot from the same run's printouts (model on the extracted
+       array's weights, no noise, CI run of commit cf22e3d).
    * - R25
      - Sign-off seeds a mismatch sample by its number, so sample k holds the
        same draws at every corner.

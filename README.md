@@ -7,8 +7,8 @@ monitor-photodiode power and received power. It is built in IHP SG13G2 with the
 
 | spec row | limit | worst | corner | source | status |
 |---|---|---|---|---|---|
-| dnl, `dac_lin.dnl_lsb`, 20 mismatch samples a corner | <= 0.6 LSB | 0.411 LSB | ff_hot | model on the extracted array's weights | met |
-| inl, `dac_lin.inl_lsb`, end-point fit, 20 samples a corner | <= 1 LSB | 0.254 LSB | ff_hot | model on the extracted array's weights | met |
+| dnl, `dac_lin.dnl_lsb`, 20 mismatch draws, each at every corner | <= 0.6 LSB | 0.411 LSB | ff_hot | model on the extracted array's weights | met |
+| inl, `dac_lin.inl_lsb`, end-point fit, the same 20 draws | <= 1 LSB | 0.254 LSB | ff_hot | model on the extracted array's weights | met |
 | sndr, `model.sndr_db`, 4096 conversions at 24.9 kHz, -0.5 dBFS | >= 56 dB | 60.53 dB | ff_hot | model | met |
 | settling_loss, `model.settling_loss_db`, 40.5 units at decision 2 | <= 1 dB | 0.006 dB | ss_cold | model | met |
 | comparator_offset, `comp_offset.offset_mv`, sigma of 30 samples | <= 6 mV | 2.59 mV | ff_hot | schematic | met |
@@ -26,8 +26,8 @@ monitor-photodiode power and received power. It is built in IHP SG13G2 with the
 | logic_route, `logic_flow.route_violations` | 0 | 0 | | routed logic | met |
 | logic_power, `logic_flow.power_uw` (reported) | | 5.18 uW | typical Liberty | routed logic | reported |
 
-The table comes from one `.ci/run` in a clean clone of commit bc8007e
-(33 min 54 s on 8 cores), which ran `signoff run signoff/pot_radix.toml` and
+The table comes from one `.ci/run` in a clean clone of commit cf22e3d
+(33 min 48 s on 8 cores), which ran `signoff run signoff/pot_radix.toml` and
 `signoff run signoff/dac_array.toml` side by side, at tt (1.2 V, 27 C), ss_cold
 (1.08 V, -40 C) and ff_hot (1.32 V, 85 C). "Extracted array" means every analog
 block as transistors from its schematic with the DAC array of each side
@@ -35,9 +35,11 @@ extracted from its layout (C only), and "model" the Python behavioural model on
 block parameters that its bench simulates at that corner. Sign-off's own table
 labels every ngspice run "schematic". Only a `signoff run` that ends in
 SIGNOFF PASS is signed off. `signoff/dac_array.toml` ends in SIGNOFF PASS, and
-`signoff/pot_radix.toml` in SIGNOFF OPEN: 29 of its 34 spec items pass, the five
-that fail are switch rows missed after three attempts, and the planted fault
-`driver_long_pmos` is not caught. All of them are listed in `signoff/pending`,
+`signoff/pot_radix.toml` in SIGNOFF OPEN: 28 of its 35 spec items pass, the
+seven that fail are switch rows, and of the four planted faults
+`driver_long_pmos` is not caught. `bootcap_on_vss`, which labels the bootstrap
+capacitor's bottom plate vss, takes the model's SNDR to 24.1 dB at tt and at
+most 44.8 dB at the other corners in the fault's rerun, so `sndr` catches it. All of them are listed in `signoff/pending`,
 which CI prints. `doc/datasheet.md` gives the ports, timing, transfer, figures
 of merit, weights, area and plots.
 
@@ -62,13 +64,17 @@ in units of vref/1025.
 ## Design results
 
 The project's own rows hold the blocks to the budgets of the design, in the same
-run.
+run. In that run `code_reversals` and `mismatch_sndr` were judged at tt alone,
+because a project row without a corner list takes tt. Their figures at ss_cold
+and ff_hot are read from the same run's `dac_lin` printouts (0 reversals, and
+61.03 and 61.08 dB), and both rows now list the three corners.
 
 | row | limit | worst | corner | source | status |
 |---|---|---|---|---|---|
 | gain_error, `top_dc.gain_error_pct`, end points | within +-2 % | 1.463 % | all three | extracted array | met |
 | top_plate_parasitic, share of one side's switched capacitance | <= 2 % | 1.590 % | ff_hot | extracted array | met |
-| code_reversals, `dac_lin.reversals`, 20 samples a corner | 0 | 0 | all three | extracted array | met |
+| code_reversals, `dac_lin.reversals`, 20 draws | 0 | 0 | all three | model on the extracted array's weights | met |
+| mismatch_sndr, `dac_lin.sndr_db`, the model's sine through each draw's weights, no noise | >= 56 dB | 61.03 dB | ss_cold | model on the extracted array's weights | met |
 | half_error, `array_halves.half_error_units`, against the array's mean unit | <= 0.2 units | 0.076 units | ff_hot | extracted array | met |
 | driver_settling, largest half 450 ns after a step | <= 0.25 LSB | 0.019 LSB | tt | extracted array | met |
 | comparator_resolution, 0.1 LSB | <= 200 ns | 22.3 ns | ss_cold | schematic | met |
@@ -76,17 +82,17 @@ run.
 | latch_energy, a decision, loaded as the routed logic loads cmp | <= 0.1 pJ | 0.0906 pJ | ff_hot | schematic | met |
 | comparator_kickback, residual at the next decision | <= 156 uV | 41 uV | ff_hot | schematic | met |
 | switch_ron, vin 0.2 to 1.0 V | <= 300 ohm | 220 ohm | ss_cold | schematic | met |
-| switch_injection, differential | <= 1 LSB | 0.064 LSB | tt | schematic | met |
-| switch_droop, differential in 13 us | <= 0.2 LSB | 0.248 LSB | ff_hot | schematic | missed |
+| switch_injection, differential | <= 1 LSB | 0.067 LSB | ff_hot | schematic | met |
+| switch_droop, differential in 13 us | <= 0.2 LSB | 0.249 LSB | ff_hot | schematic | missed |
 | switch_energy, both switches | <= 2 pJ | 0.39 pJ | ff_hot | schematic | met |
 | switch_stress, margin to vdd + 0.1 V | >= 0 V | 0.010 V | ss_cold | schematic | met |
 | switch_junctions, least reverse bias | >= 0 V | -0.16 V | ss_cold | schematic | missed |
-| switch_first_sample, after power-up | <= 0.78 mV | 0.15 mV | tt | schematic | met |
-| switch_startup_stress | >= 0 V | 0.015 V | ss_cold | schematic | met |
-| switch_startup_junctions | >= 0 V | -0.56 V | ss_cold | schematic | missed |
+| switch_first_sample, after power-up, driven by the logic | <= 0.78 mV | 1.889 mV | tt | schematic | missed |
+| switch_startup_stress, with 1 ms of reset | >= 0 V | -0.383 V | ss_cold | schematic | missed |
+| switch_startup_junctions, with 1 ms of reset | >= 0 V | -0.569 V | ss_cold | schematic | missed |
 | switch_long_track, after 1 ms of track | <= 1.56 mV | 0.72 mV | ff_hot | schematic | met |
-| switch_long_track_stress | >= 0 V | -0.17 V | ff_hot | schematic | missed |
-| switch_long_track_junctions | >= 0 V | -0.53 V | ff_hot | schematic | missed |
+| switch_long_track_stress | >= 0 V | -0.175 V | ff_hot | schematic | missed |
+| switch_long_track_junctions | >= 0 V | -0.534 V | ff_hot | schematic | missed |
 
 ### Sampling switch
 
@@ -209,7 +215,7 @@ The logic is placed and routed by the stock ORFS flow of ihp-sg13g2 (`flow/`,
 `make flow`), and the bench `logic_flow` times the routed netlist with the
 flow's extracted parasitics in OpenSTA, once with the slow and once with the
 fast Liberty alone, with 5 % early and late derates. The figures below come
-from the CI run of commit bc8007e.
+from the CI run of commit cf22e3d.
 
 | figure | value |
 |---|---|
@@ -252,30 +258,31 @@ flow extracts with its nominal rules.
 
 Each bench was timed once with `signoff sim` on this machine when it was
 written, one ngspice thread a run, with the extracted array where the bench
-holds it. The times of the CI run of commit bc8007e are taken from the first
+holds it. The times of the CI run of commit cf22e3d are taken from the first
 and last file of each run folder. Three benches are over their CPU budgets, as
 the design notes record.
 
 | bench | time when written | in the CI run | budget |
 |---|---|---|---|
-| top_sine (32 conversions, tt) | 27 min 31 s | 21 min 31 s | 10 min |
-| top_dc (ten conversions from power-up, 20 ns step cap) | 9 min 34 s (ss_cold) | 7 to 7.7 min a corner | 4 min |
-| agree (five conversions from power-up, then the model's blocks) | 4 min 59 s (tt) | 4.2 to 4.3 min a corner | one conversion an input |
-| model (block simulations and two model records) | 44 s (tt) | 35 to 39 s a corner | |
-| dac_lin | about 1.5 s a sample | | 20 s a sample |
+| top_sine (32 conversions, tt) | 27 min 31 s | 21 min 9 s | 10 min |
+| top_dc (ten conversions from power-up, 20 ns step cap) | 9 min 34 s (ss_cold) | 7.8 to 8.0 min a corner | 4 min |
+| agree (five conversions from power-up, then the model's blocks) | 4 min 59 s (tt) | 6.3 to 6.4 min a corner | one conversion an input |
+| model (block simulations with nine switch holds, two model records) | 2 min 8 s (tt) | 3.2 to 3.8 min a corner | |
+| dac_lin | about 1.35 s a sample | | 20 s a sample |
 | top_parasitic, array_halves | about 3 s each | | |
 | comp_offset | 10.4 s a sample (ss_cold) | | 5 s a sample |
 | comp_noise | 3.4 s | | |
 | comp_dynamics | 7 s | | |
-| bootswitch, bootswitch_startup, bootswitch_leak | 7.6 s, 3.3 s, 8.2 s | | |
+| bootswitch, bootswitch_leak | 7.6 s, 8.2 s | 8 to 9 s, 63 to 66 s | |
+| bootswitch_startup (the logic, power-up and 1 ms of reset) | 6 to 7 min | 6.9 to 7.1 min | |
 | bpdrv_settle | 2 to 4 s | | |
 | logic_tb (testbench and reset test in Icarus) | 16 s | 20 s | |
 | logic_flow (ORFS on two cores, then OpenSTA) | 2 min 9 s | 1 min 50 s | 3 min for the flow |
 | logic_cosim (outside sign-off) | 58 s | | |
 
-The whole `.ci/run` of commit bc8007e took 33 min 54 s on 8 cores, against an
+The whole `.ci/run` of commit cf22e3d took 33 min 48 s on 8 cores, against an
 aim of 30 min. `top_sine` at tt sets it, and the other benches and the faults'
-reruns (9 min) run beside it. On a slower machine (8 cores at 2 GHz) the run of
+reruns (7 min 47 s) run beside it. On a slower machine (8 cores at 2 GHz) the run of
 commit 57da3c7 took 66 min 38 s and `top_dc` took about 14 min alone at
 ss_cold, so `top_dc` and `top_sine` carry time-outs of 45 and 100 minutes
 (design note 29), and `agree` one of 45 minutes.

@@ -28,14 +28,14 @@ the three corners, because sign-off seeds a sample by its number, so sample k
 holds the same unit errors at every corner.
 
 Every figure in the tables below comes from one `.ci/run` in a clean clone of
-commit bc8007e (33 min 54 s on 8 cores), which ran `signoff run
+commit cf22e3d (33 min 48 s on 8 cores), which ran `signoff run
 signoff/pot_radix.toml` and `signoff run signoff/dac_array.toml` side by side.
 The linearity and spectrum plots come from the same run.
 
 | row | limit | worst | corner | source | status |
 |---|---|---|---|---|---|
-| dnl, `dac_lin.dnl_lsb`, 20 mismatch samples a corner | <= 0.6 LSB | 0.411 LSB | ff_hot | model on the extracted array's weights | met |
-| inl, `dac_lin.inl_lsb`, end-point fit, 20 samples a corner | <= 1 LSB | 0.254 LSB | ff_hot | model on the extracted array's weights | met |
+| dnl, `dac_lin.dnl_lsb`, 20 mismatch draws, each at every corner | <= 0.6 LSB | 0.411 LSB | ff_hot | model on the extracted array's weights | met |
+| inl, `dac_lin.inl_lsb`, end-point fit, the same 20 draws | <= 1 LSB | 0.254 LSB | ff_hot | model on the extracted array's weights | met |
 | sndr, `model.sndr_db`, 4096 conversions at 24.9 kHz, -0.5 dBFS | >= 56 dB | 60.53 dB | ff_hot | model | met |
 | settling_loss, `model.settling_loss_db`, 40.5 units at decision 2 | <= 1 dB | 0.006 dB | ss_cold | model | met |
 | comparator_offset, `comp_offset.offset_mv`, sigma of 30 samples | <= 6 mV | 2.59 mV | ff_hot | schematic | met |
@@ -64,7 +64,8 @@ The project's own rows hold the blocks to the budgets of the design.
 |---|---|---|---|---|---|
 | gain_error, `top_dc.gain_error_pct`, end points | within +-2 % | 1.463 % | all three | extracted array | met |
 | top_plate_parasitic, share of one side's switched capacitance | <= 2 % | 1.590 % | ff_hot | extracted array | met |
-| code_reversals, `dac_lin.reversals`, 20 samples a corner | 0 | 0 | all three | extracted array | met |
+| code_reversals, `dac_lin.reversals`, 20 draws | 0 | 0 | all three | model on the extracted array's weights | met |
+| mismatch_sndr, `dac_lin.sndr_db`, the model's sine through each draw's weights, no noise | >= 56 dB | 61.03 dB | ss_cold | model on the extracted array's weights | met |
 | half_error, `array_halves.half_error_units`, against the array's mean unit | <= 0.2 units | 0.076 units | ff_hot | extracted array | met |
 | driver_settling, largest half 450 ns after a step | <= 0.25 LSB | 0.019 LSB | tt | extracted array | met |
 | comparator_resolution, 0.1 LSB | <= 200 ns | 22.3 ns | ss_cold | schematic | met |
@@ -72,17 +73,17 @@ The project's own rows hold the blocks to the budgets of the design.
 | latch_energy, a decision, loaded as the routed logic loads cmp | <= 0.1 pJ | 0.0906 pJ | ff_hot | schematic | met |
 | comparator_kickback, residual at the next decision | <= 156 uV | 41 uV | ff_hot | schematic | met |
 | switch_ron, vin 0.2 to 1.0 V | <= 300 ohm | 220 ohm | ss_cold | schematic | met |
-| switch_injection, differential | <= 1 LSB | 0.064 LSB | tt | schematic | met |
-| switch_droop, differential in 13 us | <= 0.2 LSB | 0.248 LSB | ff_hot | schematic | missed |
+| switch_injection, differential | <= 1 LSB | 0.067 LSB | ff_hot | schematic | met |
+| switch_droop, differential in 13 us | <= 0.2 LSB | 0.249 LSB | ff_hot | schematic | missed |
 | switch_energy, both switches | <= 2 pJ | 0.39 pJ | ff_hot | schematic | met |
 | switch_stress, margin to vdd + 0.1 V | >= 0 V | 0.010 V | ss_cold | schematic | met |
 | switch_junctions, least reverse bias | >= 0 V | -0.16 V | ss_cold | schematic | missed |
-| switch_first_sample, after power-up | <= 0.78 mV | 0.15 mV | tt | schematic | met |
-| switch_startup_stress | >= 0 V | 0.015 V | ss_cold | schematic | met |
-| switch_startup_junctions | >= 0 V | -0.56 V | ss_cold | schematic | missed |
+| switch_first_sample, after power-up, driven by the logic | <= 0.78 mV | 1.889 mV | tt | schematic | missed |
+| switch_startup_stress, with 1 ms of reset | >= 0 V | -0.383 V | ss_cold | schematic | missed |
+| switch_startup_junctions, with 1 ms of reset | >= 0 V | -0.569 V | ss_cold | schematic | missed |
 | switch_long_track, after 1 ms of track | <= 1.56 mV | 0.72 mV | ff_hot | schematic | met |
-| switch_long_track_stress | >= 0 V | -0.17 V | ff_hot | schematic | missed |
-| switch_long_track_junctions | >= 0 V | -0.53 V | ff_hot | schematic | missed |
+| switch_long_track_stress | >= 0 V | -0.175 V | ff_hot | schematic | missed |
+| switch_long_track_junctions | >= 0 V | -0.534 V | ff_hot | schematic | missed |
 
 ## Figures of merit
 
@@ -197,17 +198,22 @@ The flow's own LVS target fails as installed and is not run.
 
 ## Unmet and open items
 
-Every item below is listed in `signoff/pending` and printed by CI.
+Every item below is listed in `signoff/pending` and printed by CI. The switch
+figures come from the CI run of commit cf22e3d (schematic), the crossing
+figures from the crossing runs that `doc/crossings.md` names.
 
 | item | figure | reason |
 |---|---|---|
-| switch_droop | 0.248 LSB at ff_hot against 0.2 LSB | the main switch device's own subthreshold leakage, three attempts (design notes 7 to 9) |
-| switch_junctions | -0.16 V at ss_cold | junctions forward-biased while the plates move at track and hold edges, three attempts (design notes 7 to 9) |
-| switch_startup_junctions | -0.56 V at ss_cold | the bootstrap capacitor's well lags vdda during the supply ramp, three attempts (design notes 7 to 9) |
-| switch_long_track_stress | -0.17 V at ff_hot | after 1 ms of track the boost is gone and the next hold puts 1.59 V across the bottom-plate device, three attempts (design notes 8, 9) |
-| switch_long_track_junctions | -0.53 V at ff_hot | junctions forward-biased around 1 ms of track, three attempts (design notes 8, 9) |
-| crossing ss_bcs_cold, switch | injection 9.73 LSB, first sample 14.46 mV, stress -0.371 V (`make crossings`, outside CI) | at ss devices with bcs passives, cold and at low supply the bootstrap latch does not flip, three attempts (`doc/crossings.md`, design notes 18, 23 to 25) |
-| planted fault driver_long_pmos | model SNDR with the fault 60.55 dB (worst, ff_hot), low half delay 118 ns and tail 46 ns at ss_cold, in the fault run of the same CI | the 1.3 um driver PMOS still settles within 400 ns on the kit's models, so the fault is not caught (design note 30) |
+| switch_droop | 0.249 LSB at ff_hot against 0.2 LSB | gate-overlap and junction leakage of the main device (design notes 7 to 9, 34 to 39) |
+| switch_junctions | -0.160 V at ss_cold | junctions forward-biased while the plates move at track and hold edges (design notes 7 to 9) |
+| switch_first_sample | 1.889 mV at tt against 0.78 mV | driven by the logic's kit inverters, the switch opens late because its hold kick does not flip the bootstrap latch (design note 40) |
+| switch_startup_stress | -0.383 V at ss_cold | the same late opening (design note 40) |
+| switch_startup_junctions | -0.569 V at ss_cold | the bootstrap capacitor's well lags vdda during the supply ramp (design notes 7 to 9) |
+| switch_long_track_stress | -0.175 V at ff_hot | after 1 ms of track the boost is gone and the next hold overstresses the bottom-plate device (design notes 8, 9) |
+| switch_long_track_junctions | -0.534 V at ff_hot | junctions forward-biased around 1 ms of track (design notes 8, 9) |
+| crossings, switch | injection 9.73 LSB at ss_bcs_cold, first sample 19.45 mV at slow_hot_low, long track 86.2 mV at fast_hot_low (`make crossings` runs, outside CI) | the bootstrap latch's race and the boost's leakage (`doc/crossings.md`, design notes 18, 23 to 25, 40) |
+| second switch | not in the converter | five attempts on a pumped switch missed switch_energy and switch_stress, which the first switch meets (design notes 34 to 39) |
+| planted fault driver_long_pmos | model SNDR with the fault 60.54 dB (worst, ff_hot), low half delay 118 ns and tail 46 ns at ss_cold, in the fault run of the CI run of commit cf22e3d | the 1.3 um driver PMOS still settles within 400 ns on the kit's models, so the fault is not caught (design note 30) |
 
 No DRC script of the project's own is written for the latch-up rule LU.b and the
 wide-line spacing rules, which the specification asks for as well. The sign-off
