@@ -13,7 +13,7 @@ Xclk1 clk_mid clk_in vddd 0 sg13g2_inv_1
 Xclk2 clk clk_mid vddd 0 sg13g2_inv_1
 
 * Release reset between clock edges at 1.25 us, so the first track runs 3.5-10 us.
-* Reset returns at 20.25 us and holds the switches in hold for 1 ms with the pump
+* Reset returns at 20.25 us and holds the switches in hold for 1 ms with the clock
 * running, and the release at 1020.25 us starts a track at 1022.5 us. A deck cannot
 * tell its corner, so the long reset runs at every corner, not at ff_hot alone.
 Vreset reset_source 0 PWL(0 0 1.25u 0 1.252u {vdd} 20.25u {vdd} 20.252u 0 1020.25u 0 1020.252u {vdd})

@@ -648,7 +648,7 @@ because the pump drivers switch at every clock edge of the 1 ms track.
 printed `bad_conversions = 0`, `gain_error_pct = 1.24` and `power_uw =
 0.374` (498 s).
 
-At the five crossings (Corner crossings, Misses) Ron and droop also miss at
+At the five crossings (the crossing table of commit 5b278bf) Ron and droop also miss at
 ff_wcs_hot (1154 ohm and 0.244 LSB), the first sample misses at
 slow_cold_high, slow_hot_low and ss_bcs_cold, and stress and junctions miss
 everywhere. The long-track error, injection and energy are met at all five.
