@@ -1,10 +1,11 @@
-# DAC array layout
+# Layouts: the DAC array and the drawn leaves
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LEAVES := $(basename $(notdir $(filter-out layout/dac_array.tcl,$(wildcard layout/*.tcl))))
 
 .PHONY: layout
 
-layout: $(BUILD)/layout/dac_array.gds
+layout: $(BUILD)/layout/dac_array.gds $(LEAVES:%=$(BUILD)/layout/%.gds)
 
 # place the halves from the package weights
 $(BUILD)/layout/dac_array.place: layout/dac_place.py rtl/sar_pkg.sv xschem/gen_dac_array.py
@@ -17,3 +18,12 @@ $(BUILD)/layout/dac_array.gds: layout/dac_array.tcl $(BUILD)/layout/dac_array.pl
 	  magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/dac_array.tcl > dac_array.log 2>&1
 	@grep '^dac_array:' $(BUILD)/layout/dac_array.log
 	@test -s $@ || { echo "no layout in $@, see $(BUILD)/layout/dac_array.log"; exit 1; }
+
+# draw a leaf from its script and its schematic's netlist; the script prints a
+# line starting with the leaf's name once its GDS is written
+$(BUILD)/layout/%.gds: layout/%.tcl $(BUILD)/xschem/%.spice
+	@mkdir -p $(BUILD)/layout; rm -f $@
+	cd $(BUILD)/layout && LEAF_NETLIST=$(CURDIR)/$(BUILD)/xschem/$*.spice LEAF_GDS=$*.gds \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl > $*.log 2>&1
+	@grep '^$*:' $(BUILD)/layout/$*.log || { echo "$* script did not finish, see $(BUILD)/layout/$*.log"; exit 1; }
+	@test -s $@ || { echo "no layout in $@, see $(BUILD)/layout/$*.log"; exit 1; }
