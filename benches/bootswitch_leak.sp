@@ -43,8 +43,8 @@ Rsource_n source_n inn 1k
 
 .control
 save v(inp) v(inn) v(outp) v(outn) v(smp) v(smp_b) v(vdda) v(vss)
-save v(xp.gate) v(xp.bottom) v(xp.top) v(xp.pgate) v(xp.mid) v(xp.late)
-save v(xn.gate) v(xn.bottom) v(xn.top) v(xn.pgate) v(xn.mid) v(xn.late)
+save v(xp.gate) v(xp.bottom) v(xp.top) v(xp.pgate) v(xp.mid) v(xp.late) v(xp.kick) v(xp.kick_b)
+save v(xn.gate) v(xn.bottom) v(xn.top) v(xn.pgate) v(xn.mid) v(xn.late) v(xn.kick) v(xn.kick_b)
 run
 
 * read the boost at both ends of the track and the sample after it
@@ -71,7 +71,8 @@ set window_first = "$&window_first"
 set window_last = "$&window_last"
 set ramp_plot = $curplot
 setplot new
-foreach node inp inn outp outn smp smp_b vdda vss xp.gate xp.bottom xp.top xp.pgate xp.mid xp.late xn.gate xn.bottom xn.top xn.pgate xn.mid xn.late
+foreach node inp inn outp outn smp smp_b vdda vss xp.gate xp.bottom xp.top xp.pgate xp.mid xp.late xp.kick xp.kick_b
++ xn.gate xn.bottom xn.top xn.pgate xn.mid xn.late xn.kick xn.kick_b
   let {$node} = {$ramp_plot}.{$node}[$window_first,$window_last]
 end
 

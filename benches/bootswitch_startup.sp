@@ -62,8 +62,8 @@ Xwire_smp_b smp_b vss cparasitic c=10f
 
 .control
 save v(inp) v(inn) v(outp) v(outn) v(smp) v(smp_b) v(vdda) v(vss)
-save v(xp.gate) v(xp.bottom) v(xp.top) v(xp.pgate) v(xp.mid) v(xp.late)
-save v(xn.gate) v(xn.bottom) v(xn.top) v(xn.pgate) v(xn.mid) v(xn.late)
+save v(xp.gate) v(xp.bottom) v(xp.top) v(xp.pgate) v(xp.mid) v(xp.late) v(xp.kick) v(xp.kick_b)
+save v(xn.gate) v(xn.bottom) v(xn.top) v(xn.pgate) v(xn.mid) v(xn.late) v(xn.kick) v(xn.kick_b)
 run
 
 * read the capacitor charge before the first track and the first sample

@@ -15,13 +15,16 @@ foreach side p n
   let pg = v(x{$side}.pgate)
   let m = v(x{$side}.mid)
   let la = v(x{$side}.late)
+  let k = v(x{$side}.kick)
+  let kb = v(x{$side}.kick_b)
   let sp = v(smp)
   let sn = v(smp_b)
   let dd = v(vdda)
   let ss = v(vss)
 
   * Mswitch, Minput, Mbottom, Mcharge, Mtop, Mclamp, Mtop_off,
-  * Mfollow, Mkick, Mguard, Mdischarge, Mlift, Mdelay_p, Mdelay_n (d g s)
+  * Mfollow, Mkick, Mguard, Mdischarge, Mlift, Mdelay_p, Mdelay_n,
+  * Mkick_p, Mkick_n, Mbuffer_p, Mbuffer_n (d g s)
   let vgs_max_v = max(vgs_max_v, vecmax(abs(g - vo)))
   let vgd_max_v = max(vgd_max_v, vecmax(abs(g - vi)))
   let vds_max_v = max(vds_max_v, vecmax(abs(vi - vo)))
@@ -64,6 +67,18 @@ foreach side p n
   let vgs_max_v = max(vgs_max_v, vecmax(abs(sp - ss)))
   let vgd_max_v = max(vgd_max_v, vecmax(abs(sp - la)))
   let vds_max_v = max(vds_max_v, vecmax(abs(la - ss)))
+  let vgs_max_v = max(vgs_max_v, vecmax(abs(kb - dd)))
+  let vgd_max_v = max(vgd_max_v, vecmax(abs(kb - k)))
+  let vds_max_v = max(vds_max_v, vecmax(abs(k - dd)))
+  let vgs_max_v = max(vgs_max_v, vecmax(abs(kb - ss)))
+  let vgd_max_v = max(vgd_max_v, vecmax(abs(kb - k)))
+  let vds_max_v = max(vds_max_v, vecmax(abs(k - ss)))
+  let vgs_max_v = max(vgs_max_v, vecmax(abs(sn - dd)))
+  let vgd_max_v = max(vgd_max_v, vecmax(abs(sn - kb)))
+  let vds_max_v = max(vds_max_v, vecmax(abs(kb - dd)))
+  let vgs_max_v = max(vgs_max_v, vecmax(abs(sn - ss)))
+  let vgd_max_v = max(vgd_max_v, vecmax(abs(sn - kb)))
+  let vds_max_v = max(vds_max_v, vecmax(abs(kb - ss)))
 
   * n diffusions over the substrate, p diffusions over their wells, the wells over the substrate
   let junction_forward_v = max(junction_forward_v, vecmax(ss - vi))
@@ -73,12 +88,16 @@ foreach side p n
   let junction_forward_v = max(junction_forward_v, vecmax(ss - pg))
   let junction_forward_v = max(junction_forward_v, vecmax(ss - m))
   let junction_forward_v = max(junction_forward_v, vecmax(ss - la))
+  let junction_forward_v = max(junction_forward_v, vecmax(ss - k))
+  let junction_forward_v = max(junction_forward_v, vecmax(ss - kb))
   let junction_forward_v = max(junction_forward_v, vecmax(dd - t))
   let junction_forward_v = max(junction_forward_v, vecmax(g - t))
   let junction_forward_v = max(junction_forward_v, vecmax(pg - t))
   let junction_forward_v = max(junction_forward_v, vecmax(b - pg))
   let junction_forward_v = max(junction_forward_v, vecmax(m - dd))
   let junction_forward_v = max(junction_forward_v, vecmax(la - dd))
+  let junction_forward_v = max(junction_forward_v, vecmax(k - dd))
+  let junction_forward_v = max(junction_forward_v, vecmax(kb - dd))
   let junction_forward_v = max(junction_forward_v, vecmax(ss - t))
 end
 
