@@ -44,12 +44,12 @@ capacitances only. Its one row, `switch_ron`, reads the largest Ron over vin
 |---|---|---|
 | tt | 156.6 | 242.2 |
 | ss_cold | 219.7 | 476.4 |
-| ff_hot | | 195.7 |
+| ff_hot | 146.2 | 195.7 |
 
 The extracted figures come from `signoff run signoff/bootswitch.toml`, the
 schematic ones from `signoff sim signoff/bootswitch.toml switch_ron --corner C
---schematic`. The ff_hot schematic figure was not run. The row is missed at
-ss_cold and stands in `signoff/pending` (note 5).
+--schematic`. The row is missed at ss_cold and stands in `signoff/pending`
+(note 5).
 
 ## Notes
 
@@ -122,3 +122,25 @@ ss_cold), but on the schematic at tt Ckick at 5.5 um moves the converter's
 `switch_stress` from 0.013 V to -0.045 V (`signoff sim` of `bootswitch` on a
 scratch configuration), so the change belongs to the switch's design and is
 not made here.
+
+## Converter benches on the extraction
+
+The converter's switch benches were run at tt on the extracted switch through a
+scratch copy of `signoff/pot_radix.toml` with the switch's layout key added
+(`signoff sim CONFIG bootswitch --corner tt`, likewise `bootswitch_leak`), and
+on the schematic through `signoff/pot_radix.toml` itself. The scratch copy is
+not kept, and the other corners were not run.
+
+| Figure | Schematic | Extracted layout | Limit |
+|---|---|---|---|
+| ron_max_ohm | 156.55 | 241.63 | at most 300 |
+| injection_lsb | 0.064 | 0.493 | at most 1 |
+| droop_lsb | 0.0062 | 0.0065 | at most 0.2 |
+| energy_pj | 0.177 | 0.446 | at most 2 |
+| stress_margin_v | 0.0128 | 0.0125 | at least 0 |
+| junction_margin_v | -0.139 | -0.176 | at least 0 |
+| long_track_error_mv | 0.134 | 0.869 | at most 1.56 |
+| boost_start_v (leak bench) | 1.140 | 0.959 | |
+| boost_end_v (leak bench) | 0.916 | 0.849 | |
+| long track stress_margin_v | 0.038 | 0.012 | at least 0 |
+| long track junction_margin_v | -0.181 | -0.225 | at least 0 |
