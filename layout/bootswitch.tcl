@@ -27,17 +27,22 @@ set row {
     {device Mbottom bottom late vss}
     {device Mdischarge mid late vss}
     {device Mdelay_n late smp vss}
+    {device Mbuffer_n kick_b smp_b vss}
+    {device Mkick_n kick kick_b vss}
     {well vdda}
     {device Mlift mid smp_b vdda}
     {device Mdelay_p late smp vdda}
+    {device Mbuffer_p kick_b smp_b vdda}
+    {device Mkick_p kick kick_b vdda}
     {end}
 }
 
 # capacitors, left to right: top plate net, bottom plate net and the device
 # whose left edge the plate starts from, where room allows
 set capacitors {
-    {Ckick pgate smp_b Mclamp}
+    {Ckick pgate kick Mclamp}
     {Cboot top bottom Mtop}
+    {Cbottom bottom vss Mbottom}
     {Cdelay late vdda Mdelay_n}
     {Cmid mid vss Mlift}
 }
@@ -47,7 +52,7 @@ set capacitors {
 # nearest the row and two tracks from the gate, away from top and bottom,
 # which rise against the kick. Mid lies between the supplies, because its
 # small capacitor is all that holds it.
-set tracks {pgate vin gate top bottom late smp smp_b vdda mid vss clk}
+set tracks {pgate vin gate top bottom late smp smp_b kick kick_b vdda mid vss clk}
 set ports {vin vout smp smp_b clk vdda vss}
 
 set device_gap 1.5
