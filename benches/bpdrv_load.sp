@@ -1,20 +1,21 @@
 POT-RADIX bottom-plate driver alone on the largest half
 * The load is the largest half of the extracted array at ss_cold, whose
 * capacitances are the largest of the three corners, used at every corner.
-* bl[11] to the top plate is 1004.0 fF and the whole top plate 4394.3 fF
+* bl[11] to the top plate is 1003.6 fF and the whole top plate 4401.5 fF
 * (array_halves at ss_cold, cap_blp11 and cap_topp). bl[11]'s wiring to vss
-* and to the bottom plates that the other drivers hold is 342 fF (Magic's
-* extraction of dac_array, capacitors on bl[11] other than to top).
-* The top plate is taken as held, which loads the driver with the whole half
-* rather than the half in series with the rest of the top plate, so the load
-* is an upper bound. The output's error moves the floating top plate by its
-* share chalf/ctop, and that move is judged in LSB as in bpdrv_settle.
-.param chalf=1004.0f cwire=342f ctop=4394.3f
+* and to the bottom plates that the other drivers hold is 343 fF (Magic's
+* extraction of dac_array, capacitors on bl[11] other than to top). Both
+* come from the array with its evened wiring.
+* In hold the top plate floats, so the driver sees the half in series with
+* the rest of the top plate, plus the wiring. The output's error moves the top
+* plate by its share chalf/ctop, and that move is judged in LSB as in
+* bpdrv_settle.
+.param chalf=1003.6f cwire=343f ctop=4401.5f
 
 vref vref 0 {vref}
 vshare share 0 {chalf/ctop}
 xdrv in out vref 0 bpdrv
-xload out 0 cparasitic c={chalf+cwire}
+xload out 0 cparasitic c={chalf*(ctop-chalf)/ctop+cwire}
 
 * input up at 1 us and down at 3 us, 2 ns edges behind the logic's buffer
 vin in_src 0 pwl(0 0 1u 0 1.002u {vdd} 3u {vdd} 3.002u 0)

@@ -8,16 +8,18 @@
 set netlist $env(LEAF_NETLIST)
 set output $env(LEAF_GDS)
 
-set half_width 0.9
 set rail_height 0.4
 set tap_inset 0.1
 set well_margin 0.35
-set pmos_offset 1.3
+set well_gap 0.17
 set tap_gap 0.6
-set strap_left -0.56
-set strap_right -0.36
-set source_left 0.125
-set source_right 0.385
+set strap_width 0.2
+set strap_overlap 0.025
+set contact_half 0.13
+set wire_half 0.08
+set edge_margin 0.2
+set metal_space 0.18
+set contact_inset 0.07
 
 proc rect {layer x1 y1 x2 y2} {
     box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
@@ -56,9 +58,25 @@ set nmos [magic::gencell_makecell sg13g2::sg13_lv_nmos w $width(MN) l $length(MN
     topc 1 botc 0 viasrc 0 viadrn 0 viagate 0 doports 1]
 set pmos [magic::gencell_makecell sg13g2::sg13_lv_pmos w $width(MP) l $length(MP) nf 1 m 1 \
     topc 0 botc 0 viasrc 0 viadrn 0 viagate 0 doports 1]
-load bpdrv
+
+# find the input's height and the PMOS's offset from the devices' own frames
+load $nmos
+select top cell
+set nmos_top [lindex [box values] 3]
+findlabel G
+set gate_y [lindex [box values] 1]
+findlabel S
+set nmos_contact_top [expr {[lindex [box values] 1] + $width(MN) / 2 - $contact_inset}]
+set input_y [expr {max($gate_y, $nmos_contact_top + $metal_space + $wire_half)}]
+load $pmos
+select top cell
+set pmos_bottom [lindex [box values] 1]
+findlabel D
+set pmos_contact_bottom [expr {[lindex [box values] 1] - $width(MP) / 2 + $contact_inset}]
+set pmos_offset [expr {max($nmos_top + $well_gap - $pmos_bottom, $input_y + $wire_half + $metal_space - $pmos_contact_bottom)}]
 
 # place the NMOS at the origin and the PMOS above it
+load bpdrv
 box 0 0 0 0
 getcell $nmos child 0 0
 identify nmos
@@ -72,26 +90,33 @@ lassign [box values] nmos_left nmos_bottom nmos_right nmos_top
 select cell pmos
 lassign [box values] pmos_left pmos_bottom pmos_right pmos_top
 select clear
-findlabel nmos/D
-set nmos_drain_y [lindex [box values] 1]
-findlabel pmos/D
-set pmos_drain_y [lindex [box values] 1]
-findlabel nmos/G
-set gate_y [lindex [box values] 1]
+foreach terminal {nmos/D nmos/S pmos/D pmos/S} {
+    findlabel $terminal
+    lassign [box values] terminal_x($terminal) terminal_y($terminal)
+}
+
+# size the cell to the wider device and the strap
+set strap_right [expr {min($terminal_x(nmos/D), $terminal_x(pmos/D)) - $contact_half + $strap_overlap}]
+set strap_left [expr {$strap_right - $strap_width}]
+set half_width [expr {max(max($nmos_right, $pmos_right), -$strap_left) + $edge_margin}]
 
 # join the gates through the poly column, stopping inside the PMOS's own poly below its diffusion
-set pmos_diffusion_bottom [expr {$pmos_drain_y - $width(MP) / 2}]
-rect poly [expr {-$length(MN) / 2}] $nmos_top [expr {$length(MN) / 2}] [expr {$pmos_diffusion_bottom - 0.05}]
+set pmos_diffusion_bottom [expr {$terminal_y(pmos/D) - $width(MP) / 2}]
+set poly_half [expr {min($length(MN), $length(MP)) / 2}]
+rect poly -$poly_half $nmos_top $poly_half [expr {$pmos_diffusion_bottom - 0.05}]
 
 # run the output strap on the left from drain to drain
-set strap_bottom [expr {$nmos_drain_y - 0.08}]
-set strap_top [expr {$pmos_drain_y + 0.08}]
-rect metal1 $strap_left $strap_bottom -0.25 [expr {$nmos_drain_y + 0.08}]
-rect metal1 $strap_left [expr {$pmos_drain_y - 0.08}] -0.25 $strap_top
+set strap_bottom [expr {$terminal_y(nmos/D) - $wire_half}]
+set strap_top [expr {$terminal_y(pmos/D) + $wire_half}]
+foreach {device name} {nmos MN pmos MP} {
+    set reach [expr {max($wire_half, $width($name) / 2 - $contact_inset)}]
+    rect metal1 $strap_left [expr {$terminal_y($device/D) - $reach}] $terminal_x($device/D) [expr {$terminal_y($device/D) + $reach}]
+}
 rect metal1 $strap_left $strap_bottom $strap_right $strap_top
 
-# take the input to the right edge from the gate contact
-rect metal1 0 [expr {$gate_y - 0.08}] $half_width [expr {$gate_y + 0.08}]
+# take the input to the right edge from the gate contact, above the NMOS's contacts
+rect metal1 -$wire_half $gate_y $wire_half $input_y
+rect metal1 -$wire_half [expr {$input_y - $wire_half}] $half_width [expr {$input_y + $wire_half}]
 
 # tie the substrate to vss along the bottom
 set vss_top [expr {$nmos_bottom - $tap_gap}]
@@ -99,7 +124,8 @@ set vss_bottom [expr {$vss_top - $rail_height}]
 rect psd [expr {-$half_width}] $vss_bottom $half_width $vss_top
 rect metal1 [expr {-$half_width}] $vss_bottom $half_width $vss_top
 rect psc [expr {-$half_width + $tap_inset}] [expr {$vss_bottom + $tap_inset}] [expr {$half_width - $tap_inset}] [expr {$vss_top - $tap_inset}]
-rect metal1 $source_left $vss_top $source_right [expr {$nmos_drain_y + 0.08}]
+set source_x $terminal_x(nmos/S)
+rect metal1 [expr {$source_x - $contact_half}] $vss_top [expr {$source_x + $contact_half}] $terminal_y(nmos/S)
 
 # tie the well to vref along the top
 set vref_bottom [expr {$pmos_top + $tap_gap}]
@@ -109,10 +135,11 @@ rect nwell [expr {-$half_width}] $pmos_bottom $half_width [expr {$vref_top + $we
 rect nsd [expr {-$tap_half}] $vref_bottom $tap_half $vref_top
 rect metal1 [expr {-$half_width}] $vref_bottom $half_width $vref_top
 rect nsc [expr {-$tap_half + $tap_inset}] [expr {$vref_bottom + $tap_inset}] [expr {$tap_half - $tap_inset}] [expr {$vref_top - $tap_inset}]
-rect metal1 $source_left [expr {$pmos_drain_y - 0.08}] $source_right $vref_bottom
+set source_x $terminal_x(pmos/S)
+rect metal1 [expr {$source_x - $contact_half}] $terminal_y(pmos/S) [expr {$source_x + $contact_half}] $vref_bottom
 
 # label the ports on Metal1
-pin in metal1 [expr {$half_width - 0.3}] [expr {$gate_y - 0.08}] $half_width [expr {$gate_y + 0.08}]
+pin in metal1 [expr {$half_width - 0.3}] [expr {$input_y - $wire_half}] $half_width [expr {$input_y + $wire_half}]
 pin out metal1 $strap_left $strap_bottom $strap_right $strap_top
 pin vref metal1 [expr {-$half_width}] $vref_bottom $half_width $vref_top
 pin vss metal1 [expr {-$half_width}] $vss_bottom $half_width $vss_top
