@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """DAC array capacitances by AC: linearity, half error and top-plate parasitic."""
 
+import dataclasses
 import math
 import os
 import re
@@ -13,7 +14,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model.converter import CONVERSIONS, CYCLES, LEVEL_DBFS, static_sndr_db  # noqa: E402
-from model.linearity import MeasurementError, Side, check_side, linearity, package_weights, parasitic_share  # noqa: E402
+from model.linearity import (MeasurementError, Side, check_side, linearity, package_weights,  # noqa: E402
+                             parasitic_share, step_sizes)
 
 CELL = "dac_array"
 UNIT_MODEL = "cap_cmim"
@@ -305,6 +307,16 @@ def sides_differ(p_side, n_side):
     return max(abs(p - n) / max(p, n) for p, n in pairs)
 
 
+def worst_step(p_side, n_side, weights, halves):
+    """(index, signed error in units) of the step furthest from its weight, attenuation removed."""
+    bare = [dataclasses.replace(check_side(side, halves), parasitic=0.0) for side in (p_side, n_side)]
+    down, up = step_sizes(*bare, weights, halves)
+    errors = [(abs(error), index, error)
+              for steps in (down, up) for index, error in zip(sorted(halves), steps - weights[1:])]
+    _, index, error = max(errors)
+    return index, float(error)
+
+
 # run one mode
 
 def environment():
@@ -365,6 +377,20 @@ def main(mode):
         print(f"sndr_db = {static_sndr_db(p_side, n_side, weights, halves):.3f}")
         return 0
 
+    if mode == "nominal":
+        if seed:
+            raise BenchError(f"the nominal transfer takes no mismatch draw, but sample {seed} was asked for")
+        p_side, n_side = measure_converter(folder, header, netlist, seed)
+        figures = linearity(p_side, n_side, weights, halves)
+        print("model on the nominal halves, no mismatch draw, end-point fit, sweep of 1/256 unit")
+        for name in ("dnl_lsb", "inl_lsb"):
+            print(f"{name} = {figures[name]:.4f}")
+        print(f"reversals = {figures['reversals']}")
+        index, error = worst_step(p_side, n_side, weights, halves)
+        print(f"worst_step = {index}")
+        print(f"step_error_units = {error:+.4f}")
+        return 0
+
     if mode == "parasitic":
         p_side, n_side = measure_converter(folder, header, netlist, seed)
         for side, measured in zip(SIDES, (p_side, n_side)):
@@ -391,12 +417,12 @@ def main(mode):
         print(f"half_error_units = {half_error(side, mean, halves, weights[0]):.5f}")
         return 0
 
-    raise BenchError(f"unknown mode {mode!r}: linearity, halves or parasitic")
+    raise BenchError(f"unknown mode {mode!r}: linearity, nominal, halves or parasitic")
 
 
 if __name__ == "__main__":
     if len(sys.argv) != 2:
-        sys.exit("usage: dac_lin.py linearity|halves|parasitic")
+        sys.exit("usage: dac_lin.py linearity|nominal|halves|parasitic")
     try:
         sys.exit(main(sys.argv[1]))
     except (BenchError, ValueError, OSError) as error:

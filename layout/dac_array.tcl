@@ -36,9 +36,11 @@ set column_arm_half 0.81
 
 # The outer columns have no strip beyond them. Widening their own strip outward
 # over their plates, and a mirrored skirt on column 0, give them the coupling
-# of the inner columns. 0.45 um is the most that keeps a TopMetal1 space to the
-# side dummy pads.
-set outer_widening 0.45
+# of the inner columns. Column 0 has the extra skirt, so the last column needs
+# the wider strip, and its side dummies reach further out to keep a TopMetal1
+# space to their pads.
+set outer_widening(left) 0.45
+set outer_widening(right) 0.75
 
 # The dummy units sit one pitch out on every side with a unit's MIM and plate,
 # so the edge units see the etch surroundings of the inner ones. Each dummy
@@ -47,17 +49,32 @@ set outer_widening 0.45
 # contact. The tabs meet a vss band on Metal5. Side dummies share pads in twos
 # and threes, because the row pitch leaves no TopMetal1 space between pads of
 # their own.
-# The strips stop a TopMetal1 space short of the end pads, so they are joined
-# by a bar over the middle row, which leaves the array over the middle left
-# dummy. That dummy is shorted to top instead. The bar adds about 0.14 fF to
-# each unit of the middle row, which is most of the half error that remains.
+# The end dummies' MIM, contact, pad, via and tab reach further out, so the
+# strips run on over the end rows. At the top the strips run into a bar that
+# joins them over the dummy row, where it overlaps the dummies' MIM and stays
+# off the units. A bar inside the array would add wiring to the units beneath
+# and beside it alone (about 0.07 fF a unit on its row).
+# The top row still carries about 0.028 fF a unit more than an inner unit, so
+# the bottom strips stop a further 0.35 um short and take as much from the
+# bottom row. A point-symmetric pair then holds one unit at each end and
+# carries an inner pair's wiring.
 set contact 1.14
+set mim_space 0.6
+set bar_overlap 0.75
+set bottom_trim 0.35
 set via_reach 2.13
 set via_half 0.31
 set pad_reach 2.76
 set band_inner 2.4
 set band_outer 3.0
 set space_top 1.64
+set strip_reach [expr {$unit + $mim_space}]
+set bar_reach [expr {$bar_overlap - $unit + $bar_height}]
+set side_room [expr {$column_pitch - $strip + $unit - $contact - $space_top}]
+set stretch(0,-1) [expr {$space_top - $strip_reach + $contact - $unit + 0.02}]
+set stretch(0,1) [expr {$space_top + $bar_reach + $contact - $unit + 0.02}]
+set stretch(-1,0) [expr {max(0.0, $outer_widening(left) - $side_room)}]
+set stretch(1,0) [expr {max(0.0, $outer_widening(right) - $side_room)}]
 
 proc rect {layer x1 y1 x2 y2} {
     box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
@@ -94,19 +111,18 @@ foreach entry $units {
 set last_column [expr {$columns - 1}]
 for {set column -1} {$column <= $columns} {incr column} {set x($column) [expr {$column * $column_pitch}]}
 for {set row -1} {$row <= $rows} {incr row} {set y($row) [expr {$row * $row_pitch}]}
-set strip_left [expr {$x(0) - $strip - $outer_widening}]
-set strip_right [expr {$x($last_column) + $strip + $outer_widening}]
+set strip_left [expr {$x(0) - $strip - $outer_widening(left)}]
+set strip_right [expr {$x($last_column) + $strip + $outer_widening(right)}]
 
-# stop the strips a TopMetal1 space short of the end dummy pads, and join them over the middle row
-set strip_bottom [expr {$y(-1) - $unit + $contact + $space_top + 0.02}]
-set strip_top [expr {$y($rows) + $unit - $contact - $space_top - 0.02}]
-set middle [expr {$rows / 2}]
-set bar_bottom [expr {$y($middle) - $bar_height / 2}]
-set bar_top [expr {$bar_bottom + $bar_height}]
-set left [expr {$x(-1) - $band_outer}]
-set right [expr {$x($columns) + $band_outer}]
-set floor [expr {$y(-1) - $band_outer}]
-set ceiling [expr {$y($rows) + $band_outer}]
+# stop the strips a MIM space short of the bottom dummies, and join them over the top dummies
+set strip_bottom [expr {$y(-1) + $strip_reach + $bottom_trim}]
+set bar_top [expr {$y($rows) + $bar_reach}]
+set bar_bottom [expr {$bar_top - $bar_height}]
+set strip_top $bar_top
+set left [expr {$x(-1) - $band_outer - $stretch(-1,0)}]
+set right [expr {$x($columns) + $band_outer + $stretch(1,0)}]
+set floor [expr {$y(-1) - $band_outer - $stretch(0,-1)}]
+set ceiling [expr {$y($rows) + $band_outer + $stretch(0,1)}]
 set bus_top [expr {$floor - 0.3}]
 foreach net $nets {
     set bus($net) [expr {$bus_top - $bus_pitch * [lsearch -exact $nets $net]}]
@@ -127,8 +143,8 @@ for {set column 0} {$column < $columns} {incr column} {
     set x2 [expr {$column == $last_column ? $strip_right : $x($column) + $strip}]
     rect metal6 $x1 $strip_bottom $x2 $strip_top
 }
-rect metal6 [expr {$left - 0.5}] $bar_bottom $strip_right $bar_top
-pin top metal6 [expr {$left - 0.5}] $bar_bottom [expr {$left + 0.5}] $bar_top
+rect metal6 $strip_left $bar_bottom $strip_right $bar_top
+pin top metal6 $strip_left $bar_bottom [expr {$strip_left + 1.0}] $bar_top
 
 # read one placement entry into the caller's unit centre, lane side and lane position
 proc unit_at {entry} {
@@ -221,7 +237,7 @@ proc side_groups {first last} {
 
 # list the dummies with their far side, their place in a shared pad, its last row and their via's shift
 set dummies {}
-foreach {column far_x runs} [list -1 -1 [list -1 [expr {$middle - 1}] [expr {$middle + 1}] $rows] $columns 1 [list -1 $rows]] {
+foreach {column far_x runs} [list -1 -1 [list -1 $rows] $columns 1 [list -1 $rows]] {
     foreach {first last} $runs {
         foreach group [side_groups $first $last] {
             lassign $group low high
@@ -237,7 +253,6 @@ foreach {column far_x runs} [list -1 -1 [list -1 [expr {$middle - 1}] [expr {$mi
         }
     }
 }
-lappend dummies [list -1 $middle -1 0 exit $middle 0.0]
 for {set column 0} {$column < $columns} {incr column} {
     lappend dummies [list $column -1 0 -1 end -1 0.0] [list $column $rows 0 1 end $rows 0.0]
 }
@@ -247,32 +262,34 @@ foreach dummy $dummies {
     lassign $dummy column row far_x far_y role high shift
     set cx $x($column)
     set cy $y($row)
+    set reach $stretch($far_x,$far_y)
     rect metal5 [expr {$cx - $plate}] [expr {$cy - $plate}] [expr {$cx + $plate}] [expr {$cy + $plate}]
-    set tab_end [expr {$role eq "exit" ? $via_reach + $via_half : $band_inner + 0.2}]
-    far_rect metal5 $cx $cy $far_x $far_y $plate [expr {$shift - $via_half}] $tab_end [expr {$shift + $via_half}]
+    far_rect metal5 $cx $cy $far_x $far_y 0 -$plate [expr {$plate + $reach}] $plate
+    far_rect metal5 $cx $cy $far_x $far_y $plate [expr {$shift - $via_half}] [expr {$band_inner + 0.2 + $reach}] [expr {$shift + $via_half}]
 }
-rect metal5 $left $floor [expr {$x(-1) - $band_inner}] [expr {$y($middle) - 0.8}]
-rect metal5 $left [expr {$y($middle) + 0.8}] [expr {$x(-1) - $band_inner}] $ceiling
-rect metal5 [expr {$x($columns) + $band_inner}] $floor $right $ceiling
-rect metal5 $left $floor $right [expr {$y(-1) - $band_inner}]
-rect metal5 $left [expr {$y($rows) + $band_inner}] $right $ceiling
-pin vss metal5 $left $floor [expr {$x(-1) - $band_inner}] [expr {$floor + 0.6}]
+rect metal5 $left $floor [expr {$x(-1) - $band_inner - $stretch(-1,0)}] $ceiling
+rect metal5 [expr {$x($columns) + $band_inner + $stretch(1,0)}] $floor $right $ceiling
+rect metal5 $left $floor $right [expr {$y(-1) - $band_inner - $stretch(0,-1)}]
+rect metal5 $left [expr {$y($rows) + $band_inner + $stretch(0,1)}] $right $ceiling
+pin vss metal5 $left $floor [expr {$x(-1) - $band_inner - $stretch(-1,0)}] [expr {$floor + 0.6}]
 
 # draw the vss dummies' pads on TopMetal1, two or three side dummies sharing one
 foreach dummy $dummies {
     lassign $dummy column row far_x far_y role high shift
     set cx $x($column)
     set cy $y($row)
+    set reach $stretch($far_x,$far_y)
     switch $role {
-        end {far_rect metal6 $cx $cy $far_x $far_y [expr {$unit - $contact}] -$strip $pad_reach $strip}
-        first {far_rect metal6 $cx $cy $far_x $far_y [expr {$unit - $contact}] [expr {$unit - $contact}] $pad_reach [expr {$y($high) - $cy - $unit + $contact}]}
+        end {far_rect metal6 $cx $cy $far_x $far_y [expr {$unit - $contact + $reach}] -$strip [expr {$pad_reach + $reach}] $strip}
+        first {far_rect metal6 $cx $cy $far_x $far_y [expr {$unit - $contact + $reach}] [expr {$unit - $contact}] [expr {$pad_reach + $reach}] [expr {$y($high) - $cy - $unit + $contact}]}
     }
 }
 
 # place the dummies' TopVia1 on their tabs
 foreach dummy $dummies {
     lassign $dummy column row far_x far_y role high shift
-    far_rect via5 $x($column) $y($row) $far_x $far_y [expr {$via_reach - $via_half}] [expr {$shift - $via_half}] [expr {$via_reach + $via_half}] [expr {$shift + $via_half}]
+    set reach [expr {$via_reach + $stretch($far_x,$far_y)}]
+    far_rect via5 $x($column) $y($row) $far_x $far_y [expr {$reach - $via_half}] [expr {$shift - $via_half}] [expr {$reach + $via_half}] [expr {$shift + $via_half}]
 }
 
 # paint the units, then the dummies with their contact on the far side
@@ -284,14 +301,16 @@ foreach dummy $dummies {
     lassign $dummy column row far_x far_y role high shift
     set cx $x($column)
     set cy $y($row)
+    set reach $stretch($far_x,$far_y)
     rect mimcap [expr {$cx - $unit}] [expr {$cy - $unit}] [expr {$cx + $unit}] [expr {$cy + $unit}]
-    set edge [expr {$unit - $contact}]
+    far_rect mimcap $cx $cy $far_x $far_y 0 -$unit [expr {$unit + $reach}] $unit
+    set near [expr {$unit - $contact + $reach}]
+    set far [expr {$unit + $reach}]
     switch $role {
-        end {far_rect mimcc $cx $cy $far_x $far_y $edge [expr {-$contact / 2}] $unit [expr {$contact / 2}]}
-        first {far_rect mimcc $cx $cy $far_x $far_y $edge $edge $unit $unit}
-        last {far_rect mimcc $cx $cy $far_x $far_y $edge -$unit $unit [expr {-$edge}]}
-        inner {far_rect mimcc $cx $cy $far_x $far_y $edge [expr {-$contact / 2}] $unit [expr {$contact / 2}]}
-        exit {rect mimcc [expr {$cx - $unit}] [expr {$cy - $unit}] [expr {$cx + $unit}] [expr {$cy + $unit}]}
+        end {far_rect mimcc $cx $cy $far_x $far_y $near [expr {-$contact / 2}] $far [expr {$contact / 2}]}
+        first {far_rect mimcc $cx $cy $far_x $far_y $near [expr {$unit - $contact}] $far $unit}
+        last {far_rect mimcc $cx $cy $far_x $far_y $near -$unit $far [expr {$contact - $unit}]}
+        inner {far_rect mimcc $cx $cy $far_x $far_y $near [expr {-$contact / 2}] $far [expr {$contact / 2}]}
     }
 }
 

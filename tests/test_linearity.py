@@ -268,6 +268,67 @@ def test_half_error_counts_the_termination():
         dac_lin.half_error(side, 0.0, halves_of(WEIGHTS), WEIGHTS[0])
 
 
+# worst step of the nominal transfer
+def heavy_sides(extra):
+    """Both halves of the 472 step off by extra / 2 on each side, the termination keeping each total."""
+    sides = ideal_side(WEIGHTS), ideal_side(WEIGHTS)
+    for side in sides:
+        side.high[11] += extra / 2
+        side.low[11] += extra / 2
+        side.termination -= extra
+    return sides
+
+
+@pytest.mark.parametrize("extra", [0.25, -0.25])
+def test_worst_step_is_signed_and_in_units(extra):
+    index, error = dac_lin.worst_step(*heavy_sides(extra), WEIGHTS, halves_of(WEIGHTS))
+    print(f"472 step {extra:+.2f} unit both ways: worst step {index}, {error:+.4f} unit")
+    assert index == 11
+    assert error == pytest.approx(extra, abs=1e-12)
+
+
+def test_worst_step_figures_match_the_hand_count():
+    # the sides give the 472 step 0.25 unit large both ways, as in the hand count above
+    figures = linearity.linearity(*heavy_sides(0.25), WEIGHTS, halves_of(WEIGHTS))
+    assert figures["dnl_lsb"] == pytest.approx(2.5 * 1022 / 2044.5 - 1, abs=1e-9)
+    assert figures["inl_lsb"] == pytest.approx(511 - 1022 * 1022 / 2044.5, abs=1e-9)
+
+
+@pytest.mark.parametrize("down_extra, up_extra, expected", [(0.06, 0.09, (8, 0.09)), (0.09, 0.06, (5, 0.09))])
+def test_worst_step_in_both_orders(down_extra, up_extra, expected):
+    # the P high half of w5 moves the down step 5, the N high half of w8 the up step 8
+    p_side, n_side = ideal_side(WEIGHTS), ideal_side(WEIGHTS)
+    p_side.high[5] += down_extra
+    p_side.termination -= down_extra
+    n_side.high[8] += up_extra
+    n_side.termination -= up_extra
+    index, error = dac_lin.worst_step(p_side, n_side, WEIGHTS, halves_of(WEIGHTS))
+    assert (index, error) == (expected[0], pytest.approx(expected[1], abs=1e-12))
+
+
+def test_worst_step_ignores_the_parasitic():
+    p_side, n_side = ideal_side(WEIGHTS, parasitic=20.0), ideal_side(WEIGHTS, parasitic=20.0)
+    index, error = dac_lin.worst_step(p_side, n_side, WEIGHTS, halves_of(WEIGHTS))
+    assert error == pytest.approx(0, abs=1e-12)
+
+
+@pytest.mark.parametrize("label, side", list(broken_sides()))
+def test_worst_step_of_a_bad_measurement_fails(label, side):
+    with pytest.raises(MeasurementError):
+        dac_lin.worst_step(side, ideal_side(WEIGHTS, parasitic=5.0), WEIGHTS, halves_of(WEIGHTS))
+
+
+def test_nominal_mode_refuses_a_mismatch_sample(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(full_array_text())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_SEED", "3")
+    with pytest.raises(dac_lin.BenchError, match="no mismatch draw"):
+        dac_lin.main("nominal")
+
+
 # unit count in the simulated netlist
 def full_array_text(multiplier=""):
     lines = [".subckt dac_array top bh[1] bt vss"]
