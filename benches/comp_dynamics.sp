@@ -23,6 +23,9 @@ xtopp topp 0 cap_cmim w=49.7u l=49.7u
 xtopn topn 0 cap_cmim w=49.7u l=49.7u
 xpreamp topp topn clk_cmp prep pren vdda_pre 0 preamp
 xlatch prep pren clk_cmp outp outn vdda_lat 0 latch
+* preamplifier-to-latch route, as in the core
+xwire_prep prep 0 cparasitic c=2f
+xwire_pren pren 0 cparasitic c=2f
 * The routed logic takes cmp into its port buffer, a kit buf_1 behind 4.7 fF of
 * its own wire, and the core adds 2 fF of route, so both loads sit on each output.
 * A gate load, unlike a cap_cmim stand-in, does not grow with the MIM corner.
@@ -44,6 +47,9 @@ xsmalltopp small_topp 0 cap_cmim w=49.7u l=49.7u
 xsmalltopn small_topn 0 cap_cmim w=49.7u l=49.7u
 xsmallpreamp small_topp small_topn clk_cmp small_prep small_pren vdda 0 preamp
 xsmalllatch small_prep small_pren clk_cmp small_outp small_outn vdda 0 latch
+* preamplifier-to-latch route, as in the core
+xwire_small_prep small_prep 0 cparasitic c=2f
+xwire_small_pren small_pren 0 cparasitic c=2f
 xsmallloadp small_outp vddd latch_load
 xsmallloadn small_outn vddd latch_load
 vlargep large_source_p 0 {vcm + 50m}

@@ -27,6 +27,9 @@ xtopn topn 0 cap_cmim w=49.7u l=49.7u
 * comparator and its load
 xpreamp topp topn clk_cmp prep pren vdda 0 preamp
 xlatch prep pren clk_cmp outp outn vdda 0 latch
+* preamplifier-to-latch route, as in the core
+xwire_prep prep 0 cparasitic c=2f
+xwire_pren pren 0 cparasitic c=2f
 xloadp outp 0 cap_cmim w=1.8u l=1.8u
 xloadn outn 0 cap_cmim w=1.8u l=1.8u
 

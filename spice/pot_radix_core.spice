@@ -71,12 +71,17 @@ xdln11 upn_b11 bln11 vref vss bpdrv
 xpre topp topn clk_cmp prep pren vdda vss preamp
 xlat prep pren clk_cmp cmp cmp_b vdda vss latch
 
-* estimated wire loads outside the drawn array
-* The array brings its own extracted wiring. What stays is the comparator clock, the
-* route from cmp to the logic's port and the route from the array's top port to
-* the switch and the preamplifier, about 120 um of 2 um TopMetal2 at 0.07 fF/um.
+* estimated wire loads between the drawn leaves
+* Each leaf brings its own extracted wiring. What stays is the routes between leaves:
+* the comparator clock to both comparator leaves (5 fF), cmp to the logic's port (2 fF),
+* the array's top port to the switch and the preamplifier, about 120 um of 2 um
+* TopMetal2 at 0.07 fF/um (10 fF), and the preamplifier's outputs to the latch, about
+* 25 um of 0.2 um Metal2 beside each other at 0.073 fF/um from the kit's Magic
+* extraction rules (18.2 aF/um2 and 34.8 aF/um to the substrate), 2 fF a side.
 xwclk clk_cmp vss cparasitic c=5f
 xwcmp cmp vss cparasitic c=2f
 xwtp topp vss cparasitic c=10f
 xwtn topn vss cparasitic c=10f
+xwpp prep vss cparasitic c=2f
+xwpn pren vss cparasitic c=2f
 .ends pot_radix_core
