@@ -39,17 +39,16 @@ def main():
 
     # draw the units, the dummy ring one step out and the centroids
     figure, axes = plt.subplots(figsize=(7.2, 8.0), dpi=90)
-    exit_spot = (-half_x - 1, 0)
     for x in range(-half_x - 1, half_x + 2):
         for y in range(-half_y - 1, half_y + 2):
             net = grid.get((x, y))
             ring = max(abs(x) - half_x, abs(y) - half_y) == 1
             if net or ring:
-                colour = colours[net] if net else ("0.8" if (x, y) == exit_spot else "0.55")
+                colour = colours[net] if net else "0.55"
                 axes.add_patch(Rectangle((x - 0.42, y - 0.42), 0.84, 0.84, color=colour, linewidth=0))
 
-    # mark the bar that joins the strips over the middle row and leaves on the left
-    axes.plot([-half_x - 1.5, half_x + 0.5], [0, 0], color="k", linewidth=0.8)
+    # mark the bar that joins the strips over the top dummy row
+    axes.plot([-half_x - 0.5, half_x + 0.5], [half_y + 1, half_y + 1], color="k", linewidth=0.8)
     for net, units in counts:
         spots = [spot for spot, owner in grid.items() if owner == net]
         axes.plot(sum(x for x, _ in spots) / units, sum(y for _, y in spots) / units, "k+", markersize=5)
@@ -61,7 +60,6 @@ def main():
     axes.set_title("DAC array, one side (unit grid, gaps not to scale): halves by colour, + centroids", fontsize=9)
     handles = [Patch(color=colours[net], label=f"{net} ({units})") for net, units in counts]
     handles.append(Patch(color="0.55", label="dummy ring (shorted, vss)"))
-    handles.append(Patch(color="0.8", label="dummy under the bar (shorted, top)"))
     handles.append(Line2D([], [], color="k", linewidth=0.8, label="top-plate bar"))
     axes.legend(handles=handles, loc="center left", bbox_to_anchor=(1.01, 0.5), fontsize=7, frameon=False)
     figure.tight_layout()
