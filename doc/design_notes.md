@@ -859,3 +859,29 @@ error of ngspice on the 1025 separate unit instances. The deck keeps its 5 ns
 cap rather than a cap chosen by its answer, and a comment in
 `model/blocks.py` says so. The switch_droop row is judged on `bootswitch`,
 whose array is one `cap_cmim` instance.
+
+## First switch, continued
+
+### 42. A local kick driver for the late opening of note 40
+
+The hold kick reached pgate through Ckick straight from smp_b, so its size
+followed the edge that the logic wrapper gives smp_b. The cell now regenerates
+that edge itself. Mbuffer_p and Mbuffer_n (0.3 and 0.15 um) invert smp_b into
+kick_b, Mkick_p and Mkick_n (1.0 and 0.15 um) drive `kick`, and Ckick hangs
+from `kick` instead of smp_b. The kick then rises in about 50 ps whatever edge
+smp_b has, after Mkick has turned off. Ckick is 4.0 x 4.0 um, and a new
+Cbottom (5 x 5 um, bottom plate to vss) takes the kick's share on the bottom
+plate, so the bottom stays within vdd + 0.1 V at the hold edge.
+
+The window is narrow. In runs of `bootswitch` and `bootswitch_startup` on
+scratch copies of the schematic, Ckick at 3.0 to 3.5 um did not flip the latch
+at the hot, low-supply end, and Ckick at 4.5 um with no Cbottom put the bottom
+plate over its limit and missed switch_stress at ss_cold. The figures of the
+kept sizes are in the README (clean-clone run). In the runs made while sizing,
+the switch met switch_first_sample (0.544, 0.422 and 0.355 mV at tt, ss_cold
+and ff_hot), switch_startup_stress (+0.007, +0.003 and +0.033 V) and
+switch_long_track_stress (+0.061, +0.047 and +0.050 V), and top_dc converted
+every input at ss_cold with no bad conversion (`signoff sim
+signoff/pot_radix.toml BENCH --corner C -j 1`, schematic). The droop at ff_hot
+(0.255 LSB) and the three junction rows are still missed, because the kick
+driver does not touch their causes (notes 7 to 9).
