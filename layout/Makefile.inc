@@ -27,3 +27,19 @@ $(BUILD)/layout/%.gds: layout/%.tcl $(BUILD)/xschem/%.spice
 	  magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl > $*.log 2>&1
 	@grep '^$*:' $(BUILD)/layout/$*.log || { echo "$* script did not finish, see $(BUILD)/layout/$*.log"; exit 1; }
 	@test -s $@ || { echo "no layout in $@, see $(BUILD)/layout/$*.log"; exit 1; }
+
+# Pictures for the docs, written from the GDS; the marks outline the matched
+# devices by the names that each script gives them with identify.
+LEAF_MARKS_bpdrv := --mark nmos --mark pmos
+LEAF_MARKS_bootswitch := --mark Mswitch --mark Mtop,Mtop_off --mark Mkick_p,Mkick_n
+LEAF_PICTURES := $(LEAVES:%=doc/%_layout.png)
+
+.PHONY: pictures
+
+pictures: $(LEAF_PICTURES) doc/dac_array_layout.png
+
+doc/%_layout.png: $(BUILD)/layout/%.gds layout/plot_leaf.py
+	$(PYTHON) layout/plot_leaf.py $< $* $@ --title "$* as drawn" $(LEAF_MARKS_$*)
+
+doc/dac_array_layout.png: layout/plot_layout.py rtl/sar_pkg.sv
+	$(PYTHON) layout/plot_layout.py --output $@
