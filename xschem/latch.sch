@@ -29,17 +29,18 @@ C {lab_pin.sym} 130 -200 0 0 {name=l10 lab=clk_b}
 C {lab_pin.sym} 170 -170 0 0 {name=l11 lab=tail}
 C {lab_pin.sym} 170 -200 0 0 {name=l12 lab=vdda}
 T {tail switch: 1 um still resolves 0.1 LSB in 23 ns at ss_cold, and a wider one costs latch energy} 90 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M4 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M4 l=0.5u w=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l13 lab=tail}
 C {lab_pin.sym} -20 0 0 0 {name=l14 lab=inn}
 C {lab_pin.sym} 20 30 0 0 {name=l15 lab=side_p}
 C {lab_pin.sym} 20 0 0 0 {name=l16 lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=M5 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=M5 l=0.5u w=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 0 {name=l17 lab=tail}
 C {lab_pin.sym} 280 0 0 0 {name=l18 lab=inp}
 C {lab_pin.sym} 320 30 0 0 {name=l19 lab=side_n}
 C {lab_pin.sym} 320 0 0 0 {name=l20 lab=vdda}
 T {PMOS input pair: it stays off until the preamplifier outputs fall, so the latch waits for the integration} -60 50 0 0 0.2 0.2 {}
+T {ng=2: the layout draws each side as two 0.5 um fingers in common centroid, and LVS does not compare ng} -60 70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 150 0 0 {name=M6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 120 0 0 {name=l21 lab=side_p}
 C {lab_pin.sym} -20 150 0 0 {name=l22 lab=cross_n}
