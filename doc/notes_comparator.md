@@ -32,7 +32,8 @@ Every figure below comes from `signoff run signoff/preamp.toml` and
 The latch row is missed at ff_hot and stands in `signoff/pending`.
 
 The converter's comparator rows on the schematic, at tt, before and after the
-latch's input pair went to `ng=2`:
+latch's input pair went to `ng=2`. The offset bench was run after the change
+only.
 
 | Row | Before | After | Limit |
 |---|---|---|---|
@@ -41,6 +42,7 @@ latch's input pair went to `ng=2`:
 | latch_energy | 0.0500 pJ | 0.0494 pJ | 0.1 pJ |
 | comparator_kickback | 6.48 uV | 6.48 uV | 156 uV |
 | comparator_noise (estimate from .noise) | 155.9 uV | 160.1 uV | 500 uV |
+| comparator_offset, sigma of 30 samples | not run | 2.48 mV | 6 mV |
 
 ## Attempts
 
