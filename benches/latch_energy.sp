@@ -24,6 +24,9 @@ xtopn topn 0 cap_cmim w=49.7u l=49.7u
 * preamplifier's schematic in front of the drawn latch, which drives the logic's port buffers
 xpreamp topp topn clk_cmp prep pren vdda 0 preamp
 xlatch prep pren clk_cmp outp outn vdda_lat 0 latch
+* preamplifier-to-latch route, as in the core
+xwire_prep prep 0 cparasitic c=2f
+xwire_pren pren 0 cparasitic c=2f
 xbufferp bufp outp vddd 0 sg13g2_buf_1
 xbuffern bufn outn vddd 0 sg13g2_buf_1
 xwirep outp 0 cparasitic c=6.7f

@@ -12,56 +12,57 @@ C {opin.sym} -200 -200 0 0 {name=p4 lab=outp}
 C {opin.sym} -200 -170 0 0 {name=p5 lab=outn}
 C {iopin.sym} -200 -140 0 0 {name=p6 lab=vdda}
 C {iopin.sym} -200 -110 0 0 {name=p7 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 0 0 0 {name=M1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 0 0 0 {name=M1 l=0.13u w=0.3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -380 -30 0 0 {name=l1 lab=vdda}
 C {lab_pin.sym} -420 0 0 0 {name=l2 lab=clk}
 C {lab_pin.sym} -380 30 0 0 {name=l3 lab=clk_b}
 C {lab_pin.sym} -380 0 0 0 {name=l4 lab=vdda}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 150 0 0 {name=M2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 150 0 0 {name=M2 l=0.13u w=0.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 120 0 0 {name=l5 lab=clk_b}
 C {lab_pin.sym} -420 150 0 0 {name=l6 lab=clk}
 C {lab_pin.sym} -380 180 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} -380 150 0 0 {name=l8 lab=vss}
 T {clock inverter: the tail and the resets need clk inverted} -460 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 150 -200 0 0 {name=M3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {0.3 um each in two fingers: clk_b is charged from the latch supply every decision, so its drains are small, and the fingers face each other on the layout's axis} -460 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 150 -200 0 0 {name=M3 l=0.13u w=0.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 170 -230 0 0 {name=l9 lab=vdda}
 C {lab_pin.sym} 130 -200 0 0 {name=l10 lab=clk_b}
 C {lab_pin.sym} 170 -170 0 0 {name=l11 lab=tail}
 C {lab_pin.sym} 170 -200 0 0 {name=l12 lab=vdda}
-T {tail switch: 1 um still resolves 0.1 LSB in 23 ns at ss_cold, and a wider one costs latch energy} 90 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M4 l=0.5u w=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {tail switch: 0.6 um in two fingers, one each side of the layout's axis; it still resolves 0.1 LSB in 23 ns at ss_cold, and a wider one costs latch energy} 90 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M4 l=0.5u w=0.4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l13 lab=tail}
 C {lab_pin.sym} -20 0 0 0 {name=l14 lab=inn}
 C {lab_pin.sym} 20 30 0 0 {name=l15 lab=side_p}
 C {lab_pin.sym} 20 0 0 0 {name=l16 lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=M5 l=0.5u w=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=M5 l=0.5u w=0.4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 0 {name=l17 lab=tail}
 C {lab_pin.sym} 280 0 0 0 {name=l18 lab=inp}
 C {lab_pin.sym} 320 30 0 0 {name=l19 lab=side_n}
 C {lab_pin.sym} 320 0 0 0 {name=l20 lab=vdda}
 T {PMOS input pair: it stays off until the preamplifier outputs fall, so the latch waits for the integration} -60 50 0 0 0.2 0.2 {}
-T {ng=2: the layout draws each side as two 0.5 um fingers in common centroid, and LVS does not compare ng} -60 70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 150 0 0 {name=M6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {ng=2: the layout draws each side as two 0.2 um fingers, mirrored about its axis, and LVS does not compare ng; 0.4 um keeps the side nodes and the preamplifier's load light} -60 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 150 0 0 {name=M6 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 120 0 0 {name=l21 lab=side_p}
 C {lab_pin.sym} -20 150 0 0 {name=l22 lab=cross_n}
 C {lab_pin.sym} 20 180 0 0 {name=l23 lab=cross_p}
 C {lab_pin.sym} 20 150 0 0 {name=l24 lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 150 0 0 {name=M7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 150 0 0 {name=M7 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 120 0 0 {name=l25 lab=side_n}
 C {lab_pin.sym} 280 150 0 0 {name=l26 lab=cross_p}
 C {lab_pin.sym} 320 180 0 0 {name=l27 lab=cross_n}
 C {lab_pin.sym} 320 150 0 0 {name=l28 lab=vdda}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M8 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=l29 lab=cross_p}
 C {lab_pin.sym} -20 300 0 0 {name=l30 lab=cross_n}
 C {lab_pin.sym} 20 330 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 20 300 0 0 {name=l32 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 300 0 0 {name=M9 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 300 0 0 {name=M9 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 270 0 0 {name=l33 lab=cross_n}
 C {lab_pin.sym} 280 300 0 0 {name=l34 lab=cross_p}
 C {lab_pin.sym} 320 330 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 320 300 0 0 {name=l36 lab=vss}
-T {cross-coupled pairs: small, their offset is divided by the preamplifier gain, and the 0.5 um PMOS keeps the cross nodes light} -60 350 0 0 0.2 0.2 {}
+T {cross-coupled pairs: 0.3 um, their offset is divided by the preamplifier gain, and every drain and gate on a cross node adds to the energy of a decision} -60 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M10 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l37 lab=side_p}
 C {lab_pin.sym} 580 0 0 0 {name=l38 lab=clk_b}
@@ -83,12 +84,12 @@ C {lab_pin.sym} 730 150 0 0 {name=l50 lab=clk_b}
 C {lab_pin.sym} 770 180 0 0 {name=l51 lab=vss}
 C {lab_pin.sym} 770 150 0 0 {name=l52 lab=vss}
 T {reset switches: minimum width, every internal node to vss while clk is low} 560 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=M14 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=M14 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 0 {name=l53 lab=vdda}
 C {lab_pin.sym} 980 0 0 0 {name=l54 lab=cross_n}
 C {lab_pin.sym} 1020 30 0 0 {name=l55 lab=nor_p}
 C {lab_pin.sym} 1020 0 0 0 {name=l56 lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 150 0 0 {name=M15 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 150 0 0 {name=M15 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 120 0 0 {name=l57 lab=nor_p}
 C {lab_pin.sym} 980 150 0 0 {name=l58 lab=outn}
 C {lab_pin.sym} 1020 180 0 0 {name=l59 lab=outp}
@@ -103,12 +104,12 @@ C {lab_pin.sym} 1170 120 0 0 {name=l65 lab=outp}
 C {lab_pin.sym} 1130 150 0 0 {name=l66 lab=outn}
 C {lab_pin.sym} 1170 180 0 0 {name=l67 lab=vss}
 C {lab_pin.sym} 1170 150 0 0 {name=l68 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=M18 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=M18 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 -30 0 0 {name=l69 lab=vdda}
 C {lab_pin.sym} 1380 0 0 0 {name=l70 lab=cross_p}
 C {lab_pin.sym} 1420 30 0 0 {name=l71 lab=nor_n}
 C {lab_pin.sym} 1420 0 0 0 {name=l72 lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 150 0 0 {name=M19 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 150 0 0 {name=M19 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 120 0 0 {name=l73 lab=nor_n}
 C {lab_pin.sym} 1380 150 0 0 {name=l74 lab=outp}
 C {lab_pin.sym} 1420 180 0 0 {name=l75 lab=outn}
@@ -124,3 +125,4 @@ C {lab_pin.sym} 1530 150 0 0 {name=l82 lab=outp}
 C {lab_pin.sym} 1570 180 0 0 {name=l83 lab=vss}
 C {lab_pin.sym} 1570 150 0 0 {name=l84 lab=vss}
 T {output SR latch of two NOR gates: it holds the decision while both cross nodes are reset low} 960 230 0 0 0.2 0.2 {}
+T {minimum PMOS: they load the cross nodes and the outputs, both switched every decision, and only drive the port buffers} 960 250 0 0 0.2 0.2 {}

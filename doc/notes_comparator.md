@@ -10,57 +10,52 @@ Metal2 tracks below their row and the gates rise to Metal2 tracks above it.
 Nets that leave a row run on Metal3 spines at the left, where the ports are
 labelled.
 
-The latch is drawn as two abutting rows about one axis, the gap between the
-cross pair's fingers. The NMOS row is at the bottom and the PMOS row over it is
-drawn upside down, so the gates of both rows face the channel between them
-and the S/D terminals go to tracks on the outer sides. The p side (cross_p,
-side_p, outp) is left of the axis and the n side is its mirror image. Tracks
-are packed side by side where their spans clear each other, and a net on more
-than one group of tracks is joined by a Metal3 riser near its own fingers.
-The cross, output and NOR tracks are drawn as mirror images, and the two
-input gate tracks equally long. Ports are labelled on their riser, or on
+The latch is drawn as two rows, the NMOS row at the bottom and the PMOS row
+over it drawn upside down, so the gates of both rows face one channel between
+them and the S/D terminals go to tracks on the outer sides. The axis is
+x = 0, between the two fingers of the clock inverter (M1 and M2), and the
+right half is the mirror image of the left with every p net exchanged for its
+n net. The p side (cross_p, side_p, outp) is left of the axis. From the axis
+outwards each row holds the clock inverter, the NOR devices gated by the
+outputs, those gated by the cross nodes, the cross pair, the resets, the input
+pair and the tail switch. Supply terminals go straight to the tap strips. The
+gates of both rows share the Metal2 tracks of the channel, ordered so that no
+NMOS gate stub meets a PMOS stub of another net. Tracks are packed side by
+side where their spans clear each other, and a net on more than one group of
+tracks is joined by a Metal3 riser. Ports are labelled on their riser, or on
 their only track.
 
 | Leaf | Matched devices | Arrangement |
 |---|---|---|
 | preamp | M1/M2, 2 fingers of 3 um x 1 um a side | dummy A B B A dummy, drains of each group facing |
-| latch | M4/M5, 2 fingers of 0.5 um x 0.5 um a side | dummy A B B A dummy, drains of each group facing, beside the PMOS cross pair |
-| latch | M6/M7 and M8/M9, 1 finger a side | A B, mirrored, sources facing, no dummies (the neighbours are mirrored resets and NOR inputs) |
+| latch | M4/M5, 2 fingers of 0.2 um x 0.5 um a side | one finger of each side either side of the axis, mirrored, no dummies (the edge fingers are mirror images) |
+| latch | M6/M7 and M8/M9, 1 finger of 0.3 um a side | mirrored about the axis, no dummies |
 
-The latch's input pair was changed to `ng=2` in its schematic to match the
-drawn fingers. The cross pairs keep one finger a side, because their offset is
+The latch's input pair has `ng=2` in its schematic to match the drawn
+fingers. The cross pairs keep one finger a side, because their offset is
 divided by the preamplifier's gain.
 
 ## Figures
 
-Every figure below comes from `signoff run signoff/preamp.toml` and
-`signoff run signoff/latch.toml` on the extracted layouts, or from
-`signoff sim signoff/pot_radix.toml BENCH --corner tt` on the schematics.
+The leaf figures below come from `signoff run signoff/preamp.toml` and
+`signoff run signoff/latch.toml` on the extracted layouts, and from
+`signoff sim signoff/latch.toml latch_energy --corner C --schematic` (likewise
+for the preamplifier) on the schematics. Both leaf benches carry the 2 fF a
+side of the preamplifier-to-latch route that the core estimates.
 
 | Row | tt | ss_cold | ff_hot | Limit | Source |
 |---|---|---|---|---|---|
-| preamp_energy | 0.213 pJ | 0.172 pJ | 0.259 pJ | 0.3 pJ | extracted preamp |
-| latch_energy | 0.0878 pJ | 0.0695 pJ | 0.1333 pJ | 0.1 pJ | extracted latch (attempt 6) |
-| latch_energy | 0.0492 pJ | 0.0354 pJ | 0.0884 pJ | 0.1 pJ | schematic, `signoff sim signoff/latch.toml latch_energy --corner C --schematic` |
+| preamp_energy | 0.209 pJ | 0.170 pJ | 0.254 pJ | 0.3 pJ | extracted preamp |
+| preamp_energy | 0.192 pJ | 0.156 pJ | 0.233 pJ | 0.3 pJ | schematic |
+| latch_energy | 0.0615 pJ | 0.0476 pJ | 0.0981 pJ | 0.1 pJ | extracted latch (attempt 7) |
+| latch_energy | 0.0327 pJ | 0.0240 pJ | 0.0617 pJ | 0.1 pJ | schematic (attempt 7 sizes) |
 
-The latch row is missed at ff_hot and stands in `signoff/pending`. The
-bench's second decision (0.16 mV after -10 mV) flips the outputs on the
-schematic and on the attempt 6 latch at all three corners, read as `v(outp)`
-at 1.4 us in copies of signoff's run decks run by hand with ngspice. A latch
-that decides the other way reads far less (attempt 6).
-
-The converter's comparator rows on the schematic, at tt, before and after the
-latch's input pair went to `ng=2`. The offset bench was run after the change
-only.
-
-| Row | Before | After | Limit |
-|---|---|---|---|
-| comparator_resolution | 15.76 ns | 15.56 ns | 200 ns |
-| preamp_energy | 0.1962 pJ | 0.1955 pJ | 0.3 pJ |
-| latch_energy | 0.0500 pJ | 0.0494 pJ | 0.1 pJ |
-| comparator_kickback | 6.48 uV | 6.48 uV | 156 uV |
-| comparator_noise (estimate from .noise) | 155.9 uV | 160.1 uV | 500 uV |
-| comparator_offset, sigma of 30 samples | not run | 2.48 mV | 6 mV |
+The leaf areas are 568.1 um2 for the preamplifier and 305.9 um2 for the
+latch, and the extracted wiring 29.7 fF and 27.8 fF (figures of the same
+runs). The bench's second decision (0.16 mV after -10 mV) flips the outputs on
+the schematic and on the extracted latch, read as `v(outp)` at 0.95 us and
+1.4 us in copies of signoff's ff_hot run decks run by hand with ngspice. A
+latch that decides the other way reads far less (attempt 6).
 
 ## Attempts
 
@@ -131,6 +126,30 @@ only.
    diffusion. A denser construction (multi-finger devices with shared
    diffusion, gates joined across the rows, no separate track per group)
    may reach it without a change of size, which was not tried.
+
+7. Latch, sizes and second redraw. The devices on switched nodes were made
+   smaller in the schematic: the cross pairs from 0.5 to 0.3 um, the NOR
+   PMOS from 0.5 to 0.15 um, the input pair from 1 to 0.4 um a side, the tail
+   switch from 1 to 0.6 um and the clock inverter's PMOS from 0.5 to 0.3 um,
+   the last three in two fingers. The layout was redrawn about the clock
+   inverter as described above, with the supplies on the tap strips and one
+   shared gate channel, so the S/D groups and the channel hold fewer levels
+   and the risers are 5.7 to 10.9 um long. The extraction
+   (`signoff extract signoff/latch.toml latch`, the Cw elements summed on
+   each net) gives the wiring below.
+
+   | Net | Attempt 6 | Attempt 7 |
+   |---|---|---|
+   | cross_p, cross_n | 4.81 fF, 4.79 fF | 5.13 fF, 5.30 fF |
+   | cross_p to cross_n | 1.28 fF | 0.85 fF |
+   | clk_b | 7.03 fF | 4.88 fF |
+   | outp, outn | 7.70 fF, 8.19 fF | 4.93 fF, 4.85 fF |
+   | side_p, side_n | 6.04 fF, 8.18 fF | 1.49 fF, 1.49 fF |
+   | tail | 7.07 fF | 4.30 fF |
+
+   `signoff run signoff/latch.toml` passes DRC and LVS and reads 0.0981 pJ at
+   ff_hot (table above), so the row is met with 2 % to spare, and the latch
+   leaves the pending list.
 
 ## Planted fault
 
