@@ -57,6 +57,27 @@ the schematic and on the extracted latch, read as `v(outp)` at 0.95 us and
 1.4 us in copies of signoff's ff_hot run decks run by hand with ngspice. A
 latch that decides the other way reads far less (attempt 6).
 
+## Converter rows
+
+The converter's comparator rows were rerun on the attempt 7 sizes with
+`signoff sim signoff/pot_radix.toml BENCH --corner C -j 1` for the benches
+comp_dynamics, comp_noise and comp_offset at tt, ss_cold and ff_hot. The
+configuration has no layout key for either leaf, so these runs simulate the
+schematics. comp_offset takes the 30 mismatch samples of its row at each
+corner, and the row judges their sigma.
+
+| Row | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
+| comparator_resolution | 16.39 ns | 23.75 ns | 11.72 ns | 200 ns |
+| preamp_energy | 0.1923 pJ | 0.1560 pJ | 0.2335 pJ | 0.3 pJ |
+| latch_energy | 0.0330 pJ | 0.0240 pJ | 0.0637 pJ | 0.1 pJ |
+| comparator_kickback | 6.53 uV | 0.76 uV | 41.25 uV | 156 uV |
+| comparator_noise (estimate from .noise) | 155.3 uV | 103.3 uV | 228.7 uV | 500 uV |
+| comparator_offset, sigma of 30 samples | 2.68 mV | 2.43 mV | 2.99 mV | 6 mV |
+| comparator_offset, mean of the same samples | 0.35 mV | 0.52 mV | 0.27 mV | |
+
+Every row is met on the schematic, so the sizes were kept.
+
 ## Attempts
 
 1. Preamplifier, first draw. Magic's full rules found Metal2 and Metal3 pieces
