@@ -61,22 +61,73 @@ latch that decides the other way reads far less (attempt 6).
 
 The converter's comparator rows were rerun on the attempt 7 sizes with
 `signoff sim signoff/pot_radix.toml BENCH --corner C -j 1` for the benches
-comp_dynamics, comp_noise and comp_offset at tt, ss_cold and ff_hot. The
+comp_dynamics, comp_noise and comp_offset at tt, ss_cold and ff_hot. That
 configuration has no layout key for either leaf, so these runs simulate the
-schematics. comp_offset takes the 30 mismatch samples of its row at each
+schematics. The same benches were then run with a scratch copy of the
+configuration under `build/` that adds layout keys for preamp and latch
+(`parasitics = "c"`, as for dac_array and bpdrv), so both leaves are
+extracted. comp_offset takes the 30 mismatch samples of its row at each
 corner, and the row judges their sigma.
 
-| Row | tt | ss_cold | ff_hot | Limit |
-|---|---|---|---|---|
-| comparator_resolution | 16.39 ns | 23.75 ns | 11.72 ns | 200 ns |
-| preamp_energy | 0.1923 pJ | 0.1560 pJ | 0.2335 pJ | 0.3 pJ |
-| latch_energy | 0.0330 pJ | 0.0240 pJ | 0.0637 pJ | 0.1 pJ |
-| comparator_kickback | 6.53 uV | 0.76 uV | 41.25 uV | 156 uV |
-| comparator_noise (estimate from .noise) | 155.3 uV | 103.3 uV | 228.7 uV | 500 uV |
-| comparator_offset, sigma of 30 samples | 2.68 mV | 2.43 mV | 2.99 mV | 6 mV |
-| comparator_offset, mean of the same samples | 0.35 mV | 0.52 mV | 0.27 mV | |
+| Row | Limit | tt schematic | tt extracted | ss_cold schematic | ss_cold extracted | ff_hot schematic | ff_hot extracted |
+|---|---|---|---|---|---|---|---|
+| comparator_resolution | 200 ns | 16.39 ns | 21.86 ns | 23.75 ns | 31.72 ns | 11.72 ns | not measured (wrong decision) |
+| preamp_energy | 0.3 pJ | 0.1923 pJ | 0.2107 pJ | 0.1560 pJ | 0.1715 pJ | 0.2335 pJ | 0.2555 pJ (run voided) |
+| latch_energy | 0.1 pJ | 0.0330 pJ | 0.0631 pJ | 0.0240 pJ | 0.0481 pJ | 0.0637 pJ | 0.1033 pJ (run voided) |
+| comparator_kickback | 156 uV | 6.53 uV | 6.41 uV | 0.76 uV | 0.75 uV | 41.25 uV | 40.50 uV (run voided) |
+| comparator_noise (estimate from .noise) | 500 uV | 155.3 uV | 142.6 uV | 103.3 uV | 99.7 uV | 228.7 uV | 199.7 uV |
+| comparator_offset, sigma of 30 samples | 6 mV | 2.68 mV | 2.45 mV | 2.43 mV | 2.23 mV | 2.99 mV | 2.63 mV |
+| comparator_offset, mean of the samples | | 0.35 mV | 0.09 mV | 0.52 mV | 0.24 mV | 0.27 mV | -0.19 mV |
 
-Every row is met on the schematic, so the sizes were kept.
+Every row is met on the schematic. On the extracted comparator two met rows
+miss at ff_hot, so the layout keys were not added to `signoff/pot_radix.toml`
+and the converter still simulates both leaves as schematics.
+
+- comparator_resolution. The bench's third decision (-0.16 mV, 0.1 LSB)
+  goes the wrong way, so `resolve_down` finds no edge and signoff voids the
+  run. The figures marked as voided above are read from its log.
+- latch_energy. The second decision draws 0.1033 pJ against 0.1 pJ. The
+  leaf's own bench reads 0.0981 pJ on the same extracted latch, because there
+  the clock inverter drives one comparator and the preamplifier is a
+  schematic. With the schematic preamplifier in comp_dynamics the latch reads
+  0.1002 pJ, so about 0.002 pJ comes from the bench's clock, which also drives
+  the two kickback comparators, and 0.003 pJ from the extracted
+  preamplifier's slower outputs.
+
+The wrong decision comes from the extracted latch. The runs below are copies
+of signoff's ff_hot comp_dynamics decks, run by hand with ngspice, with the
+third step changed and `v(outn)` read at 2.4 us.
+
+| Leaves extracted | Third step, decision right | Third step, decision wrong |
+|---|---|---|
+| preamp only | -0.16, -0.05, 0 mV | none tried |
+| latch only | -0.4, -0.5, -1, -2 mV | -0.16, -0.2, -0.25, -0.3 mV |
+| both | -0.3, -0.4, -0.5 mV | -0.16 mV |
+| latch only, cross nodes balanced | -0.16, -0.1, -0.05 mV | none tried |
+
+The extracted latch alone therefore holds a systematic offset between 0.3
+and 0.4 mV at the top plates at ff_hot, where the preamplifier's gain is
+lowest (4.7 in the noise bench, against 6.6 at tt and 9.6 at ss_cold). Its
+cross nodes are not balanced. cross_n carries 5.30 fF of wiring and cross_p
+5.13 fF, of which 1.63 fF against 1.44 fF goes to vss and 0.61 fF against
+0.71 fF to vdda. The S/D tracks of the cross pair take two levels in each
+S/D group, in the opposite order in the two groups (the script's log in
+`build/layout/latch.log` lists cross_p on level 1 and cross_n on level 2 of
+n_sd, and the reverse in p_sd), so cross_n lies nearer the vss tap strip and
+cross_p nearer the vdda strip, each with other neighbours. The last row of
+the table adds to each cross node the Cw elements that its mirror image has
+and it lacks (0.50 fF in 11 capacitors, the largest 0.18 fF from cross_p to vss
+and 0.11 fF from cross_n to vdda), and the offset falls under 0.05 mV. The
+outputs (outn 0.31 fF more to vss, outp 0.23 fF more to tail) do not set the
+decision, because balancing them alone leaves it wrong at -0.16 mV. That run
+still reads 0.1034 pJ for the latch, so a balanced draw alone does not bring
+latch_energy back under 0.1 pJ in the converter's bench.
+
+The offset rows stay met on the extraction. A shift of 0.3 mV is below what
+comp_offset resolves, because its ramp moves 0.75 mV a decision near zero and
+the mean of 30 samples carries about 0.5 mV of spread. No row was mended: the
+layout would have to be redrawn with the cross nodes balanced, and the latch
+energy in the converter's bench brought under 0.1 pJ as well.
 
 ## Attempts
 
@@ -180,3 +231,7 @@ the preamplifier's script takes the pair's sizes from the netlist. It needs
 `signoff extract signoff/preamp.toml preamp` matched the schematic, and the
 extracted netlist holds M1 and M2 at W 0.15 um and L 0.13 um, one finger each,
 with their dummies at the same size.
+
+The converter does not take the drawn leaves yet (Converter rows), so the
+fault's build in `signoff/pot_radix.toml` stays `make netlists` and the fault
+was not run on the extracted comparator.
