@@ -73,6 +73,9 @@ set rows [list \
 # S/D groups.
 set risers_fixed [list clk_b 0.0 outp 1.2 outn -1.2 cross_p 2.0 cross_n -2.0]
 
+# devices whose instances are named after them, for the layout plot
+set named_devices {M4 M5 M6 M7 M8 M9}
+
 # pairs whose tracks are drawn as mirror images about the axis
 set mirrored_pairs {{cross_p cross_n} {outp outn} {nor_p nor_n} {side_p side_n} {inn inp}}
 
@@ -118,7 +121,9 @@ for {set index 1} {$index <= 21} {incr index} {
 }
 
 # place the fingers of each row along x, with the row's axis at x = 0
-# Each placed finger keeps: cell, left edge, flip, drain gate source.
+# Each placed finger keeps: cell, left edge, flip, drain gate source, and the
+# instance name of a named device's finger, which counts its fingers from the
+# left where it has more than one.
 set row_index 0
 foreach row $rows {
     lassign $row type slots axis_device
@@ -131,7 +136,12 @@ foreach row $rows {
         set cell [finger_cell $type $width $param($name,l)]
         lassign $label_at($cell,box) llx lly urx ury
         if {$name eq $axis_device} {lappend axis_centers [expr {$x + ($urx - $llx) / 2.0}]}
-        lappend placed [list $cell $x [expr {$flip eq "flip"}] $nets]
+        set instance ""
+        if {$name in $named_devices} {
+            set instance $name
+            if {$param($name,ng) > 1} {set instance ${name}_[incr finger_count($name)]}
+        }
+        lappend placed [list $cell $x [expr {$flip eq "flip"}] $nets $instance]
         set x [expr {$x + $urx - $llx + $device_gap($type)}]
     }
     if {![info exists axis_centers]} {error "row $row_index has no finger $axis_device"}
@@ -396,12 +406,13 @@ proc extend_riser {net y} {
 foreach index {0 1} {
     lassign $row_fingers($index) type fingers
     foreach finger $fingers {
-        lassign $finger cell left flip nets
+        lassign $finger cell left flip nets instance
         lassign $nets drain gate source
         lassign $label_at($cell,box) llx lly urx ury
         if {$type eq "n"} {set y $bottom_n} else {set y $bottom_p}
         box [format %.3fum $left] [format %.3fum $y] [format %.3fum $left] [format %.3fum $y]
         getcell $cell
+        if {$instance ne ""} {identify $instance}
         if {$flip} sideways
         if {$type eq "p"} upsidedown
 

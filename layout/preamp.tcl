@@ -93,6 +93,19 @@ proc finger_cell {type width length} {
     return $cell
 }
 
+# name the pair's fingers and dummies, counted from the left, for the layout plot
+proc instance_name {slot} {
+    global param finger_count
+    if {[string match dummy:* $slot]} {
+        set name [string range $slot 6 end]
+        if {$name ni {M1 M2}} {return ""}
+        return dummy_[incr finger_count(dummy)]
+    }
+    if {$slot ni {M1 M2}} {return ""}
+    if {$param($slot,ng) == 1} {return $slot}
+    return ${slot}_[incr finger_count($slot)]
+}
+
 # check that the drawn fingers agree with the schematic's ng
 foreach row $rows {
     foreach slot [lindex $row 1] {
@@ -125,7 +138,8 @@ foreach row $rows {
             set nets [lrange $terminals($name) 0 2]
         }
         set width [expr {double($param($name,w)) / $param($name,ng)}]
-        lappend fingers [list [finger_cell $type $width $param($name,l)] $nets [string match dummy:* $slot] [expr {$flip eq "flip"}]]
+        set instance [instance_name $slot]
+        lappend fingers [list [finger_cell $type $width $param($name,l)] $nets [string match dummy:* $slot] [expr {$flip eq "flip"}] $instance]
     }
 
     # dummies take their S/D up to the gate track, so they need no S/D track
@@ -237,11 +251,12 @@ for {set index 0} {$index < $row_count} {incr index} {
     set gate_stubs {}
     set dummy_blocks {}
     foreach finger $fingers {
-        lassign $finger cell nets dummy flip
+        lassign $finger cell nets dummy flip instance
         lassign $nets drain gate source
         lassign $label_at($cell,box) llx lly urx ury
         box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
         getcell $cell
+        if {$instance ne ""} {identify $instance}
         if {$flip} {
             sideways
             set origin_x [expr {$x + $urx}]

@@ -223,6 +223,27 @@ energy in the converter's bench brought under 0.1 pJ as well.
    ff_hot (table above), so the row is met with 2 % to spare, and the latch
    leaves the pending list.
 
+## Layout pictures
+
+`doc/preamp_layout.png` and `doc/latch_layout.png` are rendered from the GDS
+under `build/layout` by `layout/plot_leaf.py`, which outlines the instances
+named on its command line. The scripts give the matched devices' instances
+the schematic's device names, with the finger counted from the left where a
+device has more than one (M1_1, M1_2), and the preamplifier's dummies are
+dummy_1 and dummy_2. You can render them again after `make layout` with:
+
+```
+python3 layout/plot_leaf.py build/layout/preamp.gds preamp doc/preamp_layout.png --width 9 \
+  --mark M1_1,M1_2 --mark M2_1,M2_2 --mark dummy_1,dummy_2 \
+  --title "preamp, 29.2 x 19.4 um: input pair M1, M2 and its dummies"
+python3 layout/plot_leaf.py build/layout/latch.gds latch doc/latch_layout.png \
+  --mark M4_1,M4_2 --mark M5_1,M5_2 --mark M6,M7 --mark M8,M9 \
+  --title "latch, 19.4 x 15.8 um: input pair M4, M5, cross pairs M6, M7 and M8, M9"
+```
+
+The names leave the extraction unchanged (the extracted netlists of both
+leaves are the same as before), and both leaf sign-offs still pass.
+
 ## Planted fault
 
 `tests/faults/comparator_min_pair.patch` changes the schematic only, because
