@@ -28,7 +28,7 @@ their only track.
 | Leaf | Matched devices | Arrangement |
 |---|---|---|
 | preamp | M1/M2, 2 fingers of 3 um x 1 um a side | dummy A B B A dummy, drains of each group facing |
-| latch | M4/M5, 2 fingers of 0.2 um x 0.5 um a side | one finger of each side either side of the axis, mirrored, no dummies (the edge fingers are mirror images) |
+| latch | M4/M5, 2 fingers of 0.2 um x 0.5 um a side | M4's two fingers side by side left of the axis and M5's their mirror image on the right, no dummies (the edge fingers are mirror images) |
 | latch | M6/M7 and M8/M9, 1 finger of 0.3 um a side | mirrored about the axis, no dummies |
 
 The latch's input pair has `ng=2` in its schematic to match the drawn
