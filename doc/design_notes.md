@@ -885,3 +885,18 @@ every input at ss_cold with no bad conversion (`signoff sim
 signoff/pot_radix.toml BENCH --corner C -j 1`, schematic). The droop at ff_hot
 (0.255 LSB) and the three junction rows are still missed, because the kick
 driver does not touch their causes (notes 7 to 9).
+
+## Drawn core
+
+### 43. `top_sine` timed on every extracted leaf
+
+Before any leaf but the array and the driver had its layout key, `top_sine`
+was run once at tt on a scratch copy of `signoff/pot_radix.toml` that added
+the keys of the switch, the preamplifier and the latch, in a clean clone of
+commit 297ee82 with the latch script of the comparator's branch at that time
+(`signoff sim CONFIG top_sine --corner tt -j 1`). It took 25 min 39 s on one
+ngspice thread, with three other simulations on the machine, and read
+57.1 dB, against 21 min 9 s and 59.6 dB with the schematic leaves in the
+clean-clone run of commit cf22e3d. The extracted switch of that copy is the
+one that misses its own rows (note 44), so the SNDR is not a figure of the
+converter. The time is what was measured.
