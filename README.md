@@ -98,27 +98,27 @@ and ff_hot are read from the same run's `dac_lin` printouts (0 reversals, and
 
 The converter samples through the first bootstrapped switch. In track a PMOS
 latch on its 384 fF bootstrap capacitor holds the 6 um main device's gate at
-the input plus the stored charge. At the hold edge a kick from smp_b flips that
-latch, and a slow copy of smp_b (`late`) then empties the capacitor's bottom
-plate and the gate. The cell has a `clk` pin for a pump, which this switch
-leaves unconnected.
+the input plus the stored charge. At the hold edge a kick flips that latch,
+and a slow copy of smp_b (`late`) then empties the capacitor's bottom plate
+and the gate. The kick comes from a small driver inside the cell (two
+inverters from smp_b onto Ckick), so it rises in about 50 ps whatever edge the
+logic gives smp_b, and a 38 fF capacitor from the bottom plate to vss takes
+the kick's share there (design note 42). The cell has a `clk` pin for a pump,
+which this switch leaves unconnected.
 
 `bootswitch_startup` drives both switches from the logic wrapper itself, from
 the supply ramp through the first sample and then through 1 ms of reset, and
 reads every sample after a 0.1 V input step that comes 0.2 us after the hold
-edge, so a switch that has not opened shows the step as error. Driven this
-way the first switch opens late at tt and ss_cold, because the wrapper's kit
-inverter gives smp_b a slower edge than the latch needs (design note 40). The
-`bootswitch` and `bootswitch_leak` decks drive smp and smp_b from kit
-`sg13g2_buf_2` cells, so their figures belong to a sharper edge than the logic
-gives.
+edge, so a switch that has not opened shows the step as error. Without the
+cell's own kick driver the switch opened late when the logic drove it
+(design note 40). The `bootswitch` and `bootswitch_leak` decks drive smp and
+smp_b from kit `sg13g2_buf_2` cells.
 
 A second switch, with an NMOS charge device whose gate is pumped from `clk` and
 a gate that is turned over inside the bootstrap domain, was taken through five
 attempts (design notes 34 to 39). It met Ron, injection and the long-track
 error, and droop in one attempt, but it missed switch_energy and switch_stress,
-which the first switch meets, and it did not open at ss devices with bcs
-passives in the cold, so it is not in the converter.
+which the converter's switch meets, so it is not in the converter.
 
 The plot below shows the codes of the `top_sine` run at tt of that run
 (extracted array). `make demo` makes it anew.
