@@ -3,67 +3,79 @@
 # Devices stand in one row with their gates up. Every terminal drops to a
 # Metal1 pad and rises on a Metal2 stub to its net's Metal3 track in the channel
 # above the row. The capacitors sit over the channel and reach their tracks on
-# Metal4. Sizes come from the schematic's netlist, wiring from the lists below.
+# Metal4. Pgate and kick run on short bars below the row instead, with Ckick
+# under the pgate devices. Sizes come from the schematic's netlist, wiring from
+# the lists below.
 
 set netlist $env(LEAF_NETLIST)
 set output $env(LEAF_GDS)
 
 # row, left to right: a device with its drain, gate and source nets, or a well
-# with its body net, which holds the devices up to its end
+# with its body net, which holds the devices up to its end. A substrate tie
+# stands between a well and its neighbour unless a join gives a closer gap.
 set row {
     {switch Mswitch vin gate vout}
     {device Minput vin gate bottom}
     {device Mguard gate vdda mid}
+    {device Mfollow bottom gate pgate}
     {device Mclamp gate pgate bottom}
-    {device Mfollow pgate gate bottom}
+    {join 1.2}
     {well pgate}
     {device Mkick bottom smp_b pgate}
     {end}
+    {join 1.8}
     {well top}
-    {device Mtop gate pgate top}
     {device Mtop_off pgate gate top}
+    {device Mtop gate pgate top}
     {device Mcharge top gate vdda}
     {end}
     {device Mbottom bottom late vss}
-    {device Mdischarge mid late vss}
-    {device Mdelay_n late smp vss}
-    {device Mbuffer_n kick_b smp_b vss}
     {device Mkick_n kick kick_b vss}
+    {device Mbuffer_n kick_b smp_b vss}
     {well vdda}
+    {device Mkick_p kick kick_b vdda}
+    {device Mbuffer_p kick_b smp_b vdda}
     {device Mlift mid smp_b vdda}
     {device Mdelay_p late smp vdda}
-    {device Mbuffer_p kick_b smp_b vdda}
-    {device Mkick_p kick kick_b vdda}
     {end}
+    {device Mdischarge mid late vss}
+    {device Mdelay_n late smp vss}
 }
 
 # capacitors, left to right: top plate net, bottom plate net and the device
 # whose left edge the plate starts from, where room allows
 set capacitors {
-    {Ckick pgate kick Mclamp}
-    {Cboot top bottom Mtop}
+    {Cboot top bottom Mtop_off}
     {Cbottom bottom vss Mbottom}
-    {Cdelay late vdda Mdelay_n}
     {Cmid mid vss Mlift}
+    {Cdelay late vdda Mdelay_n}
 }
 
-# Channel tracks from the row upward. A kick of pgate at the start of track
-# turns Mtop on, and every femtofarad on pgate weakens it, so pgate lies
-# nearest the row and two tracks from the gate, away from top and bottom,
-# which rise against the kick. Mid lies between the supplies, because its
-# small capacitor is all that holds it.
-set tracks {pgate vin gate top bottom late smp smp_b kick kick_b vdda mid vss clk}
+# Channel tracks from the row upward. Mid lies between the supplies, because
+# its small capacitor is all that holds it. Late and kick_b keep away from the
+# edges of opposite sense (late from smp, kick_b from smp_b), which would
+# throw them past the rails.
+set tracks {kick_b gate top bottom late mid vin vdda smp_b vss smp clk}
+
+# Bars below the row: net, layer and the capacitor plate that hangs under them.
+# The kick's share that reaches pgate falls with every femtofarad on pgate, so
+# pgate stays off the channel and meets Ckick's top plate straight below its
+# devices, and kick reaches the plate on Metal3 under the row.
+set bars {pgate metal2 kick metal3}
+set bar_y -1.3
+set kick_capacitor Ckick
 set ports {vin vout smp smp_b clk vdda vss}
 
 set device_gap 1.5
 set well_gap 2.4
-set well_margin 0.4
+set well_margin 0.31
 set pad_y -0.6
 set vout_y -1.3
 set tie_low -2.0
 set stub_offset 0.6
 set stub_space 0.6
 set track_pitch 1.0
+set track_space 0.6
 set cap_gap 2.0
 set plate_margin 0.6
 
@@ -142,13 +154,26 @@ set ties {}
 set well_net ""
 set previous none
 set gate_tops {}
+set drops {}
+set join_gap ""
+proc boundary {} {
+    global x well_gap join_gap ties
+    if {$join_gap ne ""} {
+        set x [expr {$x + $join_gap}]
+        set join_gap ""
+        return
+    }
+    set x [expr {$x + $well_gap}]
+    lappend ties [expr {$x - $well_gap / 2}]
+}
 foreach item $row {
     set kind [lindex $item 0]
+    if {$kind eq "join"} {
+        set join_gap [lindex $item 1]
+        continue
+    }
     if {$kind eq "well"} {
-        if {$previous in {device switch}} {
-            set x [expr {$x + $well_gap}]
-            lappend ties [expr {$x - $well_gap / 2}]
-        }
+        if {$previous in {device switch end}} boundary
         set well_net [lindex $item 1]
         set well_left $x
         set x [expr {$x + $well_margin}]
@@ -158,15 +183,23 @@ foreach item $row {
     if {$kind eq "end"} {
         set tap_x [expr {$x + $stub_offset + 0.6}]
         lappend wells [list $well_net $well_left [expr {$tap_x + 0.2 + $well_margin}] $tap_x]
-        lappend stubs [list $tap_x $well_net 0.5]
-        set x [expr {$tap_x + 0.2 + $well_margin + $well_gap}]
-        lappend ties [expr {$x - $well_gap / 2}]
+
+        # join the tap to a source pad on its own net, or give it a stub
+        if {[lindex $stubs end 1] eq $well_net} {
+            set pad_x [lindex $stubs end 0]
+            rect metal1 [expr {$pad_x - 0.15}] [expr {$pad_y - 0.15}] [expr {$tap_x + 0.2}] [expr {$pad_y + 0.15}]
+            rect metal1 [expr {$tap_x - 0.2}] [expr {$pad_y - 0.15}] [expr {$tap_x + 0.2}] 0.9
+        } else {
+            lappend stubs [list $tap_x $well_net 0.5]
+        }
+        set x [expr {$tap_x + 0.2 + $well_margin}]
         set well_net ""
         set previous end
         continue
     }
     lassign $item kind name drain gate source
     if {$previous in {device switch}} {set x [expr {$x + $device_gap}]}
+    if {$previous eq "end"} boundary
     box ${x}um 0um ${x}um 0um
     getcell $cell($name)
     identify $name
@@ -228,12 +261,18 @@ foreach item $row {
         continue
     }
 
-    # drop drain and source to pads beside the device
+    # drop drain and source to pads beside the device, an NMOS source on vss
+    # straight down to the tie ring on Metal1
     foreach column [list [lindex $columns 0] [lindex $columns end]] net [list $drain $source] side {-1 1} {
         lassign $column cx cy
         set stub_x [expr {$cx + $side * $stub_offset}]
         rect metal1 [expr {$cx - 0.13}] [expr {$pad_y - 0.15}] [expr {$cx + 0.13}] $cy
         rect metal1 [expr {min($cx, $stub_x) - 0.15}] [expr {$pad_y - 0.15}] [expr {max($cx, $stub_x) + 0.15}] [expr {$pad_y + 0.15}]
+        if {$net eq "vss" && $well_net eq ""} {
+            rect metal1 [expr {$stub_x - 0.15}] $tie_low [expr {$stub_x + 0.15}] $pad_y
+            lappend drops $stub_x
+            continue
+        }
         lappend stubs [list $stub_x $net $pad_y]
     }
 }
@@ -284,27 +323,8 @@ foreach tie_x [lsort -unique -real $ties] {
     lappend stubs [list $tie_x vss $tie_high]
 }
 
-# set the tracks of the nets in use
-set used {}
-foreach stub $stubs {lappend used [lindex $stub 1]}
-foreach capacitor $capacitors {lappend used {*}[lrange $capacitor 1 2]}
-lappend used {*}$ports
-set track_y [expr {$tie_high + 0.9}]
-foreach net $tracks {
-    if {$net ni $used} continue
-    set track($net) $track_y
-    set track_y [expr {$track_y + $track_pitch}]
-}
-foreach net [lsort -unique $used] {
-    if {![info exists track($net)] && $net ne "vout"} {error "net $net has no track"}
-}
-set channel_top [expr {$track_y - $track_pitch + 0.3}]
-puts "bootswitch channel: [array size track] tracks"
-
-# place the capacitors over the channel, each with its top plate island below it
-set island_y [expr {$channel_top + 1.3}]
-set plate_bottom [expr {$island_y + 0.5 + 0.8}]
-set risers {}
+# place the capacitors along the row, each from its device's left edge
+set plates {}
 set plate_left $row_left
 foreach capacitor $capacitors {
     lassign $capacitor name top_net bottom_net above
@@ -314,10 +334,68 @@ foreach capacitor $capacitors {
     if {abs([size_of $name l] - $side) > 1e-6} {error "$name is not square"}
     if {[size_of $name m] != 1} {error "$name has m [size_of $name m], draw the copies instead"}
     set x0 [expr {$plate_left + $plate_margin}]
-    set y0 [expr {$plate_bottom + $plate_margin}]
     set plate_right [expr {$x0 + $side + $plate_margin}]
-    set bottom_x [expr {$plate_left + 0.5}]
-    set top_x [expr {$plate_left + 2.1}]
+    lappend plates [list $name $top_net $bottom_net $plate_left $plate_right \
+        [expr {$plate_left + 0.5}] [expr {$plate_left + 2.1}]]
+    set plate_left [expr {$plate_right + $cap_gap}]
+}
+
+# gather the places that each net reaches in the channel
+set used {}
+foreach stub $stubs {
+    lappend used [lindex $stub 1]
+    lappend reach([lindex $stub 1]) [lindex $stub 0]
+}
+foreach plate $plates {
+    lassign $plate name top_net bottom_net plate_left plate_right bottom_x top_x
+    lappend used $top_net $bottom_net
+    lappend reach($bottom_net) $bottom_x
+    lappend reach($top_net) $top_x
+}
+foreach net $ports {
+    lappend used $net
+    lappend reach($net) [expr {$ring_left + 0.15}]
+}
+foreach net [lsort -unique $used] {
+    if {$net ni $tracks && $net ne "vout" && ![dict exists $bars $net]} {error "net $net has no track"}
+}
+
+# Pack the tracks from the row upward in the order of the list, each net on
+# the lowest track where it clears the nets already there. Local nets then sit
+# close to the row and their stubs stay short.
+set track_count 0
+foreach net $tracks {
+    if {$net ni $used || ![info exists reach($net)]} continue
+    set low [expr {[tcl::mathfunc::min {*}$reach($net)] - 0.15}]
+    set high [expr {[tcl::mathfunc::max {*}$reach($net)] + 0.15}]
+    if {$high - $low < 1.0} {set high [expr {$low + 1.0}]}
+    for {set level 0} {1} {incr level} {
+        set free 1
+        if {[info exists spans($level)]} {
+            foreach span $spans($level) {
+                lassign $span other_low other_high
+                if {$low < $other_high + $track_space && $high > $other_low - $track_space} {set free 0}
+            }
+        }
+        if {$free} break
+    }
+    lappend spans($level) [list $low $high]
+    set track($net) [expr {$tie_high + 0.9 + $level * $track_pitch}]
+    set track_span($net) [list $low $high]
+    set track_count [expr {max($track_count, $level + 1)}]
+}
+set channel_top [expr {$tie_high + 0.9 + ($track_count - 1) * $track_pitch + 0.3}]
+puts "bootswitch channel: [array size track] nets on $track_count tracks"
+
+# draw the capacitors over the channel, each with its top plate island below it
+set island_y [expr {$channel_top + 1.3}]
+set plate_bottom [expr {$island_y + 0.5 + 0.8}]
+set risers {}
+foreach plate $plates {
+    lassign $plate name top_net bottom_net plate_left plate_right bottom_x top_x
+    set side [size_of $name w]
+    set x0 [expr {$plate_left + $plate_margin}]
+    set y0 [expr {$plate_bottom + $plate_margin}]
 
     # draw the bottom plate and its Via4
     rect metal5 $plate_left $plate_bottom $plate_right [expr {$y0 + $side + $plate_margin}]
@@ -328,40 +406,112 @@ foreach capacitor $capacitors {
     square metal5 $top_x $island_y 0.5
     square via5 $top_x $island_y 0.31
     square via4 $top_x $island_y 0.1
-    rect metal6 [expr {min($x0, $top_x - 0.82)}] [expr {$island_y - 0.82}] [expr {max($x0 + $side, $top_x + 0.82)}] [expr {$y0 + $side}]
+    rect metal6 [expr {min($x0, $top_x - 0.82)}] $y0 [expr {max($x0 + $side, $top_x + 0.82)}] [expr {$y0 + $side}]
+    rect metal6 [expr {$top_x - 0.82}] [expr {$island_y - 0.82}] [expr {$top_x + 0.82}] $y0
     lappend risers [list $top_x $top_net [expr {$island_y + 0.15}]]
     set mim($name) [list $x0 $y0 $side]
-    set plate_left [expr {$plate_right + $cap_gap}]
 }
 
-puts "bootswitch capacitors: [array size mim] placed over the channel"
+# Hang Ckick below the pgate bar with its top plate island at the bar's left
+# end, and its bottom plate riser at the right.
+set name $kick_capacitor
+set side [size_of $name w]
+if {abs([size_of $name l] - $side) > 1e-6} {error "$name is not square"}
+if {[size_of $name m] != 1} {error "$name has m [size_of $name m], draw the copies instead"}
+set pgate_xs {}
+foreach stub $stubs {if {[lindex $stub 1] eq "pgate"} {lappend pgate_xs [lindex $stub 0]}}
+set pgate_low [tcl::mathfunc::min {*}$pgate_xs]
+set pgate_high [tcl::mathfunc::max {*}$pgate_xs]
+set top_x $pgate_low
+set plate_left [expr {$top_x - 0.82 - $plate_margin}]
+set x0 [expr {$plate_left + $plate_margin}]
+set plate_right [expr {$x0 + $side + $plate_margin}]
+set bottom_x [expr {$plate_right - 0.5}]
+set island_y [expr {$bar_y - 1.2}]
+set plate_top [expr {$island_y - 0.5 - 0.8}]
+set plate_low [expr {$plate_top - $side - 2 * $plate_margin}]
+set y0 [expr {$plate_low + $plate_margin}]
+rect metal5 $plate_left $plate_low $plate_right $plate_top
+square via4 $bottom_x [expr {$plate_top - 0.4}] 0.1
+lappend risers [list $bottom_x kick [expr {$plate_top - 0.55}]]
+square metal5 $top_x $island_y 0.5
+square via5 $top_x $island_y 0.31
+square via4 $top_x $island_y 0.1
+rect metal6 $x0 $y0 [expr {max($x0 + $side, $top_x + 0.82)}] [expr {$y0 + $side}]
+rect metal6 [expr {$top_x - 0.82}] [expr {$y0 + $side}] [expr {$top_x + 0.82}] [expr {$island_y + 0.82}]
+lappend risers [list $top_x pgate [expr {$island_y - 0.15}]]
+set mim($name) [list $x0 $y0 $side]
 
-# run every track from its first to its last connection, ports from the left edge
-foreach net [array names track] {
+# Shield the pgate bar with kick, on Metal3 above it and Metal1 below it. The
+# bar's own capacitance then couples to the kick, which moves with pgate at
+# the hold edge, instead of to the substrate.
+set shield_left [expr {$pgate_low - 0.3}]
+set shield_right [expr {$pgate_high + 0.9}]
+foreach place [concat $drops $ties] {
+    if {$place > $shield_left - 0.5 && $place < $shield_right + 0.5} {error "a tie at $place um crosses the kick shield"}
+}
+rect metal1 $shield_left [expr {$bar_y - 0.25}] $shield_right [expr {$bar_y + 0.25}]
+set via_x [expr {$pgate_high + 0.65}]
+square via1 $via_x $bar_y 0.1
+square metal2 $via_x $bar_y 0.2
+square via2 $via_x $bar_y 0.1
+lappend risers [list $via_x kick $bar_y]
+set kick_shield [list [expr {$top_x + 0.55}] [expr {$pgate_high + 0.2}]]
+
+puts "bootswitch capacitors: [array size mim] placed"
+
+# run every bar from its first to its last connection
+foreach {net layer} $bars {
     set xs {}
     foreach stub $stubs {if {[lindex $stub 1] eq $net} {lappend xs [lindex $stub 0]}}
     foreach riser $risers {if {[lindex $riser 1] eq $net} {lappend xs [lindex $riser 0]}}
-    if {$net in $ports} {lappend xs [expr {$ring_left + 0.15}]}
-    set low [expr {[tcl::mathfunc::min {*}$xs] - 0.15}]
-    set high [expr {[tcl::mathfunc::max {*}$xs] + 0.15}]
-    if {$high - $low < 1.0} {set high [expr {$low + 1.0}]}
+    set bar_left($net) [expr {[tcl::mathfunc::min {*}$xs] - 0.15}]
+    set bar_right [expr {[tcl::mathfunc::max {*}$xs] + 0.15}]
+    if {$net eq "kick"} {
+        set bar_left($net) [expr {min($bar_left($net), [lindex $kick_shield 0])}]
+        set bar_right [expr {max($bar_right, [lindex $kick_shield 1])}]
+        rect $layer $bar_left($net) [expr {$bar_y - 0.3}] $bar_right [expr {$bar_y + 0.3}]
+    }
+    rect $layer $bar_left($net) [expr {$bar_y - 0.15}] $bar_right [expr {$bar_y + 0.15}]
+    puts [format "bootswitch bar: %s %.2f um on %s" $net [expr {[tcl::mathfunc::max {*}$xs] - [tcl::mathfunc::min {*}$xs] + 0.3}] $layer]
+}
+
+# draw every track over its span
+foreach net [array names track] {
+    lassign $track_span($net) low high
     rect metal3 $low [expr {$track($net) - 0.15}] $high [expr {$track($net) + 0.15}]
     set track_left($net) $low
 }
 
-# raise every stub to its track on Metal2
+# raise every stub to its track on Metal2, or drop it to its bar
 foreach stub $stubs {
     lassign $stub sx net sy
     square via1 $sx $sy 0.1
     square metal2 $sx $sy 0.15
+    if {[dict exists $bars $net]} {
+        rect metal2 [expr {$sx - 0.1}] $bar_y [expr {$sx + 0.1}] $sy
+        square metal2 $sx $bar_y 0.15
+        if {[dict get $bars $net] eq "metal3"} {square via2 $sx $bar_y 0.1}
+        continue
+    }
     rect metal2 [expr {$sx - 0.1}] $sy [expr {$sx + 0.1}] $track($net)
     square metal2 $sx $track($net) 0.15
     square via2 $sx $track($net) 0.1
 }
 
-# drop every riser to its track on Metal4
+# drop every riser to its track on Metal4, or raise it to its bar
 foreach riser $risers {
     lassign $riser rx net ry
+    if {[dict exists $bars $net]} {
+        if {$ry == $bar_y} continue
+        rect metal4 [expr {$rx - 0.15}] $ry [expr {$rx + 0.15}] [expr {$bar_y + 0.15}]
+        square via3 $rx $bar_y 0.1
+        if {[dict get $bars $net] eq "metal2"} {
+            rect metal3 [expr {$rx - 0.25}] [expr {$bar_y - 0.15}] [expr {$rx + 0.25}] [expr {$bar_y + 0.15}]
+            square via2 $rx $bar_y 0.1
+        }
+        continue
+    }
     rect metal4 [expr {$rx - 0.15}] [expr {$track($net) - 0.15}] [expr {$rx + 0.15}] $ry
     square via3 $rx $track($net) 0.1
 }
@@ -381,10 +531,15 @@ foreach net {smp smp_b clk vdda vss} {
 }
 
 # name the inner nets on their tracks, so probes find them under a layout fault
-foreach net {gate top bottom pgate mid late} {
+foreach net {gate top bottom mid late kick_b} {
     set low $track_left($net)
     box [on_grid $low]um [on_grid [expr {$track($net) - 0.15}]]um [on_grid [expr {$low + 0.3}]]um [on_grid [expr {$track($net) + 0.15}]]um
     label $net c metal3
+}
+foreach {net layer} $bars {
+    set low $bar_left($net)
+    box [on_grid $low]um [on_grid [expr {$bar_y - 0.15}]]um [on_grid [expr {$low + 0.3}]]um [on_grid [expr {$bar_y + 0.15}]]um
+    label $net c $layer
 }
 
 # check the layout with the full rules
@@ -409,5 +564,5 @@ select top cell
 lassign [box values] left bottom right top
 gds write $output
 puts [format "bootswitch: %d transistors, %d capacitors, %.2f x %.2f um" \
-    [llength [array names cell]] [llength $capacitors] [expr {$right - $left}] [expr {$top - $bottom}]]
+    [llength [array names cell]] [array size mim] [expr {$right - $left}] [expr {$top - $bottom}]]
 quit -noprompt
