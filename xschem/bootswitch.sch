@@ -53,12 +53,12 @@ C {lab_pin.sym} 780 300 0 0 {name=l26 lab=gate}
 C {lab_pin.sym} 820 270 0 0 {name=l27 lab=top}
 C {lab_pin.sym} 820 300 0 0 {name=l28 lab=top}
 T {keeps pgate on the falling top in hold} 760 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=Mfollow l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=Mfollow l=0.3u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 270 0 0 {name=l29 lab=pgate}
 C {lab_pin.sym} 1180 300 0 0 {name=l30 lab=gate}
 C {lab_pin.sym} 1220 330 0 0 {name=l31 lab=bottom}
 C {lab_pin.sym} 1220 300 0 0 {name=l32 lab=vss}
-T {holds pgate on the bottom in track, weak enough to lose to the kick} 1160 230 0 0 0.2 0.2 {}
+T {holds pgate on the bottom in track, long so the hold-start kick outlasts it} 1160 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=Mkick l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 630 0 0 {name=l33 lab=bottom}
 C {lab_pin.sym} -20 600 0 0 {name=l34 lab=smp_b}
@@ -99,7 +99,7 @@ C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=Cboot model=cap_cmim w=16u l=16u m=1
 C {lab_pin.sym} 0 1170 0 0 {name=l57 lab=top}
 C {lab_pin.sym} 0 1230 0 0 {name=l58 lab=bottom}
 T {about ten times the gate-node load} -40 1130 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 1200 0 0 {name=Ckick model=cap_cmim w=4.0u l=4.0u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 1200 0 0 {name=Ckick model=cap_cmim w=5.5u l=5.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 400 1170 0 0 {name=l59 lab=pgate}
 C {lab_pin.sym} 400 1230 0 0 {name=l60 lab=kick}
 T {kicks pgate by about 0.8 vdd} 360 1130 0 0 0.2 0.2 {}
@@ -111,30 +111,30 @@ C {sg13g2_pr/cap_cmim.sym} 1200 1200 0 0 {name=Cmid model=cap_cmim w=2u l=2u m=1
 C {lab_pin.sym} 1200 1170 0 0 {name=l63 lab=mid}
 C {lab_pin.sym} 1200 1230 0 0 {name=l64 lab=vss}
 T {damps the smp_b kick on the floating mid} 1160 1130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=Mkick_p l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=Mkick_p l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1530 0 0 {name=l65 lab=kick}
 C {lab_pin.sym} -20 1500 0 0 {name=l66 lab=kick_b}
 C {lab_pin.sym} 20 1470 0 0 {name=l67 lab=vdda}
 C {lab_pin.sym} 20 1500 0 0 {name=l68 lab=vdda}
 T {kicks Ckick in about 50 ps whatever edge the logic gives smp_b} -40 1430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1500 0 0 {name=Mkick_n l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1500 0 0 {name=Mkick_n l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1470 0 0 {name=l69 lab=kick}
 C {lab_pin.sym} 380 1500 0 0 {name=l70 lab=kick_b}
 C {lab_pin.sym} 420 1530 0 0 {name=l71 lab=vss}
 C {lab_pin.sym} 420 1500 0 0 {name=l72 lab=vss}
-T {pulls Ckick down at track start} 360 1430 0 0 0.2 0.2 {}
+T {pulls Ckick down slowly at track start, so pgate falls little below the bottom} 360 1430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 1500 0 0 {name=Mbuffer_p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 1530 0 0 {name=l73 lab=kick_b}
 C {lab_pin.sym} 780 1500 0 0 {name=l74 lab=smp_b}
 C {lab_pin.sym} 820 1470 0 0 {name=l75 lab=vdda}
 C {lab_pin.sym} 820 1500 0 0 {name=l76 lab=vdda}
 T {buffers smp_b, so the kick comes after Mkick is off} 760 1430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1500 0 0 {name=Mbuffer_n l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1500 0 0 {name=Mbuffer_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 1470 0 0 {name=l77 lab=kick_b}
 C {lab_pin.sym} 1180 1500 0 0 {name=l78 lab=smp_b}
 C {lab_pin.sym} 1220 1530 0 0 {name=l79 lab=vss}
 C {lab_pin.sym} 1220 1500 0 0 {name=l80 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1600 1200 0 0 {name=Cbottom model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 1200 0 0 {name=Cbottom model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 1170 0 0 {name=l81 lab=bottom}
 C {lab_pin.sym} 1600 1230 0 0 {name=l82 lab=vss}
 T {takes the kick's charge, so the bottom stays within vdd + 0.1 V at the hold edge} 1560 1130 0 0 0.2 0.2 {}
