@@ -1,7 +1,7 @@
 # Bootstrapped sampling switch
 
-# Devices stand in one row with their gates up. Every terminal drops to a
-# Metal1 pad and rises on a Metal2 stub to its net's Metal3 track in the channel
+# Devices stand in one row with their gates up. Terminals drop to Metal1 pads,
+# and most rise on a Metal2 stub to their net's Metal3 track in the channel
 # above the row. The capacitors sit over the channel and reach their tracks on
 # Metal4. Pgate and kick run on short bars below the row instead, with Ckick
 # under the pgate devices. Sizes come from the schematic's netlist, wiring from
@@ -51,16 +51,16 @@ set capacitors {
     {Cdelay late vdda Mdelay_n}
 }
 
-# Channel tracks from the row upward. Mid lies between the supplies, because
-# its small capacitor is all that holds it. Late and kick_b keep away from the
-# edges of opposite sense (late from smp, kick_b from smp_b), which would
-# throw them past the rails.
+# Channel tracks in the order they are packed, nearest the row first. Late and
+# kick_b keep away from the edges of opposite sense (late from smp, kick_b from
+# smp_b), which would throw them past the rails, and smp_b runs between vdda
+# and vss, away from smp.
 set tracks {kick_b gate top bottom late mid vin vdda smp_b vss smp clk}
 
-# Bars below the row: net, layer and the capacitor plate that hangs under them.
-# The kick's share that reaches pgate falls with every femtofarad on pgate, so
-# pgate stays off the channel and meets Ckick's top plate straight below its
-# devices, and kick reaches the plate on Metal3 under the row.
+# Bars below the row, net and layer. The kick's share that reaches pgate falls
+# with every femtofarad on pgate, so pgate stays off the channel and meets
+# Ckick's top plate straight below its devices, and kick reaches the plate on
+# Metal3 over the pgate bar.
 set bars {pgate metal2 kick metal3}
 set bar_y -1.3
 set kick_capacitor Ckick
