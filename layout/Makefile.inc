@@ -28,6 +28,9 @@ $(BUILD)/layout/%.gds: layout/%.tcl $(BUILD)/xschem/%.spice
 	@grep '^$*:' $(BUILD)/layout/$*.log || { echo "$* script did not finish, see $(BUILD)/layout/$*.log"; exit 1; }
 	@test -s $@ || { echo "no layout in $@, see $(BUILD)/layout/$*.log"; exit 1; }
 
+# the latch's script takes its rectangles from a placer of its own
+$(BUILD)/layout/latch.gds: layout/latch_place.py
+
 # Pictures for the docs, written from the GDS; the marks outline the matched
 # devices by the names that each script gives them with identify.
 LEAF_MARKS_bpdrv := --mark nmos --mark pmos

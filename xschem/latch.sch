@@ -30,39 +30,40 @@ C {lab_pin.sym} 130 -200 0 0 {name=l10 lab=clk_b}
 C {lab_pin.sym} 170 -170 0 0 {name=l11 lab=tail}
 C {lab_pin.sym} 170 -200 0 0 {name=l12 lab=vdda}
 T {tail switch: 0.6 um in two fingers, one each side of the layout's axis; it still resolves 0.1 LSB in 23 ns at ss_cold, and a wider one costs latch energy} 90 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M4 l=0.5u w=0.4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M4 l=0.5u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l13 lab=tail}
 C {lab_pin.sym} -20 0 0 0 {name=l14 lab=inn}
 C {lab_pin.sym} 20 30 0 0 {name=l15 lab=side_p}
 C {lab_pin.sym} 20 0 0 0 {name=l16 lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=M5 l=0.5u w=0.4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=M5 l=0.5u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 0 {name=l17 lab=tail}
 C {lab_pin.sym} 280 0 0 0 {name=l18 lab=inp}
 C {lab_pin.sym} 320 30 0 0 {name=l19 lab=side_n}
 C {lab_pin.sym} 320 0 0 0 {name=l20 lab=vdda}
 T {PMOS input pair: it stays off until the preamplifier outputs fall, so the latch waits for the integration} -60 50 0 0 0.2 0.2 {}
-T {ng=2: the layout draws each side as two 0.2 um fingers, mirrored about its axis, and LVS does not compare ng; 0.4 um keeps the side nodes and the preamplifier's load light} -60 70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 150 0 0 {name=M6 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {one finger a side, sharing its drain with the cross pair and its source with the tail switch; 0.4 um keeps the side nodes and the preamplifier's load light} -60 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 150 0 0 {name=M6 l=0.13u w=0.3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 120 0 0 {name=l21 lab=side_p}
 C {lab_pin.sym} -20 150 0 0 {name=l22 lab=cross_n}
 C {lab_pin.sym} 20 180 0 0 {name=l23 lab=cross_p}
 C {lab_pin.sym} 20 150 0 0 {name=l24 lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 150 0 0 {name=M7 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 150 0 0 {name=M7 l=0.13u w=0.3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 120 0 0 {name=l25 lab=side_n}
 C {lab_pin.sym} 280 150 0 0 {name=l26 lab=cross_p}
 C {lab_pin.sym} 320 180 0 0 {name=l27 lab=cross_n}
 C {lab_pin.sym} 320 150 0 0 {name=l28 lab=vdda}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M8 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M8 l=0.13u w=0.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=l29 lab=cross_p}
 C {lab_pin.sym} -20 300 0 0 {name=l30 lab=cross_n}
 C {lab_pin.sym} 20 330 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 20 300 0 0 {name=l32 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 300 0 0 {name=M9 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 300 0 0 {name=M9 l=0.13u w=0.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 270 0 0 {name=l33 lab=cross_n}
 C {lab_pin.sym} 280 300 0 0 {name=l34 lab=cross_p}
 C {lab_pin.sym} 320 330 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 320 300 0 0 {name=l36 lab=vss}
 T {cross-coupled pairs: 0.3 um, their offset is divided by the preamplifier gain, and every drain and gate on a cross node adds to the energy of a decision} -60 350 0 0 0.2 0.2 {}
+T {ng=2: one 0.15 um finger of each in each half of the layout, the two halves crossed so each pair shares one centroid} -60 370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M10 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l37 lab=side_p}
 C {lab_pin.sym} 580 0 0 0 {name=l38 lab=clk_b}
