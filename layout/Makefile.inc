@@ -28,13 +28,17 @@ $(BUILD)/layout/%.gds: layout/%.tcl $(BUILD)/xschem/%.spice
 	@grep '^$*:' $(BUILD)/layout/$*.log || { echo "$* script did not finish, see $(BUILD)/layout/$*.log"; exit 1; }
 	@test -s $@ || { echo "no layout in $@, see $(BUILD)/layout/$*.log"; exit 1; }
 
-# the latch's script takes its rectangles from a placer of its own
-$(BUILD)/layout/latch.gds: layout/latch_place.py
+# the latch and the preamplifier take their rectangles from placers of their own
+$(BUILD)/layout/latch.gds: layout/latch_place.py layout/leaf_place.py
+$(BUILD)/layout/preamp.gds: layout/preamp_place.py layout/leaf_place.py
 
 # Pictures for the docs, written from the GDS; the marks outline the matched
 # devices by the names that each script gives them with identify.
 LEAF_MARKS_bpdrv := --mark nmos --mark pmos
 LEAF_MARKS_bootswitch := --mark Mswitch --mark Mtop,Mtop_off --mark Mkick_p,Mkick_n
+LEAF_MARKS_preamp := --mark M1_1,M1_2 --mark M2_1,M2_2 --mark dummy_1,dummy_2,dummy_3,dummy_4
+LEAF_MARKS_latch := --mark M4,M5 --mark M6_1,M6_2 --mark M7_1,M7_2 --mark M8_1,M8_2 --mark M9_1,M9_2 \
+  --mark dummy_1,dummy_2,dummy_3,dummy_4,dummy_5,dummy_6,dummy_7,dummy_8
 LEAF_PICTURES := $(LEAVES:%=doc/%_layout.png)
 
 .PHONY: pictures
