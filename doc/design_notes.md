@@ -900,3 +900,83 @@ ngspice thread, with three other simulations on the machine, and read
 clean-clone run of commit cf22e3d. The extracted switch of that copy is the
 one that misses its own rows (note 44), so the SNDR is not a figure of the
 converter. The time is what was measured.
+
+Each drawn leaf keeps a record of its layout attempts beside these notes:
+`notes_bootswitch.md` (the switch), `notes_comparator.md` (the preamplifier
+and the latch) and `notes_bpdrv_array.md` (the bottom-plate driver and the
+array's wiring). The notes below give each failure that changed the design.
+
+### 44. The extracted switch does not open on the kick
+
+Cause: on the switch's first extraction pgate carried about 8.8 fF of wiring
+and gate and top about 11 fF each, against none on the schematic. The kick's
+share that reaches pgate falls with every femtofarad there, so at tt and
+ss_cold the hold kick did not flip the latch on the bootstrap capacitor, and
+`late` opened the switch about 13 ns later with its gate still boosted. The
+extracted switch missed switch_injection (up to 2.06 LSB), switch_stress
+(-0.318 V at ss_cold) and switch_first_sample, and the leaf's own Ron row read
+476 ohm at ss_cold. Five layout attempts (pgate and kick on short bars below
+the row with Ckick under the pgate devices, tracks packed from the row upward,
+kick_b beside the row) brought kick_b from 8.9 to 3.5 fF but left about
+4.4 fF on pgate to nets other than kick, and the latch still did not flip.
+
+Fix: two size steps on the schematic, with the layout reading the sizes from
+its netlist. Ckick went from 4.0 to 5.5 um and Cbottom from 5 to 7 um, so the
+kick holds with 1.5 fF more on pgate than the extraction has. Mfollow went to
+L 0.3 um and Mkick_n to L 0.5 um, so the kick outlasts Mfollow at a low input
+and kick falls slowly at the start of track. Then Mkick_p went from 1.0 to
+2.0 um and Mbuffer_n from 0.15 to 0.3 um, because the extracted first sample
+still read 0.811 mV at tt and 0.832 mV at ss_cold. The extracted switch then
+met every row that its schematic meets at the three corners (`signoff sim` of
+`bootswitch`, `bootswitch_leak` and `bootswitch_startup` on a scratch copy of
+the configuration with the switch's layout key). The cost is energy: 1.18 pJ
+for both switches at ff_hot against 0.60 pJ before, under the 2 pJ row. At
+the ss_bcs_cold crossing the extracted first sample reads 0.802 mV against
+0.78 mV, a new crossing miss (doc/crossings.md).
+
+### 45. Latch energy on the extraction
+
+Cause: the latch's energy row counts the wiring on every switched node. The
+first drawn latch read 0.130 pJ at ff_hot against 0.1 pJ, where the schematic
+reads 0.088 pJ, and a compact redraw with two abutting rows still read
+0.133 pJ. With the extraction's wiring elements scaled by hand in a copy of
+the ff_hot deck, the row needed every switched node's wiring (outputs, clk_b,
+cross nodes, tail) at about 40 % of that draw.
+
+Fix: smaller devices on the switched nodes (cross pairs 0.3 um, input pair
+0.4 um at L 0.5 um in two fingers, tail 0.6 um, clock inverter 0.3 um in two
+fingers), which still meet every comparator row on the schematic, and a
+redraw from shared-diffusion rows with fewer tracks.
+
+### 46. Offset of the extracted comparator from uneven wiring
+
+Cause: the compact latch put cross_p and cross_n on opposite track levels of
+its two rows, so cross_n carried 5.30 fF and cross_p 5.13 fF. The extracted
+latch then had a systematic offset of 0.3 to 0.4 mV at the top plates, and
+`comp_dynamics` at ff_hot decided its -0.16 mV step the wrong way and measured
+no resolution time. When the latch was mended, the preamplifier's own outputs
+(9.14 and 8.53 fF) showed an offset of 0.10 to 0.16 mV, which the latch's
+opposite offset had hidden.
+
+Fix: both leaves are redrawn as mirror images about their axis, with the
+matched pairs in common centroid with dummies and each pair of nets crossing
+once on the axis, and short stubs even the last few tenths of a femtofarad
+(side_p 2.393 and side_n 2.397 fF, outp 4.920 and outn 4.916 fF). Shared
+placement code is in `layout/leaf_place.py`. With both leaves extracted
+every comparator row is met at tt, ss_cold and ff_hot.
+
+### 47. The array's DNL from uneven unit wiring
+
+Cause: with no mismatch draw the extracted array's DNL was 0.18 LSB at tt and
+0.20 LSB at ff_hot. The bar over the middle row added 0.068 fF to each unit
+on that row, the end rows lacked 0.036 to 0.055 fF, and a dummy shorted to the
+top plate put 0.757 fF on one unit. A first mend with a bar over the top row
+raised the DNL to 0.25 LSB, because the shorted dummy had hidden the outer
+columns' deficit.
+
+Fix: the bar moved over the top dummy row, the strips run on over the end
+rows, the last column's strip is wider and the bottom strips are trimmed to
+pair the top row. Units now carry 0.271 to 0.328 fF against 0.300 fF inside,
+and the nominal DNL reads 0.045, 0.044 and 0.050 LSB at tt, ss_cold and ff_hot
+(`dac_lin_nominal` on the extracted array). The bar over the vss dummies adds
+8.8 fF of top-plate parasitic, which stays under its 2 % row.
