@@ -943,9 +943,9 @@ reads 0.088 pJ, and a compact redraw with two abutting rows still read
 the ff_hot deck, the row needed every switched node's wiring (outputs, clk_b,
 cross nodes, tail) at about 40 % of that draw.
 
-Fix: smaller devices on the switched nodes (cross pairs 0.3 um, input pair
-0.4 um at L 0.5 um in two fingers, tail 0.6 um, clock inverter 0.3 um in two
-fingers), which still meet every comparator row on the schematic, and a
+Fix: smaller devices on the switched nodes (cross pairs 0.3 um in two
+fingers, input pair 0.4 um at L 0.5 um, tail 0.6 um and clock inverter
+0.3 um in two fingers), which still meet every comparator row on the schematic, and a
 redraw from shared-diffusion rows with fewer tracks.
 
 ### 46. Offset of the extracted comparator from uneven wiring
