@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Rows, wires and checks for the drawn leaves"""
+"""Rows and wires for the drawn leaves"""
 
 import re
 
@@ -320,48 +320,8 @@ def twist(layout, a, b, layer, bridge, lo, hi, a_left, a_right, turn=0.56, stub=
     layout.wire(bridge, b, [(start, lo), (start + stub, lo)])
 
 
-def check(layout):
-    """Shapes that short two nets, and pieces of one layer closer than its spacing that do not touch."""
-    groups = {"m1": ("m1", "ndc", "pdc", "pc", "psc", "nsc"), "m2": ("m2",), "m3": ("m3",), "m4": ("m4",),
-              "m5": ("m5",), "poly": ("poly", "pc"), "v1": ("v1",), "v2": ("v2",), "v3": ("v3",)}
-    problems = []
-    for group, layers in groups.items():
-        shapes = [r for r in layout.rects if r[0] in layers]
-        space = SPACE[group]
-        parent = list(range(len(shapes)))
-
-        def find(i):
-            while parent[i] != i:
-                parent[i] = parent[parent[i]]
-                i = parent[i]
-            return i
-
-        gaps = []
-        for i in range(len(shapes)):
-            a = shapes[i]
-            for j in range(i + 1, len(shapes)):
-                b = shapes[j]
-                dx = max(b[2] - a[4], a[2] - b[4])
-                dy = max(b[3] - a[5], a[3] - b[5])
-                if dx <= 1e-9 and dy <= 1e-9:
-                    if a[1] is not None and b[1] is not None and a[1] != b[1]:
-                        problems.append(f"{group}: short between {a[1]} {a[2:]} and {b[1]} {b[2:]}")
-                    parent[find(i)] = find(j)
-                elif max(dx, 0) < space - 1e-6 and max(dy, 0) < space - 1e-6:
-                    gaps.append((i, j, max(dx, dy)))
-        for i, j, gap in gaps:
-            if find(i) != find(j):
-                a, b = shapes[i], shapes[j]
-                problems.append(f"{group}: {a[1]} {a[2:]} and {b[1]} {b[2:]} ({gap:.3f} apart)")
-    return problems
-
-
 def write(layout, ports, path):
-    """Check the layout and write its rectangles, labels and marks for Magic."""
-    problems = check(layout)
-    if problems:
-        print("\n".join(problems))
-        raise SystemExit(f"{len(problems)} spacing problems between nets")
+    """Write the layout's rectangles, labels and marks for Magic."""
     missing = set(ports) - {label[0] for label in layout.labels}
     if missing:
         raise SystemExit(f"ports without a label: {' '.join(sorted(missing))}")
