@@ -4,12 +4,12 @@ The sign-off corners pair slow transistors with the low supply, the cold end
 and wcs passives (ss_cold), and fast transistors with the high supply, the hot
 end and bcs passives (ff_hot). The specification's ranges allow the other
 pairings as well, so each block's shortest bench is run once, outside CI, at
-five crossings. The leaf cells `bootswitch`, `bpdrv`, `preamp` and `latch` are
-their schematics, netlisted from xschem into `build/xschem/`, with the kit's
-standard cells. The array `dac_array` is its drawn layout
-(`build/layout/dac_array.gds`, written by `make layout`), extracted with
-capacitances only, in every bench that holds it (`dac_lin`, `bpdrv_settle`
-and `top_dc`).
+five crossings. The leaf cells `bootswitch` and `bpdrv` are their
+schematics, netlisted from xschem into `build/xschem/`, with the kit's
+standard cells. The array `dac_array` and the comparator's leaves `preamp`
+and `latch` are their drawn layouts (`build/layout/*.gds`, written by
+`make layout`), extracted with capacitances only, in every bench that holds
+them.
 
 | crossing | process | temperature | vdd | res, cap, hbt |
 |---|---|---|---|---|
@@ -94,11 +94,11 @@ notes 28, and was not run again.
 | inl | `dac_lin.inl_lsb` | <= 1 LSB | 0.2458 | 0.2456 | 0.2454 | 0.2562 | 0.2376 |
 | code_reversals | `dac_lin.reversals` | <= 0 | 0 | 0 | 0 | 0 | 0 |
 | driver_settling | `bpdrv_settle.settle_lsb` | <= 0.25 LSB | 0.01204 | 0.02242 | 0.02242 | 0.02428 | 0.01685 |
-| comparator_resolution | `comp_dynamics.resolve_ns` | <= 200 ns | 16.75 | 24.22 | 14.36 | 19.57 | 13.14 |
-| preamp_energy | `comp_dynamics.preamp_pj` | <= 0.3 pJ | 0.2147 | 0.1602 | 0.1801 | 0.1406 | 0.2659 |
-| latch_energy | `comp_dynamics.latch_pj` | <= 0.1 pJ | 0.05553 | 0.03722 | 0.05379 | 0.03453 | 0.09514 |
-| comparator_kickback | `comp_dynamics.kick_residual_uv` | <= 156 uV | 0.94 | 2.13 | 36.62 | 1.02 | 33.62 |
-| comparator_noise | `comp_noise.noise_uv` | <= 500 uV (stretch) | 114.7 | 182.7 | 218.5 | 115.6 | 210.2 |
+| comparator_resolution | `comp_dynamics.resolve_ns` | <= 200 ns | 21.07 | 31.43 | 18.44 | 25.51 | 16.83 |
+| preamp_energy | `comp_dynamics.preamp_pj` | <= 0.3 pJ | 0.2256 | 0.1675 | 0.1855 | 0.1478 | 0.2747 |
+| latch_energy | `comp_dynamics.latch_pj` | <= 0.1 pJ | 0.05342 | 0.03629 | 0.0506 | 0.03404 | 0.0897 |
+| comparator_kickback | `comp_dynamics.kick_residual_uv` | <= 156 uV | 0.77 | 2.02 | 36.33 | 0.93 | 33.35 |
+| comparator_noise | `comp_noise.noise_uv` | <= 500 uV (stretch) | 102.6 | 162.7 | 193.6 | 106.2 | 190.6 |
 | switch_ron | `bootswitch.ron_max_ohm` | <= 300 ohm | 129 | 235.3 | 199.5 | 224.7 | 142.5 |
 | switch_injection | `bootswitch.injection_lsb` | <= 1 LSB | 0.2202 | 0.05312 | 0.2596 | 9.732 (missed) | 0.07386 |
 | switch_droop | `bootswitch.droop_lsb` | <= 0.2 LSB | 0.00032 | 0.005248 | 0.2355 (missed) | 0.00448 | 0.218 (missed) |
@@ -122,8 +122,8 @@ notes 28, and was not run again.
 | bootswitch_startup | 448 s | 399 s | 412 s | 531 s | 539 s |
 | bootswitch_leak | 67 s | 78 s | 99 s | 107 s | 99 s |
 | bpdrv_settle | 2 s | 3 s | 3 s | 4 s | 3 s |
-| comp_dynamics | 8 s | 7 s | 6 s | 7 s | 6 s |
-| comp_noise | 2 s | 2 s | 2 s | 2 s | 2 s |
+| comp_dynamics | 17 s | 17 s | 14 s | 16 s | 13 s |
+| comp_noise | 7 s | 5 s | 4 s | 5 s | 4 s |
 | dac_lin | 32 s | 26 s | 30 s | 37 s | 29 s |
 
 The twelve switch rows and the three switch bench times come from a later run
@@ -135,10 +135,11 @@ written by `benches/crossings_table.py` from those fifteen logs and copied into
 the table by hand.
 
 The five comparator rows and the `comp_dynamics` and `comp_noise` times come
-from a later run of those two benches alone at every crossing, after the latch
-change of design note 33 (`make crossing-runs CROSSING_RUNS="..."
-CROSSINGS_OUT=build/crossings_comp` with the ten comparator runs, 23 s, two runs
-side by side). They were copied into the table by hand from that run's logs.
+from a later run of those two benches alone at every crossing, on the extracted
+preamplifier and latch as drawn now (`make -j1 crossing-runs
+CROSSING_RUNS="..." CROSSINGS_OUT=build/crossings_comp` with the ten
+comparator runs, one at a time, 1 min 43 s). `benches/crossings_table.py`
+wrote them from those ten logs, and they were copied into the table by hand.
 
 ## Misses
 
@@ -176,9 +177,9 @@ crossings), a longer delay of `late` mended nothing, and the two sizings that
 mend the four rows made a pending junction row worse at a sign-off corner. The
 switch is therefore unchanged and the case stays pending.
 
-The latch energy at ff_wcs_hot meets its row (0.0951 pJ against 0.1 pJ) with
-each latch output loaded as the routed logic loads `cmp`, a kit `sg13g2_buf_1`
-and 6.7 fF of wire, on the lighter latch of design note 33.
+The latch energy at ff_wcs_hot meets its row (0.0897 pJ against 0.1 pJ, on
+the extracted leaves) with each latch output loaded as the routed logic loads
+`cmp`, a kit `sg13g2_buf_1` and 6.7 fF of wire.
 
 Switch stress at ff_wcs_hot is met with 7.7 mV to spare, the thinnest margin
 of the met rows.

@@ -1,39 +1,64 @@
 # Comparator layout notes
 
 The preamplifier and the latch are drawn by `layout/preamp.tcl` and
-`layout/latch.tcl`. Each finger is its own instance of the kit's Magic
-generator. Sizes and finger counts are read from the schematic's netlist, and
-the script stops when a device's drawn fingers differ from its `ng`.
+`layout/latch.tcl`. Each script runs its placer (`layout/preamp_place.py`,
+`layout/latch_place.py`, with the rows, wires and spacing check they share in
+`layout/leaf_place.py`), which reads sizes and finger counts from the
+schematic's netlist and writes rectangles that Magic paints, checks with its
+full rules and writes to GDS. The placer stops when a device's drawn fingers
+differ from its `ng`, or when two nets touch or come closer than their layer's
+spacing.
 
-In the preamplifier the fingers are placed in rows. The S/D terminals drop to
-Metal2 tracks below their row and the gates rise to Metal2 tracks above it.
-Nets that leave a row run on Metal3 spines at the left, where the ports are
-labelled.
+Both leaves are drawn as a left half and its mirror image about x = 0, with
+every p net exchanged for its n net and every device for its partner (M1 for
+M2, M6 for M7 and so on). Both nets of a matched pair therefore see the same
+layers, lengths and neighbours. Where a pair must pass the axis, its two nets
+cross once on two lanes. One net turns on the layer above the lanes, and
+where that bridge leaves the two nets unequal, the other net carries a stub
+of the same layer, whose length was set from the extraction.
 
-The latch is drawn as two rows, the NMOS row at the bottom and the PMOS row
-over it drawn upside down, so the gates of both rows face one channel between
-them and the S/D terminals go to tracks on the outer sides. The axis is
-x = 0, between the two fingers of the clock inverter (M1 and M2), and the
-right half is the mirror image of the left with every p net exchanged for its
-n net. The p side (cross_p, side_p, outp) is left of the axis. From the axis
-outwards each row holds the clock inverter, the NOR devices gated by the
-outputs, those gated by the cross nodes, the cross pair, the resets, the input
-pair and the tail switch. Supply terminals go straight to the tap strips. The
-gates of both rows share the Metal2 tracks of the channel, ordered so that no
-NMOS gate stub meets a PMOS stub of another net. Tracks are packed side by
-side where their spans clear each other, and a net on more than one group of
-tracks is joined by a Metal3 riser. Ports are labelled on their riser, or on
-their only track.
+In the preamplifier the input pair sits in two NMOS rows with their sources
+shared on the axis. The upper row holds M1_1 left of the axis and M2_1 right
+of it, and the lower row M2_2 left and M1_2 right, so the pair is in common
+centroid. Each row ends in a dummy on either side (dummy_1 to dummy_4), drawn
+at the pair's finger size with its gate and S/D on vss. The tail device M3
+stands on the axis below the rows, its drain run into the lower row's source.
+The inputs cross between the rows on Metal2 with a Metal3 bridge, and the
+outputs cross on the lanes under the lower row, with a 0.58 um Metal3 stub on
+outn. The reset PMOS M4 and M5 form one row at the top. The integration
+capacitors C1 and C2 lie beside the rows, bottom plates on vss.
+
+The latch holds four rows, from the bottom N1 (NMOS), P1 and P2 (PMOS) and N2
+(NMOS), each with its dummies at the outer ends. Left of the axis the rows
+hold, from the axis outwards:
+
+| Row | Devices |
+|---|---|
+| N1 | clock inverter M2, resets M10 and M12, M8_1, dummy_1 |
+| P1 | clock inverter M1, tail switch M3, input M4, M6_1, dummy_5 |
+| P2 | NOR M14 and M15, M7_2, dummy_7 |
+| N2 | NOR M16 and M17, M9_2, dummy_3 |
+
+The right half holds their mirror images (M9_1, M7_1, M6_2, M8_2 and dummy_2,
+dummy_6, dummy_8, dummy_4). Each cross pair thus has one finger a side in the
+lower half (N1, P1) and one a side in the upper half (P2, N2), crossed, and
+the two inverters of the cross pair are the gate columns joined across the
+N1-P1 and P2-N2 channels. The NMOS dummies are tied to vss and the PMOS
+dummies to vdda. The switched nets run as follows.
+
+| Net | Wiring |
+|---|---|
+| cross_p, cross_n | The lower drains (M8_1, M6_1) join on Metal1 and rise on Metal2 to the lower cross lane, the upper drains (M7_2, M9_2) join by a Metal1 stub to the upper lane. The lanes cross on the axis, cross_p on the Metal3 bridge. cross_n reaches the lower gate column down a Metal3 column at the edge, cross_p the upper one from its lane. |
+| outp, outn | The NOR drains join on Metal1 and rise on Metal2 to two lanes above N2, which cross on the axis. outn reaches the other NOR's gate on a poly tab. |
+| clk_b | The clock inverter's drains join on the axis through the N1-P1 channel, and every gate it drives (M3, M10, M12) is on one lane in that channel. |
+| tail | M3's drain to the input fingers' source in P1, across the axis on a short Metal2. |
+| side_p, side_n | From the resets in N1 on Metal2 to the input drains in P1, crossing on Metal4 and Metal5 between the PMOS rows, with a 0.6 um Metal5 stub on side_n. |
 
 | Leaf | Matched devices | Arrangement |
 |---|---|---|
-| preamp | M1/M2, 2 fingers of 3 um x 1 um a side | dummy A B B A dummy, drains of each group facing |
-| latch | M4/M5, 2 fingers of 0.2 um x 0.5 um a side | M4's two fingers side by side left of the axis and M5's their mirror image on the right, no dummies (the edge fingers are mirror images) |
-| latch | M6/M7 and M8/M9, 1 finger of 0.3 um a side | mirrored about the axis, no dummies |
-
-The latch's input pair has `ng=2` in its schematic to match the drawn
-fingers. The cross pairs keep one finger a side, because their offset is
-divided by the preamplifier's gain.
+| preamp | M1/M2, 2 fingers of 3 um x 1 um a side | two rows, M1 M2 over M2 M1, a dummy at each row end |
+| latch | M4/M5, 1 finger of 0.4 um x 0.5 um a side | mirror images in P1 |
+| latch | M6/M7 and M8/M9, 2 fingers of 0.15 um x 0.13 um a side | cross quads over the four rows, a dummy at each row end |
 
 ## Figures
 
@@ -45,89 +70,70 @@ side of the preamplifier-to-latch route that the core estimates.
 
 | Row | tt | ss_cold | ff_hot | Limit | Source |
 |---|---|---|---|---|---|
-| preamp_energy | 0.209 pJ | 0.170 pJ | 0.254 pJ | 0.3 pJ | extracted preamp |
+| preamp_energy | 0.2037 pJ | 0.1655 pJ | 0.2470 pJ | 0.3 pJ | extracted preamp (attempt 10) |
 | preamp_energy | 0.192 pJ | 0.156 pJ | 0.233 pJ | 0.3 pJ | schematic |
-| latch_energy | 0.0615 pJ | 0.0476 pJ | 0.0981 pJ | 0.1 pJ | extracted latch (attempt 7) |
-| latch_energy | 0.0327 pJ | 0.0240 pJ | 0.0617 pJ | 0.1 pJ | schematic (attempt 7 sizes) |
+| latch_energy | 0.0471 pJ | 0.0355 pJ | 0.0815 pJ | 0.1 pJ | extracted latch (attempt 9) |
+| latch_energy | 0.0323 pJ | 0.0241 pJ | 0.0610 pJ | 0.1 pJ | schematic (attempt 9 sizes) |
 
-The leaf areas are 568.1 um2 for the preamplifier and 305.9 um2 for the
-latch, and the extracted wiring 29.7 fF and 27.8 fF (figures of the same
-runs). The bench's second decision (0.16 mV after -10 mV) flips the outputs on
-the schematic and on the extracted latch, read as `v(outp)` at 0.95 us and
-1.4 us in copies of signoff's ff_hot run decks run by hand with ngspice. A
-latch that decides the other way reads far less (attempt 6).
+| Leaf | Area | Wiring (sum of Cw) | Before attempts 9 and 10 |
+|---|---|---|---|
+| preamp | 290.3 um2 (20.44 x 14.13 um) | 14.2 fF | 568.1 um2, 29.7 fF |
+| latch | 64.4 um2 (10.10 x 6.31 um) | 14.8 fF | 305.9 um2, 27.8 fF |
+
+The wiring of each switched net comes from the same extractions (the Cw
+elements summed on each net, the capacitance between the two nets of a pair
+included). Before is the latch of attempt 7 and the preamplifier of attempt 3.
+
+| Net | Before | Now |
+|---|---|---|
+| cross_p, cross_n | 5.13 fF, 5.30 fF | 4.08 fF, 4.06 fF |
+| cross_p to cross_n | 0.85 fF | 1.36 fF |
+| clk_b | 4.88 fF | 1.73 fF |
+| outp, outn (latch) | 4.93 fF, 4.85 fF | 1.62 fF, 1.58 fF |
+| tail (latch) | 4.30 fF | 0.67 fF |
+| side_p, side_n | 1.49 fF, 1.49 fF | 2.39 fF, 2.40 fF |
+| outp, outn (preamp) | 8.53 fF, 9.14 fF | 4.92 fF, 4.92 fF |
+| inp, inn (preamp) | | 2.26 fF, 2.30 fF |
 
 ## Converter rows
 
-The converter's comparator rows were rerun on the attempt 7 sizes with
+The converter's comparator rows were run with
 `signoff sim signoff/pot_radix.toml BENCH --corner C -j 1` for the benches
-comp_dynamics, comp_noise and comp_offset at tt, ss_cold and ff_hot. That
-configuration has no layout key for either leaf, so these runs simulate the
-schematics. The same benches were then run with a scratch copy of the
-configuration under `build/` that adds layout keys for preamp and latch
-(`parasitics = "c"`, as for dac_array and bpdrv), so both leaves are
-extracted. comp_offset takes the 30 mismatch samples of its row at each
-corner, and the row judges their sigma.
+comp_dynamics, comp_noise and comp_offset at tt, ss_cold and ff_hot, on the
+schematics with the attempt 9 latch sizes (runs under `build/sim9/sch_*`).
+The same benches were then run with a scratch copy of the configuration that
+adds layout keys for preamp and latch (`parasitics = "c"`, as for dac_array
+and bpdrv), so both leaves are extracted, the latch of attempt 9 and the
+preamplifier of attempt 10 (runs under `build/sim10/ext_*`). comp_offset
+takes the 30 mismatch samples of its row at each corner, and the row judges
+their sigma.
 
 | Row | Limit | tt schematic | tt extracted | ss_cold schematic | ss_cold extracted | ff_hot schematic | ff_hot extracted |
 |---|---|---|---|---|---|---|---|
-| comparator_resolution | 200 ns | 16.39 ns | 21.86 ns | 23.75 ns | 31.72 ns | 11.72 ns | not measured (wrong decision) |
-| preamp_energy | 0.3 pJ | 0.1923 pJ | 0.2107 pJ | 0.1560 pJ | 0.1715 pJ | 0.2335 pJ | 0.2555 pJ (run voided) |
-| latch_energy | 0.1 pJ | 0.0330 pJ | 0.0631 pJ | 0.0240 pJ | 0.0481 pJ | 0.0637 pJ | 0.1033 pJ (run voided) |
-| comparator_kickback | 156 uV | 6.53 uV | 6.41 uV | 0.76 uV | 0.75 uV | 41.25 uV | 40.50 uV (run voided) |
-| comparator_noise (estimate from .noise) | 500 uV | 155.3 uV | 142.6 uV | 103.3 uV | 99.7 uV | 228.7 uV | 199.7 uV |
-| comparator_offset, sigma of 30 samples | 6 mV | 2.68 mV | 2.45 mV | 2.43 mV | 2.23 mV | 2.99 mV | 2.63 mV |
-| comparator_offset, mean of the samples | | 0.35 mV | 0.09 mV | 0.52 mV | 0.24 mV | 0.27 mV | -0.19 mV |
+| comparator_resolution | 200 ns | 16.21 ns | 19.94 ns | 23.21 ns | 28.74 ns | 11.82 ns | 15.05 ns |
+| preamp_energy | 0.3 pJ | 0.1927 pJ | 0.2040 pJ | 0.1564 pJ | 0.1661 pJ | 0.2340 pJ | 0.2473 pJ |
+| latch_energy | 0.1 pJ | 0.0325 pJ | 0.0477 pJ | 0.0241 pJ | 0.0356 pJ | 0.0630 pJ | 0.0854 pJ |
+| comparator_kickback | 156 uV | 6.60 uV | 6.41 uV | 0.78 uV | 0.72 uV | 41.40 uV | 40.53 uV |
+| comparator_noise (estimate from .noise) | 500 uV | 155.4 uV | 142.7 uV | 106.2 uV | 97.8 uV | 221.6 uV | 196.3 uV |
+| comparator_offset, sigma of 30 samples | 6 mV | 2.60 mV | 2.43 mV | 2.48 mV | 2.36 mV | 2.89 mV | 2.57 mV |
+| comparator_offset, mean of the samples | | 0.39 mV | -1.29 mV | 0.47 mV | -1.28 mV | 0.39 mV | -1.48 mV |
 
-Every row is met on the schematic. On the extracted comparator two met rows
-miss at ff_hot, so the layout keys were not added to `signoff/pot_radix.toml`
-and the converter still simulates both leaves as schematics.
+Every row is met on the schematic and on the extraction at every corner, so
+`signoff/pot_radix.toml` and `benches/crossings.toml` now carry the layout
+keys for preamp and latch, and the converter simulates both leaves as drawn.
+latch_energy at ff_hot reads 0.0854 pJ, 15 % under its limit.
 
-- comparator_resolution. The bench's third decision (-0.16 mV, 0.1 LSB)
-  goes the wrong way, so `resolve_down` finds no edge and signoff voids the
-  run. The figures marked as voided above are read from its log.
-- latch_energy. The second decision draws 0.1033 pJ against 0.1 pJ. The
-  leaf's own bench reads 0.0981 pJ on the same extracted latch, because there
-  the clock inverter drives one comparator and the preamplifier is a
-  schematic. With the schematic preamplifier in comp_dynamics the latch reads
-  0.1002 pJ, so about 0.002 pJ comes from the bench's clock, which also drives
-  the two kickback comparators, and 0.003 pJ from the extracted
-  preamplifier's slower outputs.
-
-The wrong decision comes from the extracted latch. The runs below are copies
-of signoff's ff_hot comp_dynamics decks, run by hand with ngspice, with the
-third step changed and `v(outn)` read at 2.4 us.
-
-| Leaves extracted | Third step, decision right | Third step, decision wrong |
-|---|---|---|
-| preamp only | -0.16, -0.05, 0 mV | none tried |
-| latch only | -0.4, -0.5, -1, -2 mV | -0.16, -0.2, -0.25, -0.3 mV |
-| both | -0.3, -0.4, -0.5 mV | -0.16 mV |
-| latch only, cross nodes balanced | -0.16, -0.1, -0.05 mV | none tried |
-
-The extracted latch alone therefore holds a systematic offset between 0.3
-and 0.4 mV at the top plates at ff_hot, where the preamplifier's gain is
-lowest (4.7 in the noise bench, against 6.6 at tt and 9.6 at ss_cold). Its
-cross nodes are not balanced. cross_n carries 5.30 fF of wiring and cross_p
-5.13 fF, of which 1.63 fF against 1.44 fF goes to vss and 0.61 fF against
-0.71 fF to vdda. The S/D tracks of the cross pair take two levels in each
-S/D group, in the opposite order in the two groups (the script's log in
-`build/layout/latch.log` lists cross_p on level 1 and cross_n on level 2 of
-n_sd, and the reverse in p_sd), so cross_n lies nearer the vss tap strip and
-cross_p nearer the vdda strip, each with other neighbours. The last row of
-the table adds to each cross node the Cw elements that its mirror image has
-and it lacks (0.50 fF in 11 capacitors, the largest 0.18 fF from cross_p to vss
-and 0.11 fF from cross_n to vdda), and the offset falls under 0.05 mV. The
-outputs (outn 0.31 fF more to vss, outp 0.23 fF more to tail) do not set the
-decision, because balancing them alone leaves it wrong at -0.16 mV. That run
-still reads 0.1034 pJ for the latch, so a balanced draw alone does not bring
-latch_energy back under 0.1 pJ in the converter's bench.
-
-The offset rows stay met on the extraction. A shift of 0.3 mV is below what
-comp_offset resolves, because its ramp moves 0.75 mV a decision near zero and
-the mean of 30 samples carries about 0.5 mV of spread. No row was mended: the
-layout would have to be redrawn with the cross nodes balanced, and the latch
-energy in the converter's bench brought under 0.1 pJ as well.
+The extracted means of the offset samples lie 1.7 to 1.9 mV below the
+schematic's. The extracted netlists list their devices in another order, one
+instance a finger, so the seeded mismatch draws fall on other devices, and the
+mean of 30 samples carries about 0.45 mV of spread. The three corners share
+their draws, so each column's means are one observation, and a difference of
+this size is about 2.7 times the spread of the difference between two such
+means. A nominal run finds no offset in the drawn layout. With the mismatch
+corners swapped for the nominal ones in a copy of the first sample's tt deck
+(`build/nominal`, run by hand with ngspice), the extracted and the schematic
+comparator both read -0.36 mV, the bench's step next to zero. comp_dynamics
+also decides 0.16 mV either way on the extraction at every corner.
 
 ## Attempts
 
@@ -204,7 +210,7 @@ energy in the converter's bench brought under 0.1 pJ as well.
    PMOS from 0.5 to 0.15 um, the input pair from 1 to 0.4 um a side, the tail
    switch from 1 to 0.6 um and the clock inverter's PMOS from 0.5 to 0.3 um,
    the last three in two fingers. The layout was redrawn about the clock
-   inverter as described above, with the supplies on the tap strips and one
+   inverter as two abutting rows, with the supplies on the tap strips and one
    shared gate channel, so the S/D groups and the channel hold fewer levels
    and the risers are 5.7 to 10.9 um long. The extraction
    (`signoff extract signoff/latch.toml latch`, the Cw elements summed on
@@ -223,36 +229,77 @@ energy in the converter's bench brought under 0.1 pJ as well.
    ff_hot (table above), so the row is met with 2 % to spare, and the latch
    leaves the pending list.
 
+8. Latch, symmetric redraw. In the converter's comp_dynamics at ff_hot the
+   attempt 7 latch read 0.1033 pJ and decided -0.16 mV the wrong way, its
+   cross nodes carrying 5.30 fF and 5.13 fF. The latch was redrawn as the
+   four rows described above, the right half the mirror image of the left,
+   the cross pairs one finger of 0.15 um a side in each half (`ng=2`) and the
+   input pair one finger of 0.4 um a side (`ng=1`, same total width), every
+   pair crossing once on the axis. In copies of signoff's ff_hot comp_dynamics
+   deck with this extracted latch and the schematic preamplifier, run by hand
+   with ngspice, latch_pj read 0.0905 pJ, and the decisions went wrong up to
+   0.10 mV and right from 0.16 mV, an offset of 0.10 to 0.16 mV. The side
+   nodes crossed beside the tail's Metal2 bar, so side_p and side_n had
+   different neighbours. Adding to each net the Cw elements that its mirror
+   image has and it lacks removed the offset.
+9. Latch, crossings moved. The side nodes now cross on Metal4 and Metal5
+   between the PMOS rows, away from the tail, with a 0.6 um Metal5 stub on
+   side_n (extracted side_p 2.393 fF, side_n 2.397 fF). The same hand-run
+   deck reads 0.0839 pJ, with decisions right at +-0.02 mV.
+   `signoff run signoff/latch.toml` passes and reads 0.0815 pJ at ff_hot.
+   In the converter (scratch configuration, runs under `build/sim9/ext_*`)
+   with the attempt 3 preamplifier, comp_dynamics at tt and ss_cold decided
+   +0.16 mV the wrong way and was voided, while ff_hot read 0.0871 pJ for the
+   latch. Hand runs of the tt deck with one leaf extracted at a time showed
+   the new latch alone under 0.02 mV of offset, the attempt 3 preamplifier
+   alone 0.10 to 0.16 mV, and both together 0.2 to 0.3 mV. The attempt 7
+   latch had carried an offset of the opposite sign, which had cancelled the
+   preamplifier's at tt and ss_cold. The preamplifier's outputs carried
+   9.14 fF and 8.53 fF, and balancing their Cw elements in the deck removed
+   its offset.
+10. Preamplifier, symmetric redraw. The preamplifier is now the two rows
+    described above, with the input pair in common centroid and the inputs
+    and the outputs each crossing once on the axis. Its first extraction put 4.851 fF on outn
+    and 4.908 fF on outp, and the tt deck with both leaves extracted decided
+    right down to 0.05 mV. A Metal3 stub on outn evens them. At 0.50 um the
+    stub failed Metal3's minimum area (M3.d, 0.144 um2), at 0.58 um the
+    extraction gives 4.916 fF and 4.920 fF. `signoff run
+    signoff/preamp.toml` passes and reads 0.2470 pJ at ff_hot, and
+    `signoff run signoff/latch.toml` still passes. The one-finger pair that
+    the planted fault draws needed its own room: its input contacts stay on
+    Metal1 above the row, the drain and source columns carry longer Metal1
+    for its minimum area, and the capacitors keep their TopMetal1 bars 0.82 um
+    off the axis. The two-finger layout is unchanged by this (the placer
+    writes the same rectangles). With both leaves extracted every comparator
+    row is met at every corner (Converter rows).
+
 ## Layout pictures
 
 `doc/preamp_layout.png` and `doc/latch_layout.png` are rendered from the GDS
 under `build/layout` by `layout/plot_leaf.py`, which outlines the instances
-named on its command line. The scripts give the matched devices' instances
-the schematic's device names, with the finger counted from the left where a
-device has more than one (M1_1, M1_2), and the preamplifier's dummies are
-dummy_1 and dummy_2. You can render them again after `make layout` with:
-
-```
-python3 layout/plot_leaf.py build/layout/preamp.gds preamp doc/preamp_layout.png --width 9 \
-  --mark M1_1,M1_2 --mark M2_1,M2_2 --mark dummy_1,dummy_2 \
-  --title "preamp, 29.2 x 19.4 um: input pair M1, M2 and its dummies"
-python3 layout/plot_leaf.py build/layout/latch.gds latch doc/latch_layout.png \
-  --mark M4_1,M4_2 --mark M5_1,M5_2 --mark M6,M7 --mark M8,M9 \
-  --title "latch, 19.4 x 15.8 um: input pair M4, M5, cross pairs M6, M7 and M8, M9"
-```
-
-The names leave the extraction unchanged (the extracted netlists of both
-leaves are the same as before), and both leaf sign-offs still pass.
+named on its command line. The placers give the matched fingers and the
+dummies instances named after the schematic's devices, with the finger number
+where a device has more than one (M1_1, M1_2, M6_1), and the dummies are
+numbered (dummy_1 to dummy_4 in the preamplifier, dummy_1 to dummy_8 in the
+latch). The instances hold no shapes, so the extraction does not see them.
+You render both again with `make pictures`, which takes the groups to outline
+from `LEAF_MARKS_preamp` and `LEAF_MARKS_latch` in `layout/Makefile.inc`.
 
 ## Planted fault
 
-`tests/faults/comparator_min_pair.patch` changes the schematic only, because
-the preamplifier's script takes the pair's sizes from the netlist. It needs
-`make netlists layout` as its build. On a patched copy of the project,
-`signoff extract signoff/preamp.toml preamp` matched the schematic, and the
-extracted netlist holds M1 and M2 at W 0.15 um and L 0.13 um, one finger each,
-with their dummies at the same size.
+`tests/faults/comparator_min_pair.patch` shrinks the preamplifier's input pair
+in the schematic to one finger of 0.15 um x 0.13 um a side. The placer takes
+the sizes from the netlist, so the fault's build in `signoff/pot_radix.toml`
+is `make netlists layout`, and the converter simulates the drawn pair. On a
+copy of the project under `build/faultcopy` with the patch applied,
+`make netlists layout` draws the pair as one row, each finger between the
+axis and its dummy, and `signoff run signoff/preamp.toml --only drc,lvs,pex`
+passes. With the scratch configuration's layout keys, `signoff sim
+build/pot_radix_extracted.toml comp_offset --corner C -j 1` on that copy
+misses comparator_offset at every corner:
 
-The converter does not take the drawn leaves yet (Converter rows), so the
-fault's build in `signoff/pot_radix.toml` stays `make netlists` and the fault
-was not run on the extracted comparator.
+| Corner | Sigma of 30 samples | Limit |
+|---|---|---|
+| tt | 47.47 mV | 6 mV |
+| ss_cold | 45.60 mV | 6 mV |
+| ff_hot | 47.50 mV | 6 mV |
