@@ -158,5 +158,5 @@ The latch energy at ff_wcs_hot meets its row (0.0897 pJ against 0.1 pJ) with
 each latch output loaded as the routed logic loads `cmp`, a kit `sg13g2_buf_1`
 and 6.7 fF of wire.
 
-The thinnest met margins are the switch's stress rows at ff_wcs_hot (19 mV)
-and the first sample at slow_cold_high.
+The thinnest met margins are the switch's stress rows at the hot crossings
+(17 to 20 mV) and the first sample at slow_cold_high.
