@@ -171,14 +171,41 @@ tt are below.
 
 ## Area
 
-One side of the DAC array is drawn (Magic, `layout/dac_array.tcl`) in
-96.8 x 148.1 um (14,346 um2), so both sides take 0.029 mm2, a little over the
-0.025 mm2 that the design's area budget gives the arrays. The logic, placed and
-routed by the stock ORFS flow, holds 7,228 um2 of cells (613 cells with 56
-flip-flops) at 41 % use of its core area (`logic_flow` of the same run). The
-switches, drivers and comparator are not drawn, so no core area is given.
+Every analog leaf of the core is drawn and signed off alone (DRC, LVS and
+C-only extraction), and the figures below are the areas that `signoff run`
+gives for each leaf's configuration in the clean-clone run of commit
+{RUN}. The routes between the leaves are not drawn, so the sum is
+the area of the drawn leaves, not of a placed core. Sizes are the bounding
+boxes of the GDS that `make layout` writes.
+
+| leaf | script | size | area | in the core | total |
+|---|---|---|---|---|---|
+| DAC array, one side | `layout/dac_array.tcl` | 97.2 x 152.5 um | 14,817 um2 | 2 | 29,634 um2 |
+| sampling switch | `layout/bootswitch.tcl` | 64.5 x 42.1 um | 2,718 um2 | 2 | 5,436 um2 |
+| bottom-plate driver | `layout/bpdrv.tcl` | 1.9 x 4.6 um | 8.7 um2 | 42 | 367 um2 |
+| preamplifier | `layout/preamp.tcl` | 20.5 x 14.2 um | 290 um2 | 1 | 290 um2 |
+| latch | `layout/latch.tcl` | 10.2 x 6.3 um | 64 um2 | 1 | 64 um2 |
+| drawn leaves | | | | | 35,791 um2 (0.036 mm2) |
+
+The drawn leaves take 0.036 mm2 of the design's 0.06 mm2 core budget. The two
+arrays take 0.030 mm2, a little over the 0.025 mm2 that the budget gives them,
+and the two switches most of the rest, because their bootstrap capacitors are
+16 x 16 um each. The logic, placed and routed by the stock ORFS flow, holds
+7,228 um2 of cells (613 cells with 56 flip-flops) at 41 % use of its core area
+(`logic_flow` of the same run), so it is counted apart.
 
 ![Centroid map of the drawn array](dac_array_layout.png)
+
+The pictures below are rendered from each leaf's GDS by `make pictures`, with
+the matched devices outlined.
+
+![Sampling switch as drawn](bootswitch_layout.png)
+
+![Preamplifier as drawn, input pair in common centroid with dummies](preamp_layout.png)
+
+![Latch as drawn, cross pairs in common centroid with dummies](latch_layout.png)
+
+![Bottom-plate driver as drawn](bpdrv_layout.png)
 
 ## Logic
 
