@@ -178,12 +178,15 @@ names the run that made each figure.
        bottom plate over make-before-break.
      - ``bootswitch`` and ``bootswitch_startup`` at the three corners and the
        five crossings.
-     - fails: the first switch is kept, and driven by the logic's own
-       ``sg13g2_inv_1`` its hold kick does not flip the latch at tt and ss_cold
-       either (``bootswitch_startup``, first sample 1.889 mV at tt, design
-       note 40). The second switch turns off without the race but misses
-       other rows and is not kept (design notes 34 to 39). Listed in
-       ``signoff/pending``.
+     - fails at one crossing: the first switch is kept with a kick driver of
+       its own (design notes 42 and 44), which flips the latch at every
+       corner and crossing on the drawn switch. Injection reads 0.384 LSB at
+       worst and the first sample 0.671 mV at worst over the three corners
+       (extracted switch, CI run of commit cbd1356), and at ss_bcs_cold
+       0.440 LSB and 0.802 mV against 0.78 mV (doc/crossings.md, listed in
+       ``signoff/pending``). The clocked turn-off of the review was built in
+       the second switch, which misses other rows and is not kept (design
+       notes 34 to 39).
    * - R20
      - In the supply ramp at ss_cold the first switch's PMOS diffusions on
        vdda sit 0.56 V forward in the top plate's well, and the kicked pgate
@@ -194,9 +197,11 @@ names the run that made each figure.
        diffusion. The capacitor charges through an NMOS whose gate is pumped.
      - switch_junctions, switch_startup_junctions and
        switch_long_track_junctions.
-     - fails: the first switch is kept, and the junction rows are missed
-       (pending). The second switch has no p+ diffusion on vdda in the boosted
-       well but still misses them through its drivers' nodes (note 38).
+     - fails: the first switch is kept, and the three junction rows are
+       missed (-0.203, -0.600 and -0.631 V at worst on the extracted switch,
+       CI run of commit cbd1356, pending). The second switch has no p+
+       diffusion on vdda in the boosted well but still misses them through
+       its drivers' nodes (note 38).
    * - R21
      - The droop is gate-overlap and junction leakage of the main device
        (63.7 pA out of a held 1.0 V at ff_hot with 6 um), so a longer channel
@@ -205,8 +210,8 @@ names the run that made each figure.
      - The main device is sized in the window that droop and Ron leave, about
        4.4 to 4.8 um with the 1 kohm source.
      - switch_droop and switch_ron.
-     - fails: the first switch's 6 um device reads 0.249 LSB of droop at
-       ff_hot (pending). The second switch's 4.4 um device read 0.198 LSB in
+     - fails: the first switch's 6 um device reads 0.233 LSB of droop at
+       ff_hot on the extracted switch (CI run of commit cbd1356, pending). The second switch's 4.4 um device read 0.198 LSB in
        attempt 4 (design note 37), but that switch is not kept.
    * - R22
      - No planted circuit fault moves a model figure: ``driver_long_pmos``
@@ -279,7 +284,10 @@ names the run that made each figure.
      - minor
      - Even the wiring a unit in the array's layout.
      - ``dac_lin`` with no mismatch draw, a project row of 0.1 LSB.
-     - open: later work on the drawn core (listed in ``signoff/pending``).
+     - passes: the evened wiring (design note 47) gives a nominal DNL of
+       0.046, 0.044 and 0.051 LSB at tt, ss_cold and ff_hot against the
+       ``nominal_dnl`` row's 0.1 LSB, and half_error, dnl, inl and
+       code_reversals stay met (extracted array, CI run of commit cbd1356).
    * - R30
      - A pump driven from smp_b has no edge while rst_n holds the converter,
        so the capacitor charges only to about vdda - Vtn before the first
@@ -291,7 +299,10 @@ names the run that made each figure.
      - open: the cell and the core carry the pump clock, which runs from
        the logic wrapper's kit buffer during reset, but the pumped second
        switch is not kept (design note 39), so the first switch still charges
-       its capacitor in hold through an unpumped PMOS.
+       its capacitor in hold through an unpumped PMOS. Its capacitor reaches
+       the supply before the first track at every corner (``boot_charge_v``),
+       and converts_dc and switch_first_sample pass at the three corners
+       (extracted switch, CI run of commit cbd1356).
    * - R31
      - A pump edge onto a capacitor emptied by a long track or a long reset
        puts about 2.2 V across the charge device, and a falling pump node can
@@ -301,9 +312,12 @@ names the run that made each figure.
        1 ms reset case in ``bootswitch_startup``.
      - switch_long_track_stress, switch_startup_stress (with a 1 ms reset at
        ff_hot) and the junction rows.
-     - open: the long-reset case runs at every corner in
-       ``bootswitch_startup``, but the pumped switch is not kept. The first
-       switch misses the long-track and start-up stress rows (pending).
+     - partly: the long-reset case runs at every corner in
+       ``bootswitch_startup``. With its kick driver the first switch meets
+       switch_startup_stress (+0.011 V at worst) and switch_long_track_stress
+       (+0.009 V at worst) at the three corners (extracted switch, CI run of
+       commit cbd1356) and at every crossing, but the junction rows are
+       missed (pending) and the pumped switch is not kept.
    * - R32
      - Once a leaf is drawn, a fault that patches only its schematic no longer
        reaches the extraction that the benches simulate.
@@ -311,7 +325,10 @@ names the run that made each figure.
      - A fault on a drawn leaf patches its layout script and its schematic
        together.
      - Every fault's rerun after the leaves are drawn.
-     - open: later work on the drawn core (listed in ``signoff/pending``).
+     - passes: ``comparator_min_pair`` and ``bootcap_on_vss`` patch the
+       layout script and the schematic together and build with ``make
+       netlists layout``, so the converter simulates the slip's extraction.
+       Their reruns in the CI run of commit cbd1356 are given in the README.
    * - R33
      - Calibrating w3 to w7 saturates the decisions below them (1 to 7 units
        of range against 3.3 units of offset sigma).

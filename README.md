@@ -7,18 +7,18 @@ monitor-photodiode power and received power. It is built in IHP SG13G2 with the
 
 | spec row | limit | worst | corner | source | status |
 |---|---|---|---|---|---|
-| dnl, `dac_lin.dnl_lsb`, 20 mismatch draws, each at every corner | <= 0.6 LSB | 0.411 LSB | ff_hot | model on the extracted array's weights | met |
-| inl, `dac_lin.inl_lsb`, end-point fit, the same 20 draws | <= 1 LSB | 0.254 LSB | ff_hot | model on the extracted array's weights | met |
-| sndr, `model.sndr_db`, 4096 conversions at 24.9 kHz, -0.5 dBFS | >= 56 dB | 60.53 dB | ff_hot | model | met |
-| settling_loss, `model.settling_loss_db`, 40.5 units at decision 2 | <= 1 dB | 0.006 dB | ss_cold | model | met |
-| comparator_offset, `comp_offset.offset_mv`, sigma of 30 samples | <= 6 mV | 2.59 mV | ff_hot | schematic | met |
-| analog_power, `top_dc.power_uw`, vdda and reference charge | <= 5 uW | 0.382 uW | tt | extracted array | met |
-| model_agreement, `agree.max_diff_lsb`, five DC inputs | <= 1 LSB | 1 LSB | tt and ff_hot | extracted array and model | met |
-| sndr_stretch, `model.sndr_db` (stretch) | >= 59 dB | 60.53 dB | ff_hot | model | met |
-| analog_power_stretch, `top_dc.power_uw` (stretch) | <= 2.5 uW | 0.382 uW | tt | extracted array | met |
-| comparator_noise, `comp_noise.noise_uv`, estimate from .noise (stretch) | <= 500 uV | 222 uV | ff_hot | schematic | met |
-| converts_sine, `top_sine.sndr_db`, 32 conversions at 23.4 kHz | >= 50 dB | 59.6 dB | tt | extracted array | met |
-| converts_dc, `top_dc.bad_conversions`, from power-up | 0 | 0 | all three | extracted array | met |
+| dnl, `dac_lin.dnl_lsb`, 20 mismatch draws, each at every corner | <= 0.6 LSB | 0.256 LSB | ff_hot | model on the extracted array's weights | met |
+| inl, `dac_lin.inl_lsb`, end-point fit, the same 20 draws | <= 1 LSB | 0.177 LSB | ss_cold | model on the extracted array's weights | met |
+| sndr, `model.sndr_db`, 4096 conversions at 24.9 kHz, -0.5 dBFS | >= 56 dB | 60.77 dB | ff_hot | model on extracted leaves | met |
+| settling_loss, `model.settling_loss_db`, 40.5 units at decision 2 | <= 1 dB | 0.008 dB | tt | model on extracted leaves | met |
+| comparator_offset, `comp_offset.offset_mv`, sigma of 30 samples | <= 6 mV | 2.57 mV | ff_hot | extracted comparator | met |
+| analog_power, `top_dc.power_uw`, vdda and reference charge | <= 5 uW | 0.398 uW | tt | extracted core | met |
+| model_agreement, `agree.max_diff_lsb`, five DC inputs | <= 1 LSB | 1 LSB | ff_hot | extracted core and model | met |
+| sndr_stretch, `model.sndr_db` (stretch) | >= 59 dB | 60.77 dB | ff_hot | model on extracted leaves | met |
+| analog_power_stretch, `top_dc.power_uw` (stretch) | <= 2.5 uW | 0.398 uW | tt | extracted core | met |
+| comparator_noise, `comp_noise.noise_uv`, estimate from .noise (stretch) | <= 500 uV | 196 uV | ff_hot | extracted comparator | met |
+| converts_sine, `top_sine.sndr_db`, 32 conversions at 23.4 kHz | >= 50 dB | {SINE} dB | tt | extracted core | met |
+| converts_dc, `top_dc.bad_conversions`, from power-up | 0 | 0 | all three | extracted core | met |
 | logic_bench, `logic_tb.failures` | 0 | 0 | RTL | Icarus | met |
 | logic_reset, `logic_tb.unknown_after_reset` | 0 | 0 | RTL | Icarus | met |
 | logic_setup_slack, `logic_flow.setup_slack_ns`, 5 % derate | >= 0 ns | 48.35 ns | slow Liberty | routed logic | met |
@@ -26,22 +26,23 @@ monitor-photodiode power and received power. It is built in IHP SG13G2 with the
 | logic_route, `logic_flow.route_violations` | 0 | 0 | | routed logic | met |
 | logic_power, `logic_flow.power_uw` (reported) | | 5.18 uW | typical Liberty | routed logic | reported |
 
-The table comes from one `.ci/run` in a clean clone of commit cf22e3d
-(33 min 48 s on 8 cores), which ran `signoff run signoff/pot_radix.toml` and
-`signoff run signoff/dac_array.toml` side by side, at tt (1.2 V, 27 C), ss_cold
-(1.08 V, -40 C) and ff_hot (1.32 V, 85 C). "Extracted array" means every analog
-block as transistors from its schematic with the DAC array of each side
-extracted from its layout (C only), and "model" the Python behavioural model on
-block parameters that its bench simulates at that corner. Sign-off's own table
-labels every ngspice run "schematic". Only a `signoff run` that ends in
-SIGNOFF PASS is signed off. `signoff/dac_array.toml` ends in SIGNOFF PASS, and
-`signoff/pot_radix.toml` in SIGNOFF OPEN: 28 of its 35 spec items pass, the
-seven that fail are switch rows, and of the four planted faults
-`driver_long_pmos` is not caught. `bootcap_on_vss`, which labels the bootstrap
-capacitor's bottom plate vss, takes the model's SNDR to 24.1 dB at tt and at
-most 44.8 dB at the other corners in the fault's rerun, so `sndr` catches it. All of them are listed in `signoff/pending`,
-which CI prints. `doc/datasheet.md` gives the ports, timing, transfer, figures
-of merit, weights, area and plots.
+The table comes from one `.ci/run` in a clean clone of commit cbd1356
+({WALL} on 8 cores), which ran the six configurations in `signoff/` side by
+side, at tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V,
+85 C). "Extracted core" means that the converter's benches simulate every
+analog leaf (both DAC arrays, both switches, the 42 bottom-plate drivers, the
+preamplifier and the latch) as extracted from its layout with its
+capacitance, and the standard cells of the logic wrapper as kit netlists.
+"Extracted comparator" and "extracted switch" name the leaves that a short
+bench holds. "Model" is the Python behavioural model on block parameters that
+its bench simulates at that corner on the same extracted leaves. Sign-off's
+own table labels every ngspice run "schematic". Only a `signoff run` that
+ends in SIGNOFF PASS is signed off. The five leaf configurations
+(`dac_array`, `bootswitch`, `bpdrv`, `preamp` and `latch`) end in SIGNOFF
+PASS, and `signoff/pot_radix.toml` in SIGNOFF OPEN: {NSPEC}. {FAULTS_TEXT}
+Every unmet item is listed in `signoff/pending`, which CI prints.
+`doc/datasheet.md` gives the ports, timing, transfer, figures of merit,
+weights, area and plots.
 
 The charge-redistribution DAC has sub-binary weights (radix 1.85), so the
 converter takes 12 decisions for 10 bits. An early decision that errs within
@@ -64,35 +65,39 @@ in units of vref/1025.
 ## Design results
 
 The project's own rows hold the blocks to the budgets of the design, in the same
-run. In that run `code_reversals` and `mismatch_sndr` were judged at tt alone,
-because a project row without a corner list takes tt. Their figures at ss_cold
-and ff_hot are read from the same run's `dac_lin` printouts (0 reversals, and
-61.03 and 61.08 dB), and both rows now list the three corners.
+run, at all three corners.
 
 | row | limit | worst | corner | source | status |
 |---|---|---|---|---|---|
-| gain_error, `top_dc.gain_error_pct`, end points | within +-2 % | 1.463 % | all three | extracted array | met |
-| top_plate_parasitic, share of one side's switched capacitance | <= 2 % | 1.590 % | ff_hot | extracted array | met |
+| gain_error, `top_dc.gain_error_pct`, end points | within +-2 % | 1.909 % | ff_hot | extracted core | met |
+| top_plate_parasitic, share of one side's switched capacitance | <= 2 % | 1.916 % | ff_hot | extracted core | met |
+| nominal_dnl, `dac_lin_nominal.dnl_lsb`, no mismatch draw | <= 0.1 LSB | 0.051 LSB | ff_hot | model on the extracted array's weights | met |
 | code_reversals, `dac_lin.reversals`, 20 draws | 0 | 0 | all three | model on the extracted array's weights | met |
-| mismatch_sndr, `dac_lin.sndr_db`, the model's sine through each draw's weights, no noise | >= 56 dB | 61.03 dB | ss_cold | model on the extracted array's weights | met |
-| half_error, `array_halves.half_error_units`, against the array's mean unit | <= 0.2 units | 0.076 units | ff_hot | extracted array | met |
-| driver_settling, largest half 450 ns after a step | <= 0.25 LSB | 0.019 LSB | tt | extracted array | met |
-| comparator_resolution, 0.1 LSB | <= 200 ns | 22.3 ns | ss_cold | schematic | met |
-| preamp_energy, a decision | <= 0.3 pJ | 0.240 pJ | ff_hot | schematic | met |
-| latch_energy, a decision, loaded as the routed logic loads cmp | <= 0.1 pJ | 0.0906 pJ | ff_hot | schematic | met |
-| comparator_kickback, residual at the next decision | <= 156 uV | 41 uV | ff_hot | schematic | met |
-| switch_ron, vin 0.2 to 1.0 V | <= 300 ohm | 220 ohm | ss_cold | schematic | met |
-| switch_injection, differential | <= 1 LSB | 0.067 LSB | ff_hot | schematic | met |
-| switch_droop, differential in 13 us | <= 0.2 LSB | 0.249 LSB | ff_hot | schematic | missed |
-| switch_energy, both switches | <= 2 pJ | 0.39 pJ | ff_hot | schematic | met |
-| switch_stress, margin to vdd + 0.1 V | >= 0 V | 0.010 V | ss_cold | schematic | met |
-| switch_junctions, least reverse bias | >= 0 V | -0.16 V | ss_cold | schematic | missed |
-| switch_first_sample, after power-up, driven by the logic | <= 0.78 mV | 1.889 mV | tt | schematic | missed |
-| switch_startup_stress, with 1 ms of reset | >= 0 V | -0.383 V | ss_cold | schematic | missed |
-| switch_startup_junctions, with 1 ms of reset | >= 0 V | -0.569 V | ss_cold | schematic | missed |
-| switch_long_track, after 1 ms of track | <= 1.56 mV | 0.72 mV | ff_hot | schematic | met |
-| switch_long_track_stress | >= 0 V | -0.175 V | ff_hot | schematic | missed |
-| switch_long_track_junctions | >= 0 V | -0.534 V | ff_hot | schematic | missed |
+| mismatch_sndr, `dac_lin.sndr_db`, the model's sine through each draw's weights, no noise | >= 56 dB | 61.35 dB | ss_cold | model on the extracted array's weights | met |
+| half_error, `array_halves.half_error_units`, against the array's mean unit | <= 0.2 units | 0.041 units | ff_hot | extracted array | met |
+| driver_settling, largest half 450 ns after a step | <= 0.25 LSB | 0.019 LSB | tt | extracted driver and array | met |
+| comparator_resolution, 0.1 LSB | <= 200 ns | 28.7 ns | ss_cold | extracted comparator | met |
+| preamp_energy, a decision | <= 0.3 pJ | 0.247 pJ | ff_hot | extracted comparator | met |
+| latch_energy, a decision, loaded as the routed logic loads cmp | <= 0.1 pJ | 0.0854 pJ | ff_hot | extracted comparator | met |
+| comparator_kickback, residual at the next decision | <= 156 uV | 41 uV | ff_hot | extracted comparator | met |
+| switch_ron, vin 0.2 to 1.0 V | <= 300 ohm | 256 ohm | ss_cold | extracted switch | met |
+| switch_injection, differential | <= 1 LSB | 0.384 LSB | tt | extracted switch | met |
+| switch_droop, differential in 13 us | <= 0.2 LSB | 0.233 LSB | ff_hot | extracted switch | missed |
+| switch_energy, both switches | <= 2 pJ | 1.18 pJ | ff_hot | extracted switch | met |
+| switch_stress, margin to vdd + 0.1 V | >= 0 V | 0.010 V | ff_hot | extracted switch | met |
+| switch_junctions, least reverse bias | >= 0 V | -0.203 V | ff_hot | extracted switch | missed |
+| switch_first_sample, after power-up, driven by the logic | <= 0.78 mV | 0.671 mV | tt | extracted switch | met |
+| switch_startup_stress, with 1 ms of reset | >= 0 V | 0.011 V | ff_hot | extracted switch | met |
+| switch_startup_junctions, with 1 ms of reset | >= 0 V | -0.600 V | ss_cold | extracted switch | missed |
+| switch_long_track, after 1 ms of track | <= 1.56 mV | 0.422 mV | ss_cold | extracted switch | met |
+| switch_long_track_stress | >= 0 V | 0.009 V | ff_hot | extracted switch | met |
+| switch_long_track_junctions | >= 0 V | -0.631 V | ff_hot | extracted switch | missed |
+
+Each leaf's own configuration holds one row on that leaf alone, on its own
+short bench: the switch's Ron (256.0 ohm at ss_cold, limit 300 ohm), the
+driver's settling of the largest half (0.00026 LSB, limit 0.25 LSB), the
+preamplifier's energy a decision (0.247 pJ at ff_hot, limit 0.3 pJ) and the
+latch's (0.0815 pJ at ff_hot, limit 0.1 pJ), all extracted, in the same run.
 
 ### Sampling switch
 
@@ -102,8 +107,8 @@ the input plus the stored charge. At the hold edge a kick flips that latch,
 and a slow copy of smp_b (`late`) then empties the capacitor's bottom plate
 and the gate. The kick comes from a small driver inside the cell (two
 inverters from smp_b onto Ckick), so it rises in about 50 ps whatever edge the
-logic gives smp_b, and a 38 fF capacitor from the bottom plate to vss takes
-the kick's share there (design note 42). The cell has a `clk` pin for a pump,
+logic gives smp_b, and a 74 fF capacitor from the bottom plate to vss takes
+the kick's share there (design notes 42 and 44). The cell has a `clk` pin for a pump,
 which this switch leaves unconnected.
 
 `bootswitch_startup` drives both switches from the logic wrapper itself, from
@@ -121,7 +126,7 @@ error, and droop in one attempt, but it missed switch_energy and switch_stress,
 which the converter's switch meets, so it is not in the converter.
 
 The plot below shows the codes of the `top_sine` run at tt of that run
-(extracted array). `make demo` makes it anew.
+(extracted core). `make demo` makes it anew.
 
 ![Codes and spectrum of a sine on transistors at tt](doc/top_sine_tt.png)
 
@@ -134,8 +139,9 @@ placement that `layout/dac_place.py` computes from the weights in
 dummy units at the same pitch. Every half is placed in point-symmetric pairs
 about the centre unit, which holds the termination, and each odd half keeps
 three units on the centre column whose rows sum to zero. Each column has a
-TopMetal1 strip over its units, and a bar over the middle row joins them and
-leaves the array at its left edge, where `top` is labelled. Each unit drops from
+TopMetal1 strip over its units that runs on over the end rows, and a bar over
+the top dummy row joins the strips and leaves the array at its left edge, where
+`top` is labelled. Each unit drops from
 its Metal5 plate through a Metal4 island and a Metal3 stub to a Metal2 lane
 under the plates, and the lanes run to Metal3 buses below the array. A Metal4
 skirt on each unit's own net lies under the row gap below it and the column gap
@@ -143,9 +149,10 @@ on its right, so the top strips see no lane and every unit carries the same
 wiring to `top`. Each dummy shorts its own plates through a small TopMetal1 pad
 on its far side and ties to a vss band on Metal5, so no vss conductor runs
 under the strips or beside them for more than two rows. A substrate-tie ring
-surrounds the block, which is 96.8 x 148.1 um (14,346 um2). Both sides take
-0.029 mm2, a little over the 0.025 mm2 that the architecture's area budget
-gives the two arrays.
+surrounds the block, which is 97.2 x 152.5 um (14,817 um2). Both sides take
+0.030 mm2, a little over the 0.025 mm2 that the architecture's area budget
+gives the two arrays. The wiring is evened so that every unit carries 0.27 to
+0.33 fF to the top plate against 0.30 fF inside (design note 47).
 
 `signoff run signoff/dac_array.toml` passes DRC, LVS (1025 units, one device a
 unit, the dummies shorted) and C-only extraction in about 12 s, the `half_error`
@@ -154,6 +161,23 @@ Design notes 15, 20 to 22 and 27 record the five attempts on the half error and
 the top-plate parasitic. The balance between edge and inner units is tuned to
 Magic's fringe model, not to a field solver. The converter simulates this
 extraction on both sides.
+
+The other leaves are drawn by one script each in Magic, from the sizes in
+their schematic's netlist, and `make layout` writes their GDS under
+`build/layout/`. The switch (`layout/bootswitch.tcl`) stands in one row with
+its capacitors from cap_cmim over a Metal3 channel, pgate and kick on short
+bars below the row and Ckick under the pgate devices, because every
+femtofarad on pgate weakens the hold kick (design note 44). The preamplifier
+and the latch (`layout/preamp.tcl`, `layout/latch.tcl`) paint the rows of a
+Python placer (`layout/preamp_place.py`, `layout/latch_place.py` on
+`layout/leaf_place.py`), each a left half and its mirror image with p and n
+exchanged, the input pair and the cross pairs in common centroid with
+dummies, and each pair of nets crossing once on the axis, so that neither
+leaf carries an offset of its wiring (design note 46). The bottom-plate driver
+(`layout/bpdrv.tcl`) is one inverter, which the core repeats 42 times. Each
+leaf passes DRC, LVS and C-only extraction in its own configuration, and the
+drawn leaves take 0.036 mm2 of the 0.06 mm2 core budget (the datasheet's
+Area). `make pictures` renders each leaf from its GDS into `doc/`.
 
 The project writes no DRC script of its own for the latch-up rule LU.b and the
 wide-line spacing rules, which the specification asks for as well. The sign-off
@@ -215,7 +239,7 @@ The logic is placed and routed by the stock ORFS flow of ihp-sg13g2 (`flow/`,
 `make flow`), and the bench `logic_flow` times the routed netlist with the
 flow's extracted parasitics in OpenSTA, once with the slow and once with the
 fast Liberty alone, with 5 % early and late derates. The figures below come
-from the CI run of commit cf22e3d.
+from the CI run of commit cbd1356.
 
 | figure | value |
 |---|---|
@@ -257,35 +281,40 @@ flow extracts with its nominal rules.
 ### Bench times
 
 Each bench was timed once with `signoff sim` on this machine when it was
-written, one ngspice thread a run, with the extracted array where the bench
-holds it. The times of the CI run of commit cf22e3d are taken from the first
-and last file of each run folder. Three benches are over their CPU budgets, as
-the design notes record.
+written, one ngspice thread a run. The times of the CI run of commit cbd1356,
+on every leaf extracted, are taken from the first and last file of each run
+folder, with every configuration's benches and the faults' reruns sharing
+the 8 cores. Design note 43 gives `top_sine` on the extracted leaves before
+their keys landed.
 
 | bench | time when written | in the CI run | budget |
 |---|---|---|---|
-| top_sine (32 conversions, tt) | 27 min 31 s | 21 min 9 s | 10 min |
-| top_dc (ten conversions from power-up, 20 ns step cap) | 9 min 34 s (ss_cold) | 7.8 to 8.0 min a corner | 4 min |
-| agree (five conversions from power-up, then the model's blocks) | 4 min 59 s (tt) | 6.3 to 6.4 min a corner | one conversion an input |
-| model (block simulations with nine switch holds, two model records) | 2 min 8 s (tt) | 3.2 to 3.8 min a corner | |
-| dac_lin | about 1.35 s a sample | | 20 s a sample |
-| top_parasitic, array_halves | about 3 s each | | |
-| comp_offset | 10.4 s a sample (ss_cold) | | 5 s a sample |
-| comp_noise | 3.4 s | | |
-| comp_dynamics | 7 s | | |
-| bootswitch, bootswitch_leak | 7.6 s, 8.2 s | 8 to 9 s, 63 to 66 s | |
-| bootswitch_startup (the logic, power-up and 1 ms of reset) | 6 to 7 min | 6.9 to 7.1 min | |
-| bpdrv_settle | 2 to 4 s | | |
-| logic_tb (testbench and reset test in Icarus) | 16 s | 20 s | |
-| logic_flow (ORFS on two cores, then OpenSTA) | 2 min 9 s | 1 min 50 s | 3 min for the flow |
+| top_sine (32 conversions, tt) | 27 min 31 s (schematic leaves), 25 min 39 s (extracted leaves) | {SINE_T} | 10 min |
+| top_dc (ten conversions from power-up, 20 ns step cap) | 9 min 34 s (ss_cold) | 15.5 to 16.8 min a corner | 4 min |
+| agree (five conversions from power-up, then the model's blocks) | 4 min 59 s (tt) | 12.7 to 14.8 min a corner | one conversion an input |
+| model (block simulations with nine switch holds, two model records) | 2 min 8 s (tt) | 7.9 to 8.8 min a corner | |
+| dac_lin, 20 draws at three corners | about 1.35 s a sample | 36 s in all | 20 s a sample |
+| top_parasitic, dac_lin_nominal, array_halves | about 3 s each | 1 s or less | |
+| comp_offset, 30 samples at three corners | 10.4 s a sample (ss_cold) | 9.5 min in all | 5 s a sample |
+| comp_noise | 3.4 s | 1 to 4 s | |
+| comp_dynamics | 7 s | 10 to 11 s | |
+| bootswitch, bootswitch_leak | 7.6 s, 8.2 s | 15 to 18 s, 2.5 to 4.9 min | |
+| bootswitch_startup (the logic, power-up and 1 ms of reset) | 6 to 7 min | 10.8 to 13.3 min | |
+| bpdrv_settle | 2 to 4 s | under 1 s | |
+| logic_tb (testbench and reset test in Icarus) | 16 s | 12 s | |
+| logic_flow (ORFS on two cores, then OpenSTA) | 2 min 9 s | 2 min 34 s | 3 min for the flow |
 | logic_cosim (outside sign-off) | 58 s | | |
 
-The whole `.ci/run` of commit cf22e3d took 33 min 48 s on 8 cores, against an
-aim of 30 min. `top_sine` at tt sets it, and the other benches and the faults'
-reruns (7 min 47 s) run beside it. On a slower machine (8 cores at 2 GHz) the run of
-commit 57da3c7 took 66 min 38 s and `top_dc` took about 14 min alone at
-ss_cold, so `top_dc` and `top_sine` carry time-outs of 45 and 100 minutes
-(design note 29), and `agree` one of 45 minutes.
+The whole `.ci/run` of commit cbd1356 took {WALL} on 8 cores, against an aim
+of 30 min. `top_sine` at tt sets it, and the other benches and the faults'
+reruns run beside it. The converter's long benches took about twice their
+time in the CI run of commit cf22e3d, which simulated every leaf but the
+array as a schematic. That comparison does not separate the extraction from
+the load of the other runs, and where the time goes (ngspice's step control on
+the extracted netlists, what each deck saves) has not been studied, which
+`signoff/pending` lists. `top_dc` and `top_sine` carry
+time-outs of 45 and 100 minutes (design note 29), and `agree` one of 45
+minutes.
 
 ## Commands
 

@@ -18,34 +18,35 @@ synthesised on sg13g2_stdcell.
 The figures come from sign-off runs of the project's benches at three corners:
 tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, wcs passives) and ff_hot (1.32 V, 85 C,
 bcs passives). The worst value over the corners is given with the corner that
-set it. "Extracted array" means that every analog block runs as transistors from
-its schematic and that the DAC array of each side is the C-only extraction of its
-drawn layout. "Model" means the Python behavioural model on block parameters that
-the same bench simulates at that corner. Sign-off's own table labels every
-ngspice run "schematic", because the blocks other than the array are schematics.
-The linearity rows take 20 mismatch samples. They are 20 draws, each run at
-the three corners, because sign-off seeds a sample by its number, so sample k
-holds the same unit errors at every corner.
+set it. "Extracted core" means that every analog leaf (both DAC arrays, both
+switches, the 42 bottom-plate drivers, the preamplifier and the latch) runs as
+the C-only extraction of its drawn layout. "Extracted comparator" and
+"extracted switch" name the leaves that a short bench holds. "Model" means the
+Python behavioural model on block parameters that the same bench simulates at
+that corner on the same extracted leaves. Sign-off's own table labels every
+ngspice run "schematic". The linearity rows take 20 mismatch samples. They are
+20 draws, each run at the three corners, because sign-off seeds a sample by its
+number, so sample k holds the same unit errors at every corner.
 
 Every figure in the tables below comes from one `.ci/run` in a clean clone of
-commit cf22e3d (33 min 48 s on 8 cores), which ran `signoff run
-signoff/pot_radix.toml` and `signoff run signoff/dac_array.toml` side by side.
-The linearity and spectrum plots come from the same run.
+commit cbd1356 ({WALL} on 8 cores), which ran the six configurations in
+`signoff/` side by side. The linearity and spectrum plots come from the same
+run.
 
 | row | limit | worst | corner | source | status |
 |---|---|---|---|---|---|
-| dnl, `dac_lin.dnl_lsb`, 20 mismatch draws, each at every corner | <= 0.6 LSB | 0.411 LSB | ff_hot | model on the extracted array's weights | met |
-| inl, `dac_lin.inl_lsb`, end-point fit, the same 20 draws | <= 1 LSB | 0.254 LSB | ff_hot | model on the extracted array's weights | met |
-| sndr, `model.sndr_db`, 4096 conversions at 24.9 kHz, -0.5 dBFS | >= 56 dB | 60.53 dB | ff_hot | model | met |
-| settling_loss, `model.settling_loss_db`, 40.5 units at decision 2 | <= 1 dB | 0.006 dB | ss_cold | model | met |
-| comparator_offset, `comp_offset.offset_mv`, sigma of 30 samples | <= 6 mV | 2.59 mV | ff_hot | schematic | met |
-| analog_power, `top_dc.power_uw`, vdda and reference charge | <= 5 uW | 0.382 uW | tt | extracted array | met |
-| model_agreement, `agree.max_diff_lsb`, five DC inputs | <= 1 LSB | 1 LSB | tt and ff_hot | extracted array and model | met |
-| sndr_stretch, `model.sndr_db` (stretch) | >= 59 dB | 60.53 dB | ff_hot | model | met |
-| analog_power_stretch, `top_dc.power_uw` (stretch) | <= 2.5 uW | 0.382 uW | tt | extracted array | met |
-| comparator_noise, `comp_noise.noise_uv`, estimate from .noise (stretch) | <= 500 uV | 222 uV | ff_hot | schematic | met |
-| converts_sine, `top_sine.sndr_db`, 32 conversions at 23.4 kHz | >= 50 dB | 59.6 dB | tt | extracted array | met |
-| converts_dc, `top_dc.bad_conversions`, from power-up | 0 | 0 | all three | extracted array | met |
+| dnl, `dac_lin.dnl_lsb`, 20 mismatch draws, each at every corner | <= 0.6 LSB | 0.256 LSB | ff_hot | model on the extracted array's weights | met |
+| inl, `dac_lin.inl_lsb`, end-point fit, the same 20 draws | <= 1 LSB | 0.177 LSB | ss_cold | model on the extracted array's weights | met |
+| sndr, `model.sndr_db`, 4096 conversions at 24.9 kHz, -0.5 dBFS | >= 56 dB | 60.77 dB | ff_hot | model on extracted leaves | met |
+| settling_loss, `model.settling_loss_db`, 40.5 units at decision 2 | <= 1 dB | 0.008 dB | tt | model on extracted leaves | met |
+| comparator_offset, `comp_offset.offset_mv`, sigma of 30 samples | <= 6 mV | 2.57 mV | ff_hot | extracted comparator | met |
+| analog_power, `top_dc.power_uw`, vdda and reference charge | <= 5 uW | 0.398 uW | tt | extracted core | met |
+| model_agreement, `agree.max_diff_lsb`, five DC inputs | <= 1 LSB | 1 LSB | ff_hot | extracted core and model | met |
+| sndr_stretch, `model.sndr_db` (stretch) | >= 59 dB | 60.77 dB | ff_hot | model on extracted leaves | met |
+| analog_power_stretch, `top_dc.power_uw` (stretch) | <= 2.5 uW | 0.398 uW | tt | extracted core | met |
+| comparator_noise, `comp_noise.noise_uv`, estimate from .noise (stretch) | <= 500 uV | 196 uV | ff_hot | extracted comparator | met |
+| converts_sine, `top_sine.sndr_db`, 32 conversions at 23.4 kHz | >= 50 dB | {SINE} dB | tt | extracted core | met |
+| converts_dc, `top_dc.bad_conversions`, from power-up | 0 | 0 | all three | extracted core | met |
 | logic_bench, `logic_tb.failures` | 0 | 0 | RTL | Icarus | met |
 | logic_reset, `logic_tb.unknown_after_reset` | 0 | 0 | RTL | Icarus | met |
 | logic_setup_slack, `logic_flow.setup_slack_ns`, 5 % derate | >= 0 ns | 48.35 ns | slow Liberty | routed logic | met |
@@ -62,42 +63,43 @@ The project's own rows hold the blocks to the budgets of the design.
 
 | row | limit | worst | corner | source | status |
 |---|---|---|---|---|---|
-| gain_error, `top_dc.gain_error_pct`, end points | within +-2 % | 1.463 % | all three | extracted array | met |
-| top_plate_parasitic, share of one side's switched capacitance | <= 2 % | 1.590 % | ff_hot | extracted array | met |
+| gain_error, `top_dc.gain_error_pct`, end points | within +-2 % | 1.909 % | ff_hot | extracted core | met |
+| top_plate_parasitic, share of one side's switched capacitance | <= 2 % | 1.916 % | ff_hot | extracted core | met |
+| nominal_dnl, `dac_lin_nominal.dnl_lsb`, no mismatch draw | <= 0.1 LSB | 0.051 LSB | ff_hot | model on the extracted array's weights | met |
 | code_reversals, `dac_lin.reversals`, 20 draws | 0 | 0 | all three | model on the extracted array's weights | met |
-| mismatch_sndr, `dac_lin.sndr_db`, the model's sine through each draw's weights, no noise | >= 56 dB | 61.03 dB | ss_cold | model on the extracted array's weights | met |
-| half_error, `array_halves.half_error_units`, against the array's mean unit | <= 0.2 units | 0.076 units | ff_hot | extracted array | met |
-| driver_settling, largest half 450 ns after a step | <= 0.25 LSB | 0.019 LSB | tt | extracted array | met |
-| comparator_resolution, 0.1 LSB | <= 200 ns | 22.3 ns | ss_cold | schematic | met |
-| preamp_energy, a decision | <= 0.3 pJ | 0.240 pJ | ff_hot | schematic | met |
-| latch_energy, a decision, loaded as the routed logic loads cmp | <= 0.1 pJ | 0.0906 pJ | ff_hot | schematic | met |
-| comparator_kickback, residual at the next decision | <= 156 uV | 41 uV | ff_hot | schematic | met |
-| switch_ron, vin 0.2 to 1.0 V | <= 300 ohm | 220 ohm | ss_cold | schematic | met |
-| switch_injection, differential | <= 1 LSB | 0.067 LSB | ff_hot | schematic | met |
-| switch_droop, differential in 13 us | <= 0.2 LSB | 0.249 LSB | ff_hot | schematic | missed |
-| switch_energy, both switches | <= 2 pJ | 0.39 pJ | ff_hot | schematic | met |
-| switch_stress, margin to vdd + 0.1 V | >= 0 V | 0.010 V | ss_cold | schematic | met |
-| switch_junctions, least reverse bias | >= 0 V | -0.16 V | ss_cold | schematic | missed |
-| switch_first_sample, after power-up, driven by the logic | <= 0.78 mV | 1.889 mV | tt | schematic | missed |
-| switch_startup_stress, with 1 ms of reset | >= 0 V | -0.383 V | ss_cold | schematic | missed |
-| switch_startup_junctions, with 1 ms of reset | >= 0 V | -0.569 V | ss_cold | schematic | missed |
-| switch_long_track, after 1 ms of track | <= 1.56 mV | 0.72 mV | ff_hot | schematic | met |
-| switch_long_track_stress | >= 0 V | -0.175 V | ff_hot | schematic | missed |
-| switch_long_track_junctions | >= 0 V | -0.534 V | ff_hot | schematic | missed |
+| mismatch_sndr, `dac_lin.sndr_db`, the model's sine through each draw's weights, no noise | >= 56 dB | 61.35 dB | ss_cold | model on the extracted array's weights | met |
+| half_error, `array_halves.half_error_units`, against the array's mean unit | <= 0.2 units | 0.041 units | ff_hot | extracted array | met |
+| driver_settling, largest half 450 ns after a step | <= 0.25 LSB | 0.019 LSB | tt | extracted driver and array | met |
+| comparator_resolution, 0.1 LSB | <= 200 ns | 28.7 ns | ss_cold | extracted comparator | met |
+| preamp_energy, a decision | <= 0.3 pJ | 0.247 pJ | ff_hot | extracted comparator | met |
+| latch_energy, a decision, loaded as the routed logic loads cmp | <= 0.1 pJ | 0.0854 pJ | ff_hot | extracted comparator | met |
+| comparator_kickback, residual at the next decision | <= 156 uV | 41 uV | ff_hot | extracted comparator | met |
+| switch_ron, vin 0.2 to 1.0 V | <= 300 ohm | 256 ohm | ss_cold | extracted switch | met |
+| switch_injection, differential | <= 1 LSB | 0.384 LSB | tt | extracted switch | met |
+| switch_droop, differential in 13 us | <= 0.2 LSB | 0.233 LSB | ff_hot | extracted switch | missed |
+| switch_energy, both switches | <= 2 pJ | 1.18 pJ | ff_hot | extracted switch | met |
+| switch_stress, margin to vdd + 0.1 V | >= 0 V | 0.010 V | ff_hot | extracted switch | met |
+| switch_junctions, least reverse bias | >= 0 V | -0.203 V | ff_hot | extracted switch | missed |
+| switch_first_sample, after power-up, driven by the logic | <= 0.78 mV | 0.671 mV | tt | extracted switch | met |
+| switch_startup_stress, with 1 ms of reset | >= 0 V | 0.011 V | ff_hot | extracted switch | met |
+| switch_startup_junctions, with 1 ms of reset | >= 0 V | -0.600 V | ss_cold | extracted switch | missed |
+| switch_long_track, after 1 ms of track | <= 1.56 mV | 0.422 mV | ss_cold | extracted switch | met |
+| switch_long_track_stress | >= 0 V | 0.009 V | ff_hot | extracted switch | met |
+| switch_long_track_junctions | >= 0 V | -0.631 V | ff_hot | extracted switch | missed |
 
 ## Figures of merit
 
-The figures of merit use the model's SNDR at tt (60.91 dB, ENOB 9.83 bits)
+The figures of merit use the model's SNDR at tt (61.15 dB, ENOB 9.87 bits)
 with the power at tt, because the specification gives power at typical. The
 logic's power comes from the flow at the typical Liberty, with an assumed
 activity (see Logic).
 
 | figure of merit | analog only | with the logic |
 |---|---|---|
-| Walden, P / (2^ENOB fs) | 8.4 fJ a step | 122 fJ a step |
-| Schreier, SNDR + 10 log10(fs / 2P) | 169.1 dB | 157.4 dB |
+| Walden, P / (2^ENOB fs) | 8.5 fJ a step | 119 fJ a step |
+| Schreier, SNDR + 10 log10(fs / 2P) | 169.1 dB | 157.7 dB |
 
-The logic takes about 13.5 times the analog power. Most of it is the
+The logic takes about 13 times the analog power. Most of it is the
 clock of its 56 flip-flops, which run at 1 MHz in every clock of a conversion.
 
 ## Ports
@@ -136,11 +138,11 @@ in mid-conversion abandons the conversion with no done.
 ## Transfer
 
 The top-plate capacitance that no bottom plate switches attenuates every DAC step,
-so the code reaches its ends early. It is 1.59 % of one side's switched
-capacitance at ff_hot (`top_parasitic`, extracted array), which moves the ends of
-the range in by 1.57 % of full scale, to about +-0.787 V differential. The
-end-point gain error on transistors is 1.463 % at every corner (`top_dc`). The
-transfer of the worst linearity sample is below.
+so the code reaches its ends early. It is 1.92 % of one side's switched
+capacitance at ff_hot (`top_parasitic`, extracted core), which moves the ends of
+the range in by 1.88 % of full scale, to about +-0.785 V differential. The
+end-point gain error on transistors is 1.686 % at tt and ss_cold and 1.909 % at
+ff_hot (`top_dc`). The transfer of the worst linearity sample is below.
 
 ![Transfer, DNL and INL of the worst sample](linearity_worst.png)
 
@@ -226,21 +228,21 @@ The flow's own LVS target fails as installed and is not run.
 ## Unmet and open items
 
 Every item below is listed in `signoff/pending` and printed by CI. The switch
-figures come from the CI run of commit cf22e3d (schematic), the crossing
+figures come from the CI run of commit cbd1356 (extracted switch), the crossing
 figures from the crossing runs that `doc/crossings.md` names.
 
 | item | figure | reason |
 |---|---|---|
-| switch_droop | 0.249 LSB at ff_hot against 0.2 LSB | gate-overlap and junction leakage of the main device (design notes 7 to 9, 34 to 39) |
-| switch_junctions | -0.160 V at ss_cold | junctions forward-biased while the plates move at track and hold edges (design notes 7 to 9) |
-| switch_first_sample | 1.889 mV at tt against 0.78 mV | driven by the logic's kit inverters, the switch opens late because its hold kick does not flip the bootstrap latch (design note 40) |
-| switch_startup_stress | -0.383 V at ss_cold | the same late opening (design note 40) |
-| switch_startup_junctions | -0.569 V at ss_cold | the bootstrap capacitor's well lags vdda during the supply ramp (design notes 7 to 9) |
-| switch_long_track_stress | -0.175 V at ff_hot | after 1 ms of track the boost is gone and the next hold overstresses the bottom-plate device (design notes 8, 9) |
-| switch_long_track_junctions | -0.534 V at ff_hot | junctions forward-biased around 1 ms of track (design notes 8, 9) |
-| crossings, switch | injection 9.73 LSB at ss_bcs_cold, first sample 19.45 mV at slow_hot_low, long track 86.2 mV at fast_hot_low (`make crossings` runs, outside CI) | the bootstrap latch's race and the boost's leakage (`doc/crossings.md`, design notes 18, 23 to 25, 40) |
+| switch_droop | 0.233 LSB at ff_hot against 0.2 LSB | gate-overlap and junction leakage of the main device (design notes 7 to 9, 34 to 39) |
+| switch_junctions | -0.203 V at ff_hot | junctions forward-biased while the plates move at track and hold edges (design notes 7 to 9) |
+| switch_startup_junctions | -0.600 V at ss_cold | the bootstrap capacitor's well lags vdda during the supply ramp (design notes 7 to 9) |
+| switch_long_track_junctions | -0.631 V at ff_hot | junctions forward-biased around 1 ms of track (design notes 8, 9) |
+| crossings, switch | first sample 0.802 mV at ss_bcs_cold, droop 0.225 LSB at fast_hot_low, long track 91.2 mV at fast_hot_low, junctions at every crossing (`make crossings` runs, outside CI) | the kick's charge on the slowest logic edge and the boost's leakage (`doc/crossings.md`, design notes 42, 44) |
 | second switch | not in the converter | five attempts on a pumped switch missed switch_energy and switch_stress, which the first switch meets (design notes 34 to 39) |
-| planted fault driver_long_pmos | model SNDR with the fault 60.54 dB (worst, ff_hot), low half delay 118 ns and tail 46 ns at ss_cold, in the fault run of the CI run of commit cf22e3d | the 1.3 um driver PMOS still settles within 400 ns on the kit's models, so the fault is not caught (design note 30) |
+| planted fault driver_long_pmos | {DLP} | the 1.3 um driver PMOS still settles within 400 ns on the kit's models, so the fault is not caught (design note 30) |
+| leaf scripts | preamplifier and latch drawn from Python placers on a shared module | not one short script a leaf; both pass their own sign-off and simulate in the converter |
+| CI time | {WALL} | over the 40 minutes past which the time is to be traced; not studied |
+| lean logic, calibration mode | not built | later work |
 
 No DRC script of the project's own is written for the latch-up rule LU.b and the
 wide-line spacing rules, which the specification asks for as well. The sign-off
