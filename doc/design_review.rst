@@ -88,7 +88,7 @@ names the run that made each figure.
        kept within 2 % of full scale and given in the datasheet. Beyond full
        scale the code holds at 0 or 1023.
      - ``top_parasitic`` at every corner, and the model's DC test.
-     - passes: ``top_plate_parasitic`` 1.590 % at ff_hot (extracted array), the model carries it as attenuation (``tests/test_model.py`` holds the range ends to the hand figure), and the datasheet gives the 1.57 % shortfall, CI run of commit bc8007e.
+     - passes: ``top_plate_parasitic`` 1.916 % at ff_hot (extracted core, CI run of commit cbd1356), the model carries it as attenuation (``tests/test_model.py`` holds the range ends to the hand figure), and the datasheet gives the 1.57 % shortfall, CI run of commit bc8007e.
    * - R8
      - The odd weights lower the top-plate common mode by half a unit each,
        1 unit (0.8 mV) with 472.
@@ -113,7 +113,7 @@ names the run that made each figure.
      - minor
      - ``top_dc`` prints ``gain_error_pct`` and ``offset_lsb``, and the ``gain_error`` row holds the gain within 2 % of full scale.
      - ``gain_error`` row at every corner; ``tests/test_top_post.py``.
-     - passes, 1.463 % at all three corners in the CI run of commit bc8007e (extracted array).
+     - passes, 1.686 % at tt and ss_cold and 1.909 % at ff_hot in the CI run of commit cbd1356 (extracted core).
    * - R11
      - An extracted netlist that merges units with ``m`` gives a half one mismatch draw, so dnl and inl are judged on a wrong array.
      - serious
@@ -159,7 +159,7 @@ names the run that made each figure.
      - minor
      - Only the array's own estimates leave the core. 10 fF a top plate stays for the route from the array's port to the switch and the preamplifier, with 5 fF on clk_cmp and 2 fF on cmp.
      - ``top_parasitic``, ``top_dc`` and ``top_sine`` on the extracted array.
-     - passes: ``top_plate_parasitic`` 1.590 % at ff_hot, ``top_dc`` and ``top_sine`` on the extracted array in the CI run of commit bc8007e.
+     - passes: ``top_plate_parasitic`` 1.916 % at ff_hot, ``top_dc`` and ``top_sine`` on the extracted core in the CI run of commit cbd1356.
    * - R18
      - The switch benches reached their operating point only through ngspice's transient fallback.
      - minor
@@ -234,7 +234,7 @@ names the run that made each figure.
        ``model`` bench.
      - passes: ``test_sampled_value_follows_a_curved_offset`` and the
        other nine-level tests in ``tests/test_model.py``, and the ``model``
-       bench reads nine levels at every corner (CI run of commit cf22e3d).
+       bench reads nine levels at every corner (CI run of commit cbd1356).
    * - R24
      - The model's SNDR uses the nominal array, so one unit too many on w7,
        which takes the model from 60.5 to 55.5 dB, is never seen.
@@ -242,9 +242,9 @@ names the run that made each figure.
      - ``dac_lin`` also prints the SNDR of the near-Nyquist sine through each
        sample's measured transfer, held to 56 dB by the ``mismatch_sndr`` row.
      - ``dac_lin`` at every corner, ``tests/test_linearity.py``.
-     - passes: the ``mismatch_sndr`` row, 61.28 dB worst at tt (judged there alone in that run), 61.03 dB at ss_cold and
-       61.08 dB at ff_hot from the same run's printouts (model on the extracted
-       array's weights, no noise, CI run of commit cf22e3d).
+     - passes: the ``mismatch_sndr`` row, 61.35 dB worst at ss_cold, judged
+       at all three corners (model on the extracted array's weights, no
+       noise, CI run of commit cbd1356).
    * - R25
      - Sign-off seeds a mismatch sample by its number, so sample k holds the
        same draws at every corner.

@@ -17,7 +17,7 @@ monitor-photodiode power and received power. It is built in IHP SG13G2 with the
 | sndr_stretch, `model.sndr_db` (stretch) | >= 59 dB | 60.77 dB | ff_hot | model on extracted leaves | met |
 | analog_power_stretch, `top_dc.power_uw` (stretch) | <= 2.5 uW | 0.398 uW | tt | extracted core | met |
 | comparator_noise, `comp_noise.noise_uv`, estimate from .noise (stretch) | <= 500 uV | 196 uV | ff_hot | extracted comparator | met |
-| converts_sine, `top_sine.sndr_db`, 32 conversions at 23.4 kHz | >= 50 dB | {SINE} dB | tt | extracted core | met |
+| converts_sine, `top_sine.sndr_db`, 32 conversions at 23.4 kHz | >= 50 dB | 62.56 dB | tt | extracted core | met |
 | converts_dc, `top_dc.bad_conversions`, from power-up | 0 | 0 | all three | extracted core | met |
 | logic_bench, `logic_tb.failures` | 0 | 0 | RTL | Icarus | met |
 | logic_reset, `logic_tb.unknown_after_reset` | 0 | 0 | RTL | Icarus | met |
@@ -289,7 +289,7 @@ their keys landed.
 
 | bench | time when written | in the CI run | budget |
 |---|---|---|---|
-| top_sine (32 conversions, tt) | 27 min 31 s (schematic leaves), 25 min 39 s (extracted leaves) | {SINE_T} | 10 min |
+| top_sine (32 conversions, tt) | 27 min 31 s (schematic leaves), 25 min 39 s (extracted leaves) | 49 min 13 s | 10 min |
 | top_dc (ten conversions from power-up, 20 ns step cap) | 9 min 34 s (ss_cold) | 15.5 to 16.8 min a corner | 4 min |
 | agree (five conversions from power-up, then the model's blocks) | 4 min 59 s (tt) | 12.7 to 14.8 min a corner | one conversion an input |
 | model (block simulations with nine switch holds, two model records) | 2 min 8 s (tt) | 7.9 to 8.8 min a corner | |

@@ -45,7 +45,7 @@ run.
 | sndr_stretch, `model.sndr_db` (stretch) | >= 59 dB | 60.77 dB | ff_hot | model on extracted leaves | met |
 | analog_power_stretch, `top_dc.power_uw` (stretch) | <= 2.5 uW | 0.398 uW | tt | extracted core | met |
 | comparator_noise, `comp_noise.noise_uv`, estimate from .noise (stretch) | <= 500 uV | 196 uV | ff_hot | extracted comparator | met |
-| converts_sine, `top_sine.sndr_db`, 32 conversions at 23.4 kHz | >= 50 dB | {SINE} dB | tt | extracted core | met |
+| converts_sine, `top_sine.sndr_db`, 32 conversions at 23.4 kHz | >= 50 dB | 62.56 dB | tt | extracted core | met |
 | converts_dc, `top_dc.bad_conversions`, from power-up | 0 | 0 | all three | extracted core | met |
 | logic_bench, `logic_tb.failures` | 0 | 0 | RTL | Icarus | met |
 | logic_reset, `logic_tb.unknown_after_reset` | 0 | 0 | RTL | Icarus | met |
@@ -176,7 +176,7 @@ tt are below.
 Every analog leaf of the core is drawn and signed off alone (DRC, LVS and
 C-only extraction), and the figures below are the areas that `signoff run`
 gives for each leaf's configuration in the clean-clone run of commit
-{RUN}. The routes between the leaves are not drawn, so the sum is
+cbd1356. The routes between the leaves are not drawn, so the sum is
 the area of the drawn leaves, not of a placed core. Sizes are the bounding
 boxes of the GDS that `make layout` writes.
 
