@@ -221,10 +221,11 @@ names the run that made each figure.
        plate vss, which takes the boost away, with ``fails = "spec:sndr"``.
        ``driver_long_pmos`` stays as a listed miss.
      - The fault's rerun of ``sndr``.
-     - passes: ``bootcap_on_vss`` on the first switch takes the model's
-       SNDR to 24.1 dB at tt and 44.8 dB at worst elsewhere in the fault's
-       rerun, CI run of commit cf22e3d. ``driver_long_pmos`` is still not
-       caught (60.54 dB, pending).
+     - passes: ``bootcap_on_vss`` on the drawn switch, patched in its layout
+       script and schematic, takes the model's SNDR to 22.7 dB at tt,
+       32.1 dB at ss_cold and 43.6 dB at ff_hot in the fault's rerun, CI run
+       of commit cbd1356. ``driver_long_pmos`` is still not caught (60.76 dB at worst,
+       pending).
    * - R23
      - The model reads the sampling offset and droop at three levels, so any
        curvature between them becomes a kink at 0.
@@ -328,7 +329,9 @@ names the run that made each figure.
      - passes: ``comparator_min_pair`` and ``bootcap_on_vss`` patch the
        layout script and the schematic together and build with ``make
        netlists layout``, so the converter simulates the slip's extraction.
-       Their reruns in the CI run of commit cbd1356 are given in the README.
+       In the CI run of commit cbd1356 ``comparator_offset`` catches the first
+       (sigma of 30 samples 45.6 to 47.5 mV against 6 mV) and ``sndr`` the second
+       (22.7 dB at worst against 56 dB).
    * - R33
      - Calibrating w3 to w7 saturates the decisions below them (1 to 7 units
        of range against 3.3 units of offset sigma).

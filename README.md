@@ -27,7 +27,7 @@ monitor-photodiode power and received power. It is built in IHP SG13G2 with the
 | logic_power, `logic_flow.power_uw` (reported) | | 5.18 uW | typical Liberty | routed logic | reported |
 
 The table comes from one `.ci/run` in a clean clone of commit cbd1356
-({WALL} on 8 cores), which ran the six configurations in `signoff/` side by
+(76 min 54 s on 8 cores), which ran the six configurations in `signoff/` side by
 side, at tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V,
 85 C). "Extracted core" means that the converter's benches simulate every
 analog leaf (both DAC arrays, both switches, the 42 bottom-plate drivers, the
@@ -39,7 +39,7 @@ its bench simulates at that corner on the same extracted leaves. Sign-off's
 own table labels every ngspice run "schematic". Only a `signoff run` that
 ends in SIGNOFF PASS is signed off. The five leaf configurations
 (`dac_array`, `bootswitch`, `bpdrv`, `preamp` and `latch`) end in SIGNOFF
-PASS, and `signoff/pot_radix.toml` in SIGNOFF OPEN: {NSPEC}. {FAULTS_TEXT}
+PASS, and `signoff/pot_radix.toml` in SIGNOFF OPEN: 32 of its 36 spec items pass, and the four that fail are switch rows (droop and the three junction rows). Of the four planted faults, `driver_long_pmos` is not caught (the model's SNDR with it is 60.76 dB at worst, ff_hot). `bootcap_on_vss`, which labels the bootstrap capacitor's bottom plate vss in the switch's schematic and layout script, takes the model's SNDR to 22.7 dB at tt and at most 43.6 dB elsewhere, so `sndr` catches it, and `comparator_min_pair`, drawn into the preamplifier's layout, takes the offset's sigma to 47.5 mV.
 Every unmet item is listed in `signoff/pending`, which CI prints.
 `doc/datasheet.md` gives the ports, timing, transfer, figures of merit,
 weights, area and plots.
@@ -305,7 +305,7 @@ their keys landed.
 | logic_flow (ORFS on two cores, then OpenSTA) | 2 min 9 s | 2 min 34 s | 3 min for the flow |
 | logic_cosim (outside sign-off) | 58 s | | |
 
-The whole `.ci/run` of commit cbd1356 took {WALL} on 8 cores, against an aim
+The whole `.ci/run` of commit cbd1356 took 76 min 54 s on 8 cores, against an aim
 of 30 min. `top_sine` at tt sets it, and the other benches and the faults'
 reruns run beside it. The converter's long benches took about twice their
 time in the CI run of commit cf22e3d, which simulated every leaf but the

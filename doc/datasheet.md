@@ -29,7 +29,7 @@ ngspice run "schematic". The linearity rows take 20 mismatch samples. They are
 number, so sample k holds the same unit errors at every corner.
 
 Every figure in the tables below comes from one `.ci/run` in a clean clone of
-commit cbd1356 ({WALL} on 8 cores), which ran the six configurations in
+commit cbd1356 (76 min 54 s on 8 cores), which ran the six configurations in
 `signoff/` side by side. The linearity and spectrum plots come from the same
 run.
 
@@ -239,9 +239,9 @@ figures from the crossing runs that `doc/crossings.md` names.
 | switch_long_track_junctions | -0.631 V at ff_hot | junctions forward-biased around 1 ms of track (design notes 8, 9) |
 | crossings, switch | first sample 0.802 mV at ss_bcs_cold, droop 0.225 LSB at fast_hot_low, long track 91.2 mV at fast_hot_low, junctions at every crossing (`make crossings` runs, outside CI) | the kick's charge on the slowest logic edge and the boost's leakage (`doc/crossings.md`, design notes 42, 44) |
 | second switch | not in the converter | five attempts on a pumped switch missed switch_energy and switch_stress, which the first switch meets (design notes 34 to 39) |
-| planted fault driver_long_pmos | {DLP} | the 1.3 um driver PMOS still settles within 400 ns on the kit's models, so the fault is not caught (design note 30) |
+| planted fault driver_long_pmos | model SNDR with the fault 60.76 dB (worst, ff_hot), in the fault's rerun of the CI run of commit cbd1356 | the 1.3 um driver PMOS still settles within 400 ns on the kit's models, so the fault is not caught (design note 30) |
 | leaf scripts | preamplifier and latch drawn from Python placers on a shared module | not one short script a leaf; both pass their own sign-off and simulate in the converter |
-| CI time | {WALL} | over the 40 minutes past which the time is to be traced; not studied |
+| CI time | 76 min 54 s | over the 40 minutes past which the time is to be traced; not studied |
 | lean logic, calibration mode | not built | later work |
 
 No DRC script of the project's own is written for the latch-up rule LU.b and the
