@@ -328,7 +328,8 @@ that ends in SIGNOFF OPEN has failed only on the rows listed in
 | command | what it does |
 |---|---|
 | `make check` | netlists the cells, draws the array, compiles the logic, runs the logic testbench and pytest, then `signoff run` on each configuration in `signoff/`, side by side (the test command of CI) |
-| `make layout` | draws one side of the DAC array into `build/layout/dac_array.gds` |
+| `make layout` | draws one side of the DAC array and every leaf (switch, driver, preamplifier, latch) into `build/layout/` |
+| `make pictures` | renders each drawn leaf from its GDS and the array's centroid map into `doc/` |
 | `make crossings` | runs each block's shortest bench at the corner crossings, outside CI |
 | `make flow` | places and routes the logic with ORFS into `build/flow`, outside sign-off |
 | `make logic_tb` | runs the logic testbench and the reset test in Icarus |
